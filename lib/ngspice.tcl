@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# ngspice.tcl   ngspice runner with kit corners
+# ----------------------------------------------------------------------------
+
+package provide alosize::ngspice 1.0
+
+namespace eval ngspice {
+    variable kit     ihp-sg13g2
+    variable root    build/run
+    variable program ngspice
+
+    # lines of a log that void its results
+    variable errors {
+        {^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {^\s*error:}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {Timestep too small}
+        {no such command}
+        {is not a valid .* line, ignored}
+        {^\s*Undefined parameter}
+        {Unable to open input file}
+        {could not find a valid modelname}
+        {^\s*Too (few|many) parameters for subcircuit}
+        {\.?meas(ure)?\s+\S+\s+\S+.*failed!}
+        {no such vector}
+    }
+}
+
+# ============================================================================
+# Kit files
+# ============================================================================
+
+proc ngspice::models {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "ngspice: PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) $kit libs.tech ngspice models]
+}
+
+proc ngspice::spiceinit {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "ngspice: PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+}
+
+# ============================================================================
+# Corner header
+# ============================================================================
+
+# The corner is a dict with process, temp and vdd, and res and cap for the
+# passive corners. A seed selects the mismatch sections and draws a sample.
+proc ngspice::header {corner {seed ""}} {
+    foreach key {process temp vdd} {
+        if {![dict exists $corner $key]} {
+            error "ngspice: the corner has no $key"
+        }
+    }
+    set process [dict get $corner process]
+    if {$process ni {tt ss ff sf fs}} {
+        error "ngspice: no MOS corner $process"
+    }
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    foreach {part value} [list res $res cap $cap] {
+        if {$value ni {typ bcs wcs}} {
+            error "ngspice: no $part corner $value"
+        }
+    }
+
+    set end ""
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "ngspice: seed $seed is not a whole number of 1 or more"
+        }
+        set end _mismatch
+    }
+    set folder [models]
+    set lines [list \
+        ".lib $folder/cornerMOSlv.lib mos_$process$end" \
+        ".lib $folder/cornerMOShv.lib mos_$process$end" \
+        ".lib $folder/cornerRES.lib res_$res$end" \
+        ".lib $folder/cornerCAP.lib cap_$cap$end"]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines "\n"]
+}
+
+# ============================================================================
+# Run
+# ============================================================================
+
+# Runs one deck in its own folder under the run root and returns a dict of
+# the expected values. The body holds the circuit and one .control block.
+proc ngspice::run {name body expect args} {
+    variable root
+    variable program
+    set options [dict merge {-corner {} -seed {} -title {alosize run}} $args]
+    if {![regexp {^[\w.-]+$} $name]} {
+        error "ngspice: run name '$name' is not a plain word"
+    }
+    set folder [file normalize [file join $root $name]]
+    file delete -force $folder
+    file mkdir $folder
+
+    set init [spiceinit]
+    if {![file readable $init]} {
+        error "ngspice: run $folder: the kit's .spiceinit is missing ($init)"
+    }
+    file copy -force $init [file join $folder .spiceinit]
+
+    set deck [deck $body [dict get $options -corner] [dict get $options -seed] [dict get $options -title]]
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set failed [catch {exec $program -b deck.sp >& $log} message details]
+    cd $here
+    set ::env(PDK) $saved
+
+    if {![file exists $log]} {
+        error "ngspice: run $folder: no log ($message)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        set code [dict get $details -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice: run $folder: exit status [lindex $code 2]"
+        }
+        error "ngspice: run $folder: $message"
+    }
+    set bad [errors $text]
+    if {[llength $bad]} {
+        error "ngspice: run $folder: [lindex $bad 0]"
+    }
+    return [values $text $expect $folder]
+}
+
+# Inserts the corner header and one thread into the body.
+proc ngspice::deck {body corner seed title} {
+    if {[regexp -all -line {^\s*\.control\s*$} $body] != 1} {
+        error "ngspice: the deck needs exactly one .control block"
+    }
+    set header ""
+    if {[dict size $corner]} {
+        set header [header $corner $seed]
+    }
+    regsub -line {^\s*\.control\s*$} $body ".control\nset num_threads=1" body
+    return "* $title\n$header\n\n$body\n.end\n"
+}
+
+# ============================================================================
+# Results
+# ============================================================================
+
+proc ngspice::errors {text} {
+    variable errors
+    set found {}
+    foreach line [split $text "\n"] {
+        foreach pattern $errors {
+            if {[regexp -nocase -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Each expected name must stand once as 'name = number'.
+proc ngspice::values {text expect folder} {
+    set result [dict create]
+    foreach name $expect {
+        set hits [regexp -all -inline -line "^\\s*[quote $name]\\s*=(.*)\$" $text]
+        if {[llength $hits] == 0} {
+            error "ngspice: run $folder: no value for $name"
+        }
+        if {[llength $hits] > 2} {
+            error "ngspice: run $folder: $name is printed more than once"
+        }
+        set raw [string trim [lindex $hits 1]]
+        if {![string is double -strict $raw]} {
+            error "ngspice: run $folder: can't parse '$name = $raw'"
+        }
+        dict set result $name $raw
+    }
+    return $result
+}
+
+proc ngspice::quote {text} {
+    return [regsub -all {[][\\.()*+?{}^$|]} $text {\\&}]
+}

@@ -1,0 +1,23 @@
+# ----------------------------------------------------------------------------
+# spec_short_length.tcl   test input: short length case of the design targets
+# ----------------------------------------------------------------------------
+
+kit                      ihp-sg13g2
+block                    wien_osc
+supply                   1.2
+
+# divider stack
+divider.taps             {0.3 0.6 0.9}
+divider.design_corner    tt
+divider.unit_w           0.15
+divider.mult_max         12
+divider.lengths          {20}
+divider.current_corner   ff_hot
+divider.current_target   40e-9
+
+# VCM bypass
+bypass.vcm_min           100e-12
+bypass.mos_w             30
+bypass.mos_l             30
+bypass.cap_w             30
+bypass.cap_l             30

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# divider.test   sizing of the divider stack and VCM bypass
+# ----------------------------------------------------------------------------
+
+set spec  [spec::read spec/wien_osc.tcl]
+set table [limits::read signoff/wien_osc.limits.toml]
+set tt    [limits::corner $table tt]
+
+# ============================================================================
+# Picks
+# ============================================================================
+
+set close {{1 2 4 8} {0.299 0.600 0.901}}
+set far   {{1 2 3 4} {0.285 0.574 0.878}}
+
+test divider-1 {best takes the least worst error, one order} -body {
+    lrange [divider::best [list $close $far] {0.3 0.6 0.9}] 0 0
+} -result {{1 2 4 8}}
+
+test divider-2 {best takes the least worst error, other order} -body {
+    lrange [divider::best [list $far $close] {0.3 0.6 0.9}] 0 0
+} -result {{1 2 4 8}}
+
+test divider-3 {best breaks a tie by the fewer units} -body {
+    lindex [divider::best {{{1 3 6 9} {0.3 0.6 0.9}} {{1 2 4 8} {0.3 0.6 0.9}}} {0.3 0.6 0.9}] 0
+} -result {1 2 4 8}
+
+test divider-4 {best with no candidates fails} -body {
+    divider::best {} {0.3 0.6 0.9}
+} -returnCodes error -result {divider: no candidate stacks to choose from}
+
+test divider-5 {best with a short tap list fails} -body {
+    divider::best {{{1 2 4 8} {0.3 0.6}}} {0.3 0.6 0.9}
+} -returnCodes error -result {divider: candidate 1 2 4 8 has 2 taps, not 3}
+
+test divider-6 {shortest takes the shortest length within the target, one order} -body {
+    divider::shortest {{40 45e-9} {45 39e-9} {50 35e-9}} 40e-9
+} -result {45 39e-9}
+
+test divider-7 {shortest takes the shortest length within the target, other order} -body {
+    divider::shortest {{50 35e-9} {45 39e-9} {40 45e-9}} 40e-9
+} -result {45 39e-9}
+
+test divider-8 {shortest with every length just past the target fails} -body {
+    divider::shortest {{40 40.1e-9} {45 40.01e-9}} 40e-9
+} -returnCodes error -result {divider: no length holds the current within 40 nA; the least is 40.01 nA at 45 um}
+
+test divider-9 {shortest with a garbled current fails} -body {
+    divider::shortest {{40 abc}} 40e-9
+} -returnCodes error -result {divider: current 'abc' at length 40 is not a number}
+
+test divider-10 {a current just past the 50 nA limit is refused} -body {
+    divider::check_budget 50.1e-9 50e-9 ff_hot
+} -returnCodes error -result {divider: the branch current at ff_hot is 50.1 nA, past the limit of 50 nA}
+
+test divider-11 {a current just within the 50 nA limit passes} -body {
+    divider::check_budget 49.9e-9 50e-9 ff_hot
+} -result {}
+
+test divider-12 {a garbled current is refused} -body {
+    divider::check_budget {} 50e-9 ff_hot
+} -returnCodes error -result {divider: can't compare current '' with limit '50e-9'}
+
+test divider-13 {tiles take the least tile capacitance, one order} -body {
+    divider::tiles 50e-12 {{tt 3.5e-12} {ss_cold 3.4e-12} {ff_hot 3.6e-12}}
+} -result {15 ss_cold 3.4e-12}
+
+test divider-14 {tiles take the least tile capacitance, other order} -body {
+    divider::tiles 50e-12 {{ff_hot 3.6e-12} {ss_cold 3.4e-12} {tt 3.5e-12}}
+} -result {15 ss_cold 3.4e-12}
+
+test divider-15 {tiles round up just past a whole count} -body {
+    list [lindex [divider::tiles 50e-12 {{tt 5e-12}}] 0] [lindex [divider::tiles 50.01e-12 {{tt 5e-12}}] 0]
+} -result {10 11}
+
+test divider-16 {tiles with a garbled capacitance fail} -body {
+    divider::tiles 50e-12 {{tt 0}}
+} -returnCodes error -result {divider: tile capacitance '0' at tt is not a positive number}
+
+# ============================================================================
+# Hand calculation
+# ============================================================================
+
+# Slope factor n of the unit device from its slope in deep weak inversion.
+proc slope_factor {length} {
+    set body [join [list \
+        "vd d 0 0.3" \
+        "vg g 0 0" \
+        "x1 d g 0 0 sg13_lv_nmos w=0.15u l=${length}u ng=1" \
+        ".control" \
+        "dc vg 0 0.1 0.1" \
+        "let id = -i(vd)" \
+        "let n = 0.1 / (0.025865 * ln(id\[1\] / id\[0\]))" \
+        "echo \"n = \$&n\"" \
+        ".endc"] "\n"]
+    return [dict get [ngspice::run slope_factor $body n -corner {process tt temp 27 vdd 0.6}] n]
+}
+
+# Lowest tap of four stacked diode-connected devices in weak inversion,
+# bodies at ground: each V(k)/n - V(k-1) + Ut ln(W(k)/W(1)) equals V(1)/n.
+proc hand_tap {vdd widths n} {
+    set ut 0.025865
+    set w1 [lindex $widths 0]
+    set sum $vdd
+    set power [expr {$n ** 3}]
+    foreach w [lrange $widths 1 end] {
+        set sum [expr {$sum + $power * $ut * log($w / $w1)}]
+        set power [expr {$power / $n}]
+    }
+    return [expr {$sum / (1 + $n + $n ** 2 + $n ** 3)}]
+}
+
+set n [slope_factor 45]
+set corner_low {process tt temp 27 vdd 0.6}
+
+test divider-17 {the sized stack's tap agrees with the hand calculation at 0.6 V} -body {
+    set size [size::read build/size/wien_osc.tcl]
+    set simulated [dict get [divider::point hand_sized [dict get $size ref.mult] 0.15 [dict get $size ref.l] $corner_low] t1]
+    set hand [hand_tap 0.6 [dict get $size ref.widths] $n]
+    expr {abs($simulated / $hand - 1) < 0.10 ? "agrees" : "simulated $simulated, hand $hand"}
+} -result agrees
+
+test divider-18 {the stack in reversed order misses the hand calculation} -body {
+    set simulated [dict get [divider::point hand_reversed {8 4 2 1} 0.15 45 $corner_low] t1]
+    set hand [hand_tap 0.6 {0.15 0.3 0.6 1.2} $n]
+    expr {abs($simulated / $hand - 1) > 0.10}
+} -result 1
+
+# The hand calculation takes one slope factor for all four devices and no
+# narrow-width shift, so it can't resolve a swap of the two lowest devices,
+# which moves TAP1 by about 5% at 0.6 V. This case fails and is a listed miss.
+test divider-adjacent-swap {two adjacent devices in swapped order miss the hand calculation} -body {
+    set simulated [dict get [divider::point hand_swapped {2 1 4 8} 0.15 45 $corner_low] t1]
+    set hand [hand_tap 0.6 {0.15 0.3 0.6 1.2} $n]
+    expr {abs($simulated / $hand - 1) > 0.10}
+} -result 1
+
+test divider-19 {the slope factor lies in the range of a bulk MOS} -body {
+    expr {$n > 1.05 && $n < 1.6}
+} -result 1
+
+# ============================================================================
+# Sizing
+# ============================================================================
+
+test divider-20 {the committed specification sizes to taps within 5 mV at tt} -body {
+    set result [divider::size $spec $table]
+    set errors [lmap tap [dict get $result taps] target {0.3 0.6 0.9} {expr {abs($tap - $target) < 0.005}}]
+    list [dict get $result mult] $errors [expr {[dict get $result current] < 40e-9}]
+} -result {{1 2 4 8} {1 1 1} 1}
+
+test divider-21 {a specification whose only length passes the current target is refused} -body {
+    divider::size [spec::read tests/cases/spec_short_length.tcl] $table
+} -returnCodes error -match glob -result {divider: no length holds the current within 40 nA; the least is * at 20 um}

@@ -1,0 +1,20 @@
+# ----------------------------------------------------------------------------
+# helpers.tcl   shared fixtures of the test files
+# ----------------------------------------------------------------------------
+
+# Text of a file under tests/cases.
+proc case_text {name} {
+    set channel [open [file join $::top tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a script with PDK_ROOT set to a value, and restores it.
+proc with_pdk_root {value script} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $value
+    set failed [catch {uplevel 1 $script} result options]
+    set ::env(PDK_ROOT) $saved
+    return -options $options $result
+}

@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# size.test   size file and cell netlists
+# ----------------------------------------------------------------------------
+
+set sample {
+    ref.unit_w 0.15 ref.l 45 ref.mult {1 2 4 8} ref.widths {0.15 0.3 0.6 1.2}
+    ref.bypass.mos_w 30 ref.bypass.mos_l 30 ref.bypass.cap_w 30 ref.bypass.cap_l 30
+    ref.bypass.tiles 3
+}
+
+test size-1 {a size file reads back as written} -body {
+    size::write build/test_runs/size_1/wien_osc.tcl $sample {{a note}} spec
+    dict create {*}[size::read build/test_runs/size_1/wien_osc.tcl]
+} -result [dict create {*}$sample]
+
+test size-2 {a size file without a key fails, naming it} -body {
+    size::write build/test_runs/size_2/wien_osc.tcl [dict remove $sample ref.l] {} spec
+    size::read build/test_runs/size_2/wien_osc.tcl
+} -returnCodes error -result {size: build/test_runs/size_2/wien_osc.tcl has no ref.l}
+
+test size-3 {a missing size file fails} -body {
+    size::read build/test_runs/no_such_size.tcl
+} -returnCodes error -result {size: no size file at build/test_runs/no_such_size.tcl (run alosize size)}
+
+test size-4 {a garbled size file fails} -body {
+    file mkdir build/test_runs/size_4
+    set channel [open build/test_runs/size_4/wien_osc.tcl w]
+    puts $channel "set size \{ref.l"
+    close $channel
+    size::read build/test_runs/size_4/wien_osc.tcl
+} -returnCodes error -match glob -result {size: build/test_runs/size_4/wien_osc.tcl can't be read: *}
+
+test size-5 {the netlist holds the stack in order and the tiles on each side} -body {
+    set text [netlist::wien_ref [dict create {*}$sample] spec]
+    list [regexp {XM1 TAP1 TAP1 VSS  VSS sg13_lv_nmos w=0.15u l=45u} $text] \
+        [regexp {XM4 VDD  VDD  TAP3 VSS sg13_lv_nmos w=1.2u l=45u} $text] \
+        [regexp -all {sg13_hv_pmos} $text] [regexp -all {XCBL\d+ TAP2 VSS cap_cmim} $text] \
+        [regexp -all {XCBH\d+ TAP2 VDD cap_cmim} $text]
+} -result {1 1 6 3 3}
+
+test size-6 {the committed netlist equals the one written from the size file} -body {
+    set size [size::read build/size/wien_osc.tcl]
+    set channel [open netlist/wien_ref.spice r]
+    set committed [read $channel]
+    close $channel
+    expr {$committed eq [netlist::wien_ref $size build/size/wien_osc.tcl]}
+} -result 1
