@@ -1,0 +1,158 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the wien_osc plan and their cover
+.. ----------------------------------------------------------------------------
+
+Design review of wien_osc
+=========================
+
+1 Findings of the plan
+----------------------
+
+The plan of wien_osc was read against its specification in three passes and
+by C-V probe runs of single kit devices, and seven faults were found.
+Each is listed below with the failing case, its severity, the fix taken into
+the plan, and the test or run that covers it in this project. A cover that is
+not built yet is marked as open, and its row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R1
+     - C2 drawn from OUT to INN and C1 from INN to VCM inverts eq. (5) of the
+       oscillator paper (section III.B). The gain becomes 1 + (C1 + Cvar)/C2,
+       the loop gain is about 0.5 at tt, and halving C2 raises the gain.
+     - high
+     - C1 and the varactor form the OUT to INN leg, C2 runs from INN to VCM,
+       and the varactor's far plate VX is coupled to OUT through Cb.
+     - Open. An .ac run of the amplifier with the gain network, OUT/INP
+       against 1 + C2/(C1 + Cvar) within 1%, and the c2_halved fault on the
+       loop bench come with the gain cell.
+   * - R2
+     - A 1.4 to 1 swing of C1 + Cvar reaches only 0.905 to 1.133 of loop gain
+       at tt with an ideal amplifier, and the thick-oxide device hardly tunes
+       at ss_cold.
+     - high
+     - The swing is sized from a C-V study at ss_cold, tt and ff_hot with
+       the gate at VCM, aiming at 0.90 to 1.20 at tt.
+     - Open. The C-V study and the loop bench at every corner with VCTRL
+       swept come with the sizing of the gain network.
+   * - R3
+     - 10 pF on VCM is 640 kOhm at 25 kHz against the 1.4 MOhm shunt arm,
+       which moves the loop gain by 5 to 14% and f by 8 to 10%.
+     - high
+     - At least 100 pF on VCM, split between VSS and VDD in the tap's ratio,
+       and the loop bench on the real tap.
+     - Built for the bypass. The sizing of wien_ref places 15 tiles on each
+       side of TAP2, each an sg13_hv_pmos in accumulation under a cap_cmim,
+       and prints 52.4 pF a side at ss_cold, the least of the six corners
+       (run: ``make size``). The loop bench on the real tap and on an ideal
+       VCM is open.
+   * - R4
+     - Stepping the trim code on a quarter-step miss, choosing VCTRL after the
+       code, and overlapping coarse steps turn a +1.0% result into -2.4%.
+     - high
+     - VCTRL first, then the neighbouring codes by transient in order of
+       capacitance, keeping the least measured error.
+     - Open. Calibrator tests on a synthetic f(code) and the
+       freq_trimmed_mc_extremes row come with the calibrator.
+   * - R5
+     - The lag of the amplifier changes f by 17% at ss_cold and 7% at ff_hot,
+       so a 6-bit bank reaches only 2.995 to 1 against 3.0 to 3.14 needed.
+     - medium
+     - A 3-bit coarse bank and a range of at least 3.4 to 1, set from the
+       simulated need at both extremes with mismatch.
+     - Open. The trim bench with the code forced to each end comes with the
+       trim banks.
+   * - R6
+     - An off transistor as the INN bias element is about 500 times more
+       resistive at ss_cold, so the 20 mV budget is broken by more than 1 V
+       and a start-up error decays over about 0.3 s.
+     - medium
+     - Current-biased pseudo-resistors of about Ut/Ib, held to the
+       resistance, 20 mV and 1 ms conditions at every corner.
+     - Open. The .op and 20 ms transient at ss_cold come with the gain cell.
+   * - R7
+     - The thick-oxide NMOS varactor tunes only from 113 to 125 fF per
+       100 um2 at ss_cold, so both loop-gain rows fail there.
+     - high
+     - A PMOS in its own n-well between accumulation and depletion, Cb at
+       least ten times the varactor, VCTRL swept, and the kit's
+       sg13_hv_svaricap as fallback.
+     - Open. The C-V table of the chosen varactor and the loop bench at every
+       corner come with the gain cell.
+
+2 Cases of the second reading
+-----------------------------
+
+A second reading of the plan and the specification gave two more cases, in
+which nothing was simulated. Both concern parts that are not built yet, and
+both hold for the plan as written. Each rule below is part of the part's
+description until the part is built, and its case stands in the reason of a
+row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - no.
+     - case
+     - rule for the part
+     - state
+   * - S1
+     - C2 is a cap_cmim and moves by +/-10% with the CAP section, while the
+       varactor moves with the MOS section only. With the svaricap ranges of
+       the plan (193 to 306 fF at ss, 100 um2), C1 = 0 and an ideal Cb,
+       ss_cold needs C2 below 515 fF and ss_cold_fast_rc needs C2 above
+       526 fF, so no C2 holds both loop-gain rows. A capacitance ratio of at
+       least 1.62 to 1 is needed, against 1.59 to 1 for the svaricap and
+       1.55 to 1 for the thin-oxide PMOS over its monotonic range. Scaling the varactor
+       does not help, and the thin-oxide devices that reach the ratio in
+       inversion break the INN leakage budget.
+     - The gain network must hold both loop-gain rows at the cap bcs and cap
+       wcs corners with the same varactor section. A small trim bank on C2,
+       set by the calibrator for each corner and sample, with its inputs in
+       the port table and its code in the calibration table, is the fix to
+       be sized.
+     - Not built yet. Listed in the rows loop_gain_low and loop_gain_high.
+   * - S2
+     - The calibrator takes the VCTRL of lowest THD, which can put the loop
+       gain at 1.003 at 1.2 V. At 1.32 V with the code and VCTRL fixed, VCM
+       rises by 60 mV, the varactor's bias falls by as much, and the loop
+       study's slope of about 0.46 per volt lowers the loop gain to about
+       0.975, so the clock stops. Every binding row is measured at the supply
+       of its own calibration, so none of them fails.
+     - The calibrator may choose only a VCTRL whose loop gain, at the fixed
+       code, stays at 1.01 or above from 1.08 V to 1.32 V, and the osc bench
+       must fail when oscillation stops at either supply.
+     - Not built yet. Listed in the rows of the calibrator and of the osc
+       bench.
+
+3 Divider
+---------
+
+The divider cell wien_ref is covered by the runs below. Each figure names
+the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make size``
+     - Stack of widths 1:2:4:8 times 0.15 um at L = 45 um. TAP1, TAP2 and
+       TAP3 at 0.2991, 0.6000 and 0.9012 V at tt and 1.2 V, and 39.0 nA at
+       ff_hot, 1.32 V.
+   * - ``make corners`` (doc/reports/corners.rst)
+     - TAP1 and the branch current over every MOS, RES and CAP section at
+       -40, 27 and 85 C and at 1.08, 1.2 and 1.32 V, with the crossings that
+       the specification's corners leave out.
+   * - ``signoff run signoff/wien_osc.toml``
+     - DRC, LVS and extraction of wien_ref, and the rows tap_voltage and
+       reference_current on the extracted netlist at the six corners.
