@@ -48,10 +48,10 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - high
      - At least 100 pF on VCM, split between VSS and VDD in the tap's ratio,
        and the loop bench on the real tap.
-     - Built for the bypass. The sizing of wien_ref places 15 tiles on each
+     - Built for the bypass. The sizing of wien_ref places 16 tiles on each
        side of TAP2, each an sg13_hv_pmos in accumulation under a cap_cmim,
-       and prints 52.4 pF a side at ss_cold, the least of the six corners
-       (run: ``make size``). The loop bench on the real tap and on an ideal
+       and prints 51.5 pF a side at ss_cold_fast_rc, the least of the six
+       corners (run: ``make size``). The loop bench on the real tap and on an ideal
        VCM is open.
    * - R4
      - Stepping the trim code on a quarter-step miss, choosing VCTRL after the

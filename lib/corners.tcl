@@ -129,7 +129,7 @@ proc corners::report {rows command commit} {
         "[llength $rows] runs in all, by \`\`$command\`\` at commit $commit." \
         "" \
         "1 Taps at 1.2 V" \
-        "--------------" \
+        "---------------" \
         "" \
         "The table below gives the taps and the branch current at 1.2 V with res and" \
         "cap typ." \
@@ -162,7 +162,7 @@ proc corners::report {rows command commit} {
          ([where $low]) and greatest at [format %.4f [dict get $high tap_v]] V ([where $high])." \
         "Over all runs, the branch current is greatest at [format %.2f [dict get $most i_ref_na]] nA\
          ([where $most]) and least at [format %.3f [dict get $least i_ref_na]] nA ([where $least])." \
-        "The RES and CAP sections move TAP1 by at most [format %.2g [expr {[passive_spread $rows tap_v] * 1e3}]] mV\
+        "The RES and CAP sections move TAP1 by at most [format %.3g [expr {[passive_spread $rows tap_v] * 1e3}]] mV\
          and the current by at most [format %.2g [passive_spread $rows i_ref_na]] nA, because the divider has no\
          resistor and its capacitors carry no DC current." ""
 
