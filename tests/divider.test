@@ -152,3 +152,30 @@ test divider-20 {the committed specification sizes to taps within 5 mV at tt} -b
 test divider-21 {a specification whose only length passes the current target is refused} -body {
     divider::size [spec::read tests/cases/spec_short_length.tcl] $table
 } -returnCodes error -match glob -result {divider: no length holds the current within 40 nA; the least is * at 20 um}
+
+# ============================================================================
+# Bypass tile
+# ============================================================================
+
+set tile [divider::tile_run tile_tt $spec $tt]
+
+test divider-22 {the MIM of a tile agrees with 1.5 fF/um2 times its area} -body {
+    set hand [expr {1.5e-15 * [dict get $spec bypass.cap_w] * [dict get $spec bypass.cap_l]}]
+    expr {abs([dict get $tile c_cap] / $hand - 1) < 0.03}
+} -result 1
+
+# The charge drawn by a 20 mV ramp around VDD/2 gives the MOS capacitance
+# a second way, from a transient run.
+test divider-23 {the MOS of a tile agrees with a transient charge measurement} -body {
+    set body [join [list \
+        "vtap tap 0 pwl(0 0.59 10u 0.61)" \
+        "xmos 0 tap 0 0 sg13_hv_pmos w=[dict get $spec bypass.mos_w]u l=[dict get $spec bypass.mos_l]u ng=1" \
+        ".control" \
+        "tran 0.05u 10u" \
+        "meas tran i_mid avg i(vtap) from=4u to=6u" \
+        "let c_ramp = abs(i_mid) / (0.02 / 10e-6)" \
+        "echo \"c_ramp = \$&c_ramp\"" \
+        ".endc"] "\n"]
+    set ramp [dict get [ngspice::run tile_ramp $body c_ramp -corner $tt] c_ramp]
+    expr {abs([dict get $tile c_mos] / $ramp - 1) < 0.03 ? "agrees" : "ac [dict get $tile c_mos], ramp $ramp"}
+} -result agrees

@@ -50,7 +50,17 @@ The steps can also be run one at a time, as listed below.
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
 
-## 4 Files
+## 4 Benches
+
+The benches in bench/ are plain ngspice decks that instantiate the cell by name and print their figures as `name = value`.
+signoff runs each of them on the extracted netlist at every corner of the specification.
+
+| bench | deck | analysis | figures |
+|---|---|---|---|
+| ref | ref.sp | .op of the divider | tap_v, tap2_v, tap3_v, i_ref_na |
+| ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
+
+## 5 Files
 
 The repository is laid out as below.
 
