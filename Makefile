@@ -8,7 +8,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners test signoff clean
+.PHONY: all size netlist layout gds extract corners ramp test signoff clean
 
 all: extract
 
@@ -41,6 +41,9 @@ extract: gds netlist
 
 corners: build/size/wien_osc.tcl
 	./alosize corners --commit $$(git rev-parse --short HEAD)
+
+ramp: gds netlist
+	signoff sim $(CONFIG) ramp
 
 test: build/size/wien_osc.tcl
 	tclsh tests/all.tcl

@@ -52,8 +52,9 @@ not built yet is marked as open, and its row stands in signoff/pending.
        side of TAP2, each an sg13_hv_pmos in accumulation under a cap_cmim,
        and prints 51.5 pF a side at ss_cold_fast_rc, the least of the six
        corners (run: ``make size``). The ramp bench measures TAP2 20 us after
-       a 10 us supply ramp against a settled copy, and signoff runs it on the
-       extracted netlist at every corner. The loop bench on the real tap and
+       a 10 us supply ramp against a settled copy. On the extracted netlist
+       it starts between 26 mV below (ff_hot) and 14 mV above (ss_cold) its
+       settled value (run: ``make ramp``). The loop bench on the real tap and
        on an ideal VCM is open.
    * - R4
      - Stepping the trim code on a quarter-step miss, choosing VCTRL after the

@@ -48,12 +48,14 @@ The steps can also be run one at a time, as listed below.
 | gds | `layout/gds_fixup.py` | build/gds/wien_ref.gds with the kit layers that Magic leaves out |
 | extract | `signoff extract signoff/wien_osc.toml wien_ref` | build/extracted/wien_ref.spice |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
+| ramp | `signoff sim signoff/wien_osc.toml ramp` | TAP2 just after a supply ramp, on the extracted netlist |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
 
 ## 4 Benches
 
 The benches in bench/ are plain ngspice decks that instantiate the cell by name and print their figures as `name = value`.
-signoff runs each of them on the extracted netlist at every corner of the specification.
+`signoff run` runs the benches that a row of the specification names (ref) on the extracted netlist at every corner.
+The other benches (ramp) characterise the cell, and `signoff sim signoff/wien_osc.toml BENCH` runs them on the extracted netlist at every corner.
 
 | bench | deck | analysis | figures |
 |---|---|---|---|
