@@ -29,6 +29,7 @@ if {[file readable signoff/pending]} {
 
 # run
 set outfile [file join $ngspice::root tests.out]
+file delete $outfile
 configure -verbose {start body error} -outfile $outfile
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 foreach file [lsort [glob -directory $here $pattern]] {

@@ -150,7 +150,7 @@ test divider-20 {the committed specification sizes to taps within 5 mV at tt} -b
 } -result {{1 2 4 8} {1 1 1} 1}
 
 test divider-21 {a specification whose only length passes the current target is refused} -body {
-    divider::size [spec::read tests/cases/spec_short_length.tcl] $table
+    divider::size [spec::parse [spec_with divider.lengths {{20}}] case] $table
 } -returnCodes error -match glob -result {divider: no length holds the current within 40 nA; the least is * at 20 um}
 
 # ============================================================================

@@ -18,3 +18,17 @@ proc with_pdk_root {value script} {
     set ::env(PDK_ROOT) $saved
     return -options $options $result
 }
+
+# Text of the committed specification with one key's line replaced, or
+# taken out when the value is empty.
+proc spec_with {key value} {
+    set channel [open [file join $::top spec wien_osc.tcl] r]
+    set text [read $channel]
+    close $channel
+    set line [expr {$value eq "" ? "" : [format "%-24s %s" $key $value]}]
+    set count [regsub -line "^[string map {. \\.} $key]\\s.*\$" $text $line edited]
+    if {$count != 1} {
+        error "spec_with: the specification has no line for $key"
+    }
+    return $edited
+}

@@ -8,19 +8,19 @@ test spec-1 {the committed specification reads} -body {
 } -result {1.2 {0.3 0.6 0.9} ihp-sg13g2}
 
 test spec-2 {a missing key fails, naming the key} -body {
-    spec::read tests/cases/spec_missing_unit_w.tcl
-} -returnCodes error -result {spec: tests/cases/spec_missing_unit_w.tcl has no key divider.unit_w}
+    spec::parse [spec_with divider.unit_w ""] case
+} -returnCodes error -result {spec: case has no key divider.unit_w}
 
 test spec-3 {a garbled value fails, naming the key} -body {
-    spec::read tests/cases/spec_garbled_target.tcl
-} -returnCodes error -result {spec: tests/cases/spec_garbled_target.tcl key divider.current_target has a garbled value '40n-9'}
+    spec::parse [spec_with divider.current_target 40n-9] case
+} -returnCodes error -result {spec: case key divider.current_target has a garbled value '40n-9'}
 
 test spec-4 {a wrong count of taps fails, naming the key} -body {
-    spec::read tests/cases/spec_short_taps.tcl
-} -returnCodes error -result {spec: tests/cases/spec_short_taps.tcl key divider.taps needs 3 value(s), not '0.3 0.6'}
+    spec::parse [spec_with divider.taps {{0.3 0.6}}] case
+} -returnCodes error -result {spec: case key divider.taps needs 3 value(s), not '0.3 0.6'}
 
 test spec-5 {a kit that alosize does not know fails} -body {
-    spec::read tests/cases/spec_nokit.tcl
+    spec::parse [spec_with kit nokit] case
 } -returnCodes error -result {spec: kit nokit is not supported (alosize knows ihp-sg13g2)}
 
 test spec-6 {a known kit that is not installed fails} -body {
@@ -28,11 +28,11 @@ test spec-6 {a known kit that is not installed fails} -body {
 } -returnCodes error -match glob -result {spec: kit ihp-sg13g2 is not installed under *}
 
 test spec-7 {an unknown key fails} -body {
-    spec::parse "[case_text ../../spec/wien_osc.tcl]\ndivider.extra 1\n" case
+    spec::parse "[spec_with supply 1.2]\ndivider.extra 1\n" case
 } -returnCodes error -result {spec: case has an unknown key divider.extra}
 
 test spec-8 {a key given twice fails} -body {
-    spec::parse "[case_text ../../spec/wien_osc.tcl]\nsupply 1.3\n" case
+    spec::parse "[spec_with supply 1.2]\nsupply 1.3\n" case
 } -returnCodes error -result {spec: case gives key supply twice}
 
 test spec-9 {a missing file fails} -body {
