@@ -47,3 +47,14 @@ test corners-9 {the bench is read without its title and end} -body {
 test corners-10 {a missing bench fails} -body {
     corners::bench bench/no_such.sp netlist/wien_ref.spice
 } -returnCodes error -result {corners: no bench at bench/no_such.sp}
+
+test corners-11 {the ref bench at one corner agrees with a run of the bare stack} -body {
+    set corner {process ff res bcs cap bcs temp 85 vdd 1.32}
+    set body [corners::bench bench/ref.sp netlist/wien_ref.spice]
+    set bench [ngspice::run corners_check $body $corners::figures -corner $corner]
+    set size [size::read build/size/wien_osc.tcl]
+    set stack [divider::point corners_stack [dict get $size ref.mult] [dict get $size ref.unit_w] \
+        [dict get $size ref.l] $corner]
+    list [expr {abs([dict get $bench tap_v] - [dict get $stack t1]) < 1e-4}] \
+        [expr {abs([dict get $bench i_ref_na] / ([dict get $stack i] * 1e9) - 1) < 0.01}]
+} -result {1 1}
