@@ -195,6 +195,26 @@ proc divider::point {name mult unit_w length corner} {
     return $values
 }
 
+# Drain current of each device of the stack alone at one weak-inversion bias,
+# as a share of the lowest device's current.
+proc divider::width_ratios {name mult unit_w length corner} {
+    set lines [list "vg g 0 0.1"]
+    set expect {}
+    for {set k 1} {$k <= 4} {incr k} {
+        set width [width $unit_w [lindex $mult [expr {$k - 1}]]]
+        lappend lines "vd$k d$k 0 0.3" "x$k d$k g 0 0 sg13_lv_nmos w=${width}u l=${length}u ng=1"
+    }
+    lappend lines ".control" "op"
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend lines "echo \"i$k = \$&i(vd$k)\""
+        lappend expect i$k
+    }
+    lappend lines ".endc"
+    set values [ngspice::run $name [join $lines "\n"] $expect -corner $corner]
+    set first [dict get $values i1]
+    return [lmap k {1 2 3 4} {expr {[dict get $values i$k] / $first}}]
+}
+
 # ============================================================================
 # Sizing
 # ============================================================================
@@ -242,6 +262,10 @@ proc divider::size {spec table} {
     check_budget $current $limit [dict get $hot name]
     lappend notes [format "the current at %s, %s, is within the limit of %s" \
         [dict get $hot name] [engineering $current A] [engineering $limit A]]
+
+    set ratios [width_ratios size_widths $mult $unit_w $length $design]
+    lappend notes [format "at VGS = 0.1 V and VDS = 0.3 V the four devices carry %s times the current of XM1" \
+        [join [lmap ratio $ratios {format %.2f $ratio}] " : "]]
 
     set widths [lmap m $mult {width $unit_w $m}]
     return [dict create mult $mult length $length widths $widths taps $taps \

@@ -179,3 +179,16 @@ test divider-23 {the MOS of a tile agrees with a transient charge measurement} -
     set ramp [dict get [ngspice::run tile_ramp $body c_ramp -corner $tt] c_ramp]
     expr {abs([dict get $tile c_mos] / $ramp - 1) < 0.03 ? "agrees" : "ac [dict get $tile c_mos], ramp $ramp"}
 } -result agrees
+
+test divider-24 {the width ratios agree with a swept run of the two lowest devices} -body {
+    set ratios [divider::width_ratios ratios_check {1 2 4 8} 0.15 45 $tt]
+    set body [join [list \
+        "vd1 d1 0 0.3" "vd2 d2 0 0.3" "vg g 0 0" \
+        "x1 d1 g 0 0 sg13_lv_nmos w=0.15u l=45u ng=1" \
+        "x2 d2 g 0 0 sg13_lv_nmos w=0.3u l=45u ng=1" \
+        ".control" "dc vg 0 0.1 0.05" \
+        "let share = i(vd2)\[2\] / i(vd1)\[2\]" \
+        "echo \"share = \$&share\"" ".endc"] "\n"]
+    set share [dict get [ngspice::run ratios_sweep $body share -corner $tt] share]
+    list [lindex $ratios 0] [expr {abs([lindex $ratios 1] / $share - 1) < 0.01}]
+} -result {1.0 1}
