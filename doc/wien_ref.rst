@@ -95,16 +95,22 @@ between TAP2 and the supplies (run: ``signoff run signoff/wien_osc.toml``).
 5 Results
 ---------
 
-The results below were measured on the extracted netlist by the runs named.
+The results below were measured by the runs named, on the extracted netlist
+unless the row says otherwise.
 
-==============================================  ===============================  ==============================
-figure                                          value                            run
-==============================================  ===============================  ==============================
-TAP1 at 1.2 V, six corners                      0.2892 V to 0.3126 V (ff_hot)    ``signoff run``
-branch current, six corners                     0.89 nA to 39.02 nA (ff_hot)     ``signoff run``
-TAP2 just after the supply ramp                 26 mV below to 14 mV above       ``make ramp``
-TAP1 at 1.2 V, every kit section, schematic     0.2801 V to 0.3188 V             ``make corners``
-==============================================  ===============================  ==============================
+==============================================  ==================================  ====================
+figure                                          value                               run
+==============================================  ==================================  ====================
+TAP1 at 1.2 V, six corners                      0.2892 V to 0.3126 V (ff_hot)       ``signoff run``
+branch current, six corners                     0.89 nA to 39.02 nA (ff_hot)        ``signoff run``
+TAP2 just after the supply ramp                 26 mV below to 14 mV above          ``make ramp``
+TAP1 at 1.2 V, every kit section, schematic     0.2801 V to 0.3188 V                ``make corners``
+TAP1 at tt, 20 mismatch samples                 0.2979 V to 0.3013 V, 1.1 mV rms    ``signoff sim``
+==============================================  ==================================  ====================
+
+The mismatch figures were made by
+``signoff sim signoff/wien_osc.toml ref --corner tt --samples 20`` on the
+extracted netlist.
 
 TAP1 moves by about 0.3 mV/K, because the width ratios set a step that grows
 with the thermal voltage. The least margin over all kit sections is 10 mV,
