@@ -6,6 +6,10 @@ import sys
 
 import klayout.db as db
 
+# ============================================================================
+# Kit layers and rules
+# ============================================================================
+
 GATPOLY  = (5, 0)
 NSD      = (7, 0)
 EXTBLOCK = (111, 0)
@@ -14,6 +18,10 @@ POLYRES  = (128, 0)
 # Rppd.d, Rhi.c, Rhi.e
 COVER_UM = 0.18
 
+
+# ============================================================================
+# Shapes
+# ============================================================================
 
 def load(path):
     layout = db.Layout()
@@ -25,6 +33,10 @@ def region(layout, cell, layer):
     index = layout.find_layer(*layer)
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
+
+# ============================================================================
+# Checks
+# ============================================================================
 
 def covers(layout, cell, layer, body):
     poly = (region(layout, cell, GATPOLY) + body).merged().interacting(body)
@@ -45,9 +57,15 @@ def changed(layout, cell, before):
                     ^ region(before, other, (number, datatype))).is_empty()]
 
 
+# ============================================================================
+# Main
+# ============================================================================
+
 def main(argv):
     layout = load(argv[1])
     before = load(argv[2]) if len(argv) > 2 else None
+
+    # resistor cells, not the top
     report = []
     for cell in layout.each_cell():
         body = region(layout, cell, POLYRES)

@@ -2,7 +2,8 @@
 # gds_fixup_resistors.tcl   rhigh, rppd and rsil for the fix-up tests
 # ----------------------------------------------------------------------------
 
-set folder build/test_runs/gds_fixup
+set folder      build/test_runs/gds_fixup
+set generators  {rhigh rppd rsil}
 
 # ----------------------------------------------------------------
 # Resistor cell from the kit's generator
@@ -11,7 +12,7 @@ set folder build/test_runs/gds_fixup
 proc resistor {generator} {
     load gds_fixup_$generator -silent
     box values 0 0 0 0
-    set parameters [dict merge [sg13g2::${generator}_defaults] {w 0.5 l 2 bar 0 doports 0}]
+    set parameters [dict merge [sg13g2::${generator}_defaults] {bar 0 doports 0}]
     sg13g2::${generator}_draw $parameters
     property library sg13g2
     property gencell $generator
@@ -26,13 +27,13 @@ drc off
 if {[catch {
     file mkdir $folder
 
-    # resistors apart
-    foreach generator {rhigh rppd rsil} {
+    # three resistors in a row
+    foreach generator $generators {
         resistor $generator
     }
     load gds_fixup_top -silent
     set x 0
-    foreach generator {rhigh rppd rsil} {
+    foreach generator $generators {
         box values ${x}um 0 ${x}um 0
         getcell gds_fixup_$generator child 0 0
         incr x 10
