@@ -154,6 +154,9 @@ proc ngspice::deck {body corner seed title} {
     if {[regexp -all -line {^\s*\.control\s*$} $body] != 1} {
         error "ngspice: the deck needs exactly one .control block"
     }
+    if {$seed ne "" && [dict size $corner] == 0} {
+        error "ngspice: a seed needs a corner"
+    }
     set header ""
     if {[dict size $corner]} {
         set header [header $corner $seed]

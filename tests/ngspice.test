@@ -72,3 +72,7 @@ test ngspice-11 {a deck without a .control block fails} -body {
 test ngspice-12 {a value printed twice fails} -body {
     ngspice::values "x = 1\nx = 2\n" x here
 } -returnCodes error -result {ngspice: run here: x is printed more than once}
+
+test ngspice-13 {a seed without a corner fails} -body {
+    ngspice::run runner_13 [deck_body deck_nmos.sp] i_d -seed 3
+} -returnCodes error -result {ngspice: a seed needs a corner}
