@@ -2,9 +2,8 @@
 # Makefile   flow of alosize from specification to extracted block
 # ----------------------------------------------------------------------------
 
-PYTHON_EXE ?= /opt/eda/bin/python3
-PDK_ROOT   ?= /opt/pdk
-MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
@@ -26,14 +25,14 @@ build/netlist/wien_ref.spice: build/size/wien_osc.tcl $(LIBS)
 
 layout: build/mag/wien_ref.mag
 build/mag/wien_ref.mag build/gds/wien_ref.raw.gds &: layout/wien_ref.tcl build/size/wien_osc.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wien_ref.tcl < /dev/null
+	./alosize layout --cell wien_ref
 
 gds: build/gds/wien_ref.gds
 build/gds/wien_ref.gds: build/gds/wien_ref.raw.gds layout/gds_fixup.py
-	$(PYTHON_EXE) layout/gds_fixup.py $< $@
+	./alosize gds --cell wien_ref
 
 extract: gds netlist
-	signoff extract $(CONFIG) wien_ref
+	./alosize extract --cell wien_ref
 
 # ============================================================================
 # Characterisation and checks

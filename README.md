@@ -44,9 +44,9 @@ The steps can also be run one at a time, as listed below.
 |---|---|---|
 | size | `./alosize size` | build/size/wien_osc.tcl, every device value with its derivation |
 | netlist | `./alosize netlist` | build/netlist/wien_ref.spice, equal to the committed netlist/wien_ref.spice |
-| layout | Magic on layout/wien_ref.tcl | build/mag/wien_ref.mag |
-| gds | `layout/gds_fixup.py` | build/gds/wien_ref.gds with the kit layers that Magic leaves out |
-| extract | `signoff extract signoff/wien_osc.toml wien_ref` | build/extracted/wien_ref.spice |
+| layout | `./alosize layout` | build/mag/wien_ref.mag, drawn by Magic from layout/wien_ref.tcl |
+| gds | `./alosize gds` | build/gds/wien_ref.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
+| extract | `./alosize extract` | build/extracted/wien_ref.spice, by `signoff extract` |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | ramp | `signoff sim signoff/wien_osc.toml ramp` | TAP2 just after a supply ramp, on the extracted netlist |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
