@@ -37,48 +37,6 @@ namespace eval wien_ref {
     variable inset    0.20
     variable grid     0.005
     variable pitch    0.02
-
-    variable sizekeys {ref.unit_w ref.l ref.mult ref.bypass.mos_w ref.bypass.mos_l
-                       ref.bypass.cap_w ref.bypass.cap_l ref.bypass.tiles}
-}
-
-# ----------------------------------------------------------------
-# Sizes from the sizing step
-# ----------------------------------------------------------------
-
-proc wien_ref::read_sizes {path} {
-    variable sizekeys
-    if {![file readable $path]} {
-        error "wien_ref: size file $path is missing or unreadable"
-    }
-    set reader [interp create -safe]
-    if {[catch {$reader invokehidden source $path} message]} {
-        interp delete $reader
-        error "wien_ref: $path could not be read: $message"
-    }
-    if {![$reader eval {info exists size}]} {
-        interp delete $reader
-        error "wien_ref: $path sets no variable size"
-    }
-    set size [$reader eval {set size}]
-    interp delete $reader
-    set sizes [dict create]
-    foreach key $sizekeys {
-        if {[catch {dict exists $size $key} found] || !$found} {
-            error "wien_ref: $path has no key $key"
-        }
-        set value [dict get $size $key]
-        foreach number $value {
-            if {![string is double -strict $number] || $number <= 0} {
-                error "wien_ref: $path gives $key the value '$value', not a positive number"
-            }
-        }
-        dict set sizes $key $value
-    }
-    if {[llength [dict get $sizes ref.mult]] != 4} {
-        error "wien_ref: ref.mult in $path must hold four multipliers"
-    }
-    return $sizes
 }
 
 # ----------------------------------------------------------------
@@ -629,7 +587,8 @@ proc wien_ref::write {} {
 
 drc off
 if {[catch {
-    wien_ref::build [wien_ref::read_sizes build/size/wien_osc.tcl]
+    source lib/size.tcl
+    wien_ref::build [size::read build/size/wien_osc.tcl]
     wien_ref::write
 } message]} {
     puts stderr $message

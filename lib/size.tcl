@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 package provide alosize::size 1.0
-package require alosize::divider
 
 namespace eval size {
     variable keys {
@@ -17,6 +16,7 @@ namespace eval size {
 # ============================================================================
 
 proc size::run {spec table} {
+    package require alosize::divider
     set stack [divider::size $spec $table]
     set bypass [divider::bypass $spec $table [limits::corners $table]]
     set size [dict create \
@@ -62,25 +62,42 @@ proc size::write {path size notes source} {
     close $channel
 }
 
+# Reads the size file in a safe interpreter. Every key is present, every
+# value a positive number, and the stack has four multipliers.
 proc size::read {path} {
     variable keys
     if {![file readable $path]} {
         error "size: no size file at $path (run alosize size)"
     }
-    set interp [interp create -safe]
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
+    set interp [interp create -safe]
+    set failed [catch {$interp eval $text} message]
+    if {!$failed} {
+        set failed [catch {$interp eval {set size}} message]
+        set size $message
+    }
+    interp delete $interp
+    if {$failed} {
         error "size: $path can't be read: $message"
     }
-    set size [$interp eval {set size}]
-    interp delete $interp
+    if {[catch {dict size $size}]} {
+        error "size: $path sets size to something that is not a dict"
+    }
     foreach key $keys {
         if {![dict exists $size $key]} {
             error "size: $path has no $key"
         }
+        set value [dict get $size $key]
+        foreach number $value {
+            if {![string is double -strict $number] || $number <= 0} {
+                error "size: $path gives $key the value '$value', not a positive number"
+            }
+        }
+    }
+    if {[llength [dict get $size ref.mult]] != 4} {
+        error "size: $path gives ref.mult [llength [dict get $size ref.mult]] multipliers, not 4"
     }
     return $size
 }

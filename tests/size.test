@@ -45,3 +45,21 @@ test size-6 {the committed netlist equals the one written from the size file} -b
     close $channel
     expr {$committed eq [netlist::wien_ref $size build/size/wien_osc.tcl]}
 } -result 1
+
+test size-7 {a size file with a value that is not a positive number fails} -body {
+    size::write build/test_runs/size_7/wien_osc.tcl [dict replace $sample ref.l -45] {} spec
+    size::read build/test_runs/size_7/wien_osc.tcl
+} -returnCodes error -result {size: build/test_runs/size_7/wien_osc.tcl gives ref.l the value '-45', not a positive number}
+
+test size-8 {a size file with three multipliers fails} -body {
+    size::write build/test_runs/size_8/wien_osc.tcl [dict replace $sample ref.mult {1 2 4}] {} spec
+    size::read build/test_runs/size_8/wien_osc.tcl
+} -returnCodes error -result {size: build/test_runs/size_8/wien_osc.tcl gives ref.mult 3 multipliers, not 4}
+
+test size-9 {a size file that sets no size fails} -body {
+    file mkdir build/test_runs/size_9
+    set channel [open build/test_runs/size_9/wien_osc.tcl w]
+    puts $channel "set sizes {}"
+    close $channel
+    size::read build/test_runs/size_9/wien_osc.tcl
+} -returnCodes error -match glob -result {size: build/test_runs/size_9/wien_osc.tcl can't be read: can't read "size"*}
