@@ -56,7 +56,8 @@ XM4     1.20       45                    TAP3, VDD
 ======  =========  ====================  ==========
 
 The widths are 1:2:4:8, and the taps are 0.2991, 0.6000 and 0.9012 V at tt
-and 1.2 V, with 13.1 nA in the branch. The current at ff_hot is 39.0 nA.
+and 1.2 V, and the current at ff_hot is 39.0 nA. The branch carries 13.1 nA
+at tt and 1.2 V (run: ``make corners``).
 
 Note that the narrow devices do not scale with width. At VGS = 0.1 V the
 0.3, 0.6 and 1.2 um devices carry 1.17, 1.84 and 3.59 times the current of the
