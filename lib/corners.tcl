@@ -17,8 +17,8 @@ namespace eval corners {
 # Runs
 # ============================================================================
 
-# The deck of a bench file, less its title line, with the cell included.
-proc corners::bench {path netlist} {
+# The deck of a bench file, less its title line, with the cells included.
+proc corners::bench {path netlists} {
     if {![file readable $path]} {
         error "corners: no bench at $path"
     }
@@ -26,7 +26,14 @@ proc corners::bench {path netlist} {
     set lines [split [read $channel] "\n"]
     close $channel
     set body [join [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\s*\.end\s*$}] "\n"]
-    return ".include [file normalize $netlist]\n$body"
+    set includes ""
+    foreach netlist $netlists {
+        if {![file readable $netlist]} {
+            error "corners: no netlist at $netlist"
+        }
+        append includes ".include [file normalize $netlist]\n"
+    }
+    return "$includes$body"
 }
 
 # Every combination of MOS, RES and CAP section, temperature and supply.

@@ -56,6 +56,55 @@ proc netlist::wien_ref {size source} {
     return [join $lines "\n"]
 }
 
+proc netlist::wien_bias {size source} {
+    set n  "w=[dict get $size bias.n_w]u l=[dict get $size bias.n_l]u ng=1"
+    set p  "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
+    set pr_w [dict get $size bias.pr_w]
+    set su "w=[dict get $size bias.su_w]u l=[dict get $size bias.su_l]u ng=1"
+    set cap [dict get $size bias.su_cap]
+
+    set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
+    lappend lines ".subckt wien_bias VDD VSS VBP PR_INN PR_VX" "" "* weak-inversion core, Rb in the source of the wide device"
+    lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
+    lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
+    lappend lines "XRB  NR  VSS VSS rhigh w=[dict get $size bias.rb_w]u l=[dict get $size bias.rb_l]u"
+    lappend lines "XMP1 VBN VBP VDD VDD sg13_lv_pmos $p"
+    lappend lines "XMP2 VBP VBP VDD VDD sg13_lv_pmos $p"
+    lappend lines "" "* pseudo-resistor bias outputs"
+    lappend lines "XMPI PR_INN VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_inn_l]u ng=1"
+    lappend lines "XMPV PR_VX  VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_vx_l]u ng=1"
+    lappend lines "" "* start-up: the capacitor lifts SU with the supply, MNK pulls VBP down"
+    lappend lines "* until the core runs and MNS discharges SU"
+    lappend lines "XMNS SU  VBN VSS VSS sg13_lv_nmos $n"
+    lappend lines "XMNK VBP SU  VSS VSS sg13_lv_nmos $su"
+    lappend lines "XCSU VDD SU cap_cmim w=${cap}u l=${cap}u"
+    lappend lines "" ".ends wien_bias" ""
+    return [join $lines "\n"]
+}
+
+proc netlist::wien_amp {size source} {
+    set tail   "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
+    set input  "w=[dict get $size amp.in_w]u l=[dict get $size amp.in_l]u ng=1"
+    set load   "w=[dict get $size amp.load_w]u l=[dict get $size amp.load_l]u ng=1"
+    set cc     [dict get $size amp.cc_side]
+
+    set lines [banner wien_amp "two-stage Miller amplifier of wien_osc" $source]
+    lappend lines ".subckt wien_amp VDD VSS INP INN OUT VBP" "" "* first stage, PMOS pair in its own n-well"
+    lappend lines "XMT  TAIL VBP VDD  VDD  sg13_lv_pmos $tail m=[dict get $size amp.tail_m]"
+    lappend lines "XM1  D1   INN TAIL TAIL sg13_lv_pmos $input"
+    lappend lines "XM2  D2   INP TAIL TAIL sg13_lv_pmos $input"
+    lappend lines "XM3  D1   D1  VSS  VSS  sg13_lv_nmos $load"
+    lappend lines "XM4  D2   D1  VSS  VSS  sg13_lv_nmos $load"
+    lappend lines "" "* second stage"
+    lappend lines "XM6  OUT  D2  VSS  VSS  sg13_lv_nmos $load m=[dict get $size amp.second_m]"
+    lappend lines "XM7  OUT  VBP VDD  VDD  sg13_lv_pmos $tail m=[dict get $size amp.source_m]"
+    lappend lines "" "* Miller capacitor and zero resistor"
+    lappend lines "XCC  D2   NZ  cap_cmim w=${cc}u l=${cc}u"
+    lappend lines "XRZ  NZ   OUT VSS rhigh w=[dict get $size amp.rz_w]u l=[dict get $size amp.rz_l]u"
+    lappend lines "" ".ends wien_amp" ""
+    return [join $lines "\n"]
+}
+
 proc netlist::write {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]

@@ -8,6 +8,11 @@ namespace eval size {
     variable keys {
         ref.unit_w ref.l ref.mult ref.widths
         ref.bypass.mos_w ref.bypass.mos_l ref.bypass.cap_w ref.bypass.cap_l ref.bypass.tiles
+        wien.r_w wien.r_l wien.c_side load.c2_side load.leg_side load.cb_side
+        bias.n_w bias.n_l bias.k bias.p_w bias.p_l bias.rb_w bias.rb_l
+        bias.pr_w bias.pr_inn_l bias.pr_vx_l bias.su_w bias.su_l bias.su_cap
+        amp.tail_m amp.source_m amp.second_m amp.in_w amp.in_l amp.load_w amp.load_l
+        amp.cc_side amp.rz_w amp.rz_l
     }
 }
 
@@ -17,8 +22,9 @@ namespace eval size {
 
 proc size::run {spec table} {
     package require alosize::divider
+    set corners [limits::corners $table]
     set stack [divider::size $spec $table]
-    set bypass [divider::bypass $spec $table [limits::corners $table]]
+    set bypass [divider::bypass $spec $table $corners]
     set size [dict create \
         ref.unit_w       [dict get $spec divider.unit_w] \
         ref.l            [dict get $stack length] \
@@ -30,6 +36,57 @@ proc size::run {spec table} {
         ref.bypass.cap_l [dict get $spec bypass.cap_l] \
         ref.bypass.tiles [dict get $bypass tiles]]
     set notes [list "divider stack" {*}[dict get $stack notes] "" "VCM bypass" {*}[dict get $bypass notes]]
+
+    # gm/ID tables
+    set lengths [dict get $spec gmid.lengths]
+    foreach key {bias.core_l bias.mirror_l amp.input_l amp.load_l} {
+        if {[dict get $spec $key] ni $lengths} {
+            error "size: $key of [dict get $spec $key] um is not a length of the gm/ID tables ($lengths)"
+        }
+    }
+    set tables [dict create]
+    foreach name $corners {
+        foreach device {nmos pmos} {
+            dict set tables $name $device \
+                [gmid::table [limits::corner $table $name] $device $lengths [dict get $spec gmid.step]]
+        }
+    }
+    set design [dict get $spec bias.design_corner]
+    set cold   [dict get $spec amp.headroom_corner]
+    lappend notes "" "gm/ID tables" [format "sg13_lv_nmos and sg13_lv_pmos at %s, L = %s um, VGS in steps of %g V, VDS = VDD/2" \
+        [join $corners ", "] [join $lengths ", "] [dict get $spec gmid.step]]
+    foreach device {nmos pmos} {
+        set peaks [lmap l $lengths {format %.1f [gmid::peak [dict get $tables $design $device] $l]}]
+        lappend notes [format "greatest gm/ID of sg13_lv_%s at %s: %s /V" $device $design [join $peaks " "]]
+    }
+
+    # Wien network
+    set wien [wien::size $spec [limits::corner $table $design]]
+    dict set size wien.r_w       [dict get $wien r_w]
+    dict set size wien.r_l       [dict get $wien r_l]
+    dict set size wien.c_side    [dict get $wien c_side]
+    dict set size load.c2_side   [dict get $wien c2_side]
+    dict set size load.leg_side  [dict get $wien leg_side]
+    dict set size load.cb_side   [dict get $wien cb_side]
+    lappend notes "" "Wien network" {*}[dict get $wien notes]
+
+    # bias cell
+    set bias [bias::size $spec $table $corners \
+        [dict get $tables $design nmos] [dict get $tables $design pmos]]
+    set size [dict merge $size [dict get $bias size]]
+    lappend notes "" "bias cell" {*}[dict get $bias notes]
+
+    # amplifier
+    set amp [amp::size $spec $table $size [dict get $tables $design nmos] [dict get $tables $design pmos] \
+        [dict get $tables $cold nmos] [dict get $tables $cold pmos] [dict get $spec bias.core_current]]
+    set size [dict merge $size [dict get $amp size]]
+    lappend notes "" "amplifier" {*}[dict get $amp notes]
+
+    # current budget
+    set limit [dict get [limits::spec $table supply_current] max]
+    lassign [amp::budget $spec $table $size $corners] rows faulted
+    lappend notes "" "current budget (static, divider, bias and amplifier as a follower at VCM)" \
+        {*}[amp::budget_notes $rows $faulted [dict get $spec amp.fault_corner] $limit]
     return [list $size $notes]
 }
 

@@ -24,6 +24,46 @@ namespace eval spec {
         bypass.mos_l            double  1
         bypass.cap_w            double  1
         bypass.cap_l            double  1
+        wien.freq               double  1
+        wien.r                  double  1
+        wien.rhigh_w            double  1
+        wien.paper_r            double  1
+        wien.paper_c            double  1
+        gain.c2                 double  1
+        gain.c_leg              double  1
+        gain.cb                 double  1
+        gmid.lengths            double  *
+        gmid.step               double  1
+        bias.design_corner      word    1
+        bias.core_current       double  1
+        bias.k                  integer 1
+        bias.core_l             double  1
+        bias.core_gm_id         double  1
+        bias.mirror_l           double  1
+        bias.mirror_gm_id       double  1
+        bias.rb_w               double  1
+        bias.pr_w               double  1
+        bias.pr_l_start         double  1
+        bias.pr_lengths         double  *
+        bias.pr_leg_ratio       double  1
+        bias.pr_margin          double  1
+        bias.startup_w          double  1
+        bias.startup_l          double  1
+        bias.startup_cap        double  1
+        amp.tail_current        double  1
+        amp.second_current      double  1
+        amp.gbw                 double  1
+        amp.input_l             double  1
+        amp.input_gm_id         double  1
+        amp.input_area_max      double  1
+        amp.load_l              double  1
+        amp.load_gm_id          double  1
+        amp.rz_gm               double  1
+        amp.rz_w                double  1
+        amp.headroom_corner     word    1
+        amp.fault_corner        word    1
+        amp.pm_min              double  1
+        bias.start_max_mv       double  1
     }
 }
 

@@ -21,3 +21,53 @@ bypass.mos_w             30
 bypass.mos_l             30
 bypass.cap_w             30
 bypass.cap_l             30
+
+# Wien network
+wien.freq                25e3
+wien.r                   2e6
+wien.rhigh_w             0.5
+wien.paper_r             1e6
+wien.paper_c             5.99e-12
+
+# gain network, planned load of the amplifier until its cell is sized
+gain.c2                  2e-12
+gain.c_leg               1e-12
+gain.cb                  10e-12
+
+# gm/ID tables
+gmid.lengths             {0.5 1 2 4 8}
+gmid.step                0.01
+
+# bias cell
+bias.design_corner       tt
+bias.core_current        30e-9
+bias.k                   4
+bias.core_l              4
+bias.core_gm_id          25
+bias.mirror_l            4
+bias.mirror_gm_id        22
+bias.rb_w                0.5
+bias.pr_w                0.15
+bias.pr_l_start          40
+bias.pr_lengths          {10 15 20 30 40 60 80 100 120 150 200 250 300 350 400 500}
+bias.pr_leg_ratio        30
+bias.pr_margin           1.2
+bias.startup_w           0.5
+bias.startup_l           1
+bias.startup_cap         10
+
+# amplifier
+amp.tail_current         180e-9
+amp.second_current       270e-9
+amp.gbw                  1e6
+amp.input_l              1
+amp.input_gm_id          27
+amp.input_area_max       10
+amp.load_l               4
+amp.load_gm_id           20
+amp.rz_gm                2
+amp.rz_w                 0.5
+amp.headroom_corner      ss_cold
+amp.fault_corner         ff_hot
+amp.pm_min               45
+bias.start_max_mv        5

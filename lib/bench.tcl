@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# bench.tcl   amp and bias benches over the corners
+# ----------------------------------------------------------------------------
+
+package provide alosize::bench 1.0
+package require alosize::ngspice
+package require alosize::corners
+
+namespace eval bench {
+    # deck, cells it instantiates, and the figures it prints
+    variable benches {
+        amp {
+            deck    bench/ac_amp.sp
+            cells   {wien_ref wien_bias wien_amp}
+            figures {gain_db gbw_khz ugf_khz pm_deg i_total_ua gm1_us tail_mv out_v}
+        }
+        bias {
+            deck    bench/tran_bias.sp
+            cells   {wien_bias}
+            figures {i_core_na i_bias_na i_pr_inn_pa i_pr_vx_pa vbp_v start_mv}
+        }
+    }
+
+    # load parameters of the amp bench and the size-file keys they follow
+    variable loads {
+        rs_l     wien.r_l
+        c_side   wien.c_side
+        leg_side load.leg_side
+        cb_side  load.cb_side
+    }
+}
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+proc bench::entry {name} {
+    variable benches
+    if {![dict exists $benches $name]} {
+        error "bench: no bench $name (known: [join [dict keys $benches] {, }])"
+    }
+    return [dict get $benches $name]
+}
+
+# One run of a bench at each corner on the netlists in a folder. Returns a
+# list of dicts, one a corner.
+proc bench::sweep {name table corners folder} {
+    set entry [entry $name]
+    set netlists [lmap cell [dict get $entry cells] {file join $folder $cell.spice}]
+    set body [corners::bench [dict get $entry deck] $netlists]
+    set rows {}
+    foreach corner $corners {
+        set values [ngspice::run bench_${name}_$corner $body [dict get $entry figures] \
+            -corner [limits::corner $table $corner] -title "$name bench"]
+        lappend rows [dict merge [dict create corner $corner] $values]
+    }
+    return $rows
+}
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+# Rows where a figure misses a design target; sense is min or max. Every
+# row must hold the figure as a number.
+proc bench::misses {rows figure sense target} {
+    if {$sense ni {min max}} {
+        error "bench: sense is min or max, not $sense"
+    }
+    if {![string is double -strict $target]} {
+        error "bench: target '$target' of $figure is not a number"
+    }
+    if {[llength $rows] == 0} {
+        error "bench: no rows to check $figure on"
+    }
+    set found {}
+    foreach row $rows {
+        if {![dict exists $row $figure]} {
+            error "bench: the row at [dict get $row corner] has no $figure"
+        }
+        set value [dict get $row $figure]
+        if {![string is double -strict $value]} {
+            error "bench: $figure '$value' at [dict get $row corner] is not a number"
+        }
+        if {($sense eq "min" && $value < $target) || ($sense eq "max" && $value > $target)} {
+            lappend found [format "%s = %s at %s, %s %s" $figure $value [dict get $row corner] \
+                [expr {$sense eq "min" ? "below" : "past"}] $target]
+        }
+    }
+    return $found
+}
+
+# The design targets of each bench, as {figure sense spec-key}.
+proc bench::targets {name} {
+    switch $name {
+        amp     { return {pm_deg min amp.pm_min} }
+        bias    { return {start_mv max bias.start_max_mv} }
+        default { error "bench: no targets for $name" }
+    }
+}
+
+proc bench::check {name rows spec} {
+    set found {}
+    foreach {figure sense key} [targets $name] {
+        lappend found {*}[misses $rows $figure $sense [dict get $spec $key]]
+    }
+    return $found
+}
+
+# The amp bench's load parameters must equal the size file.
+proc bench::check_loads {deck size} {
+    variable loads
+    if {![file readable $deck]} {
+        error "bench: no bench at $deck"
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+(.*)$} $text -> params]} {
+        error "bench: $deck has no .param line"
+    }
+    set found {}
+    foreach {param key} $loads {
+        if {![regexp "(?:^|\\s)$param=(\\S+)" $params -> value]} {
+            error "bench: $deck sets no $param"
+        }
+        if {![string is double -strict $value] || $value != [dict get $size $key]} {
+            lappend found "$param = $value in $deck, $key = [dict get $size $key] in the size file"
+        }
+    }
+    return $found
+}
+
+# ============================================================================
+# Report
+# ============================================================================
+
+proc bench::table {header rows} {
+    set widths {}
+    foreach column $header {
+        lappend widths [string length $column]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set format [join [lmap width $widths {format "%%-%ds" $width}] "  "]
+    set lines [list $rule [string trimright [format $format {*}$header]] $rule]
+    foreach row $rows {
+        lappend lines [string trimright [format $format {*}$row]]
+    }
+    lappend lines $rule ""
+    return $lines
+}
+
+proc bench::report {size amp bias budget faulted spec table command commit} {
+    set fault [dict get $spec amp.fault_corner]
+    set limit [dict get [limits::spec $table supply_current] max]
+    set lines [list \
+        ".. [string repeat - 74]" \
+        ".. amp_bias.rst   amplifier and bias over the six corners" \
+        ".. [string repeat - 74]" \
+        ".. Generated by alosize characterise; do not edit." \
+        "" \
+        "Amplifier and bias over the six corners" \
+        "=======================================" \
+        "" \
+        "The runs below were made on the schematic netlists of wien_ref, wien_bias" \
+        "and wien_amp at the six corners of the specification, by \`\`$command\`\`" \
+        "at commit $commit. The derivation of every value is in build/size/wien_osc.tcl." \
+        "" \
+        "1 Sized values" \
+        "--------------" \
+        "" \
+        "The devices of the two cells are listed below (W and L in um)." \
+        ""]
+    set devices [list \
+        [list "core NMOS (XMN1, XMN2, XMNS)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k], 1"] \
+        [list "PMOS mirror (XMP1, XMP2)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1"] \
+        [list "Rb (XRB)" rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] 1] \
+        [list "PR_INN output (XMPI)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_inn_l] 1] \
+        [list "PR_VX output (XMPV)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_vx_l] 1] \
+        [list "start-up kick (XMNK)" sg13_lv_nmos [dict get $size bias.su_w] [dict get $size bias.su_l] 1] \
+        [list "start-up capacitor (XCSU)" cap_cmim [dict get $size bias.su_cap] [dict get $size bias.su_cap] 1] \
+        [list "tail (XMT)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] [dict get $size amp.tail_m]] \
+        [list "input pair (XM1, XM2)" sg13_lv_pmos [dict get $size amp.in_w] [dict get $size amp.in_l] "1, 1"] \
+        [list "NMOS load (XM3, XM4)" sg13_lv_nmos [dict get $size amp.load_w] [dict get $size amp.load_l] "1, 1"] \
+        [list "second stage (XM6)" sg13_lv_nmos [dict get $size amp.load_w] [dict get $size amp.load_l] [dict get $size amp.second_m]] \
+        [list "second-stage source (XM7)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] [dict get $size amp.source_m]] \
+        [list "Miller capacitor (XCC)" cap_cmim [dict get $size amp.cc_side] [dict get $size amp.cc_side] 1] \
+        [list "zero resistor (XRZ)" rhigh [dict get $size amp.rz_w] [dict get $size amp.rz_l] 1]]
+    lappend lines {*}[table {device kind W L m} $devices]
+
+    lappend lines "2 Amplifier" "-----------" "" \
+        "The amp bench (bench/ac_amp.sp) drives the Wien network at its sized values and the" \
+        "planned gain network with INN at AC ground, and closes the loop at DC only." \
+        "GBW is the gain times the frequency at 10 kHz, and UGF is the unity-gain crossing." \
+        "Its results are listed below." ""
+    set rows {}
+    foreach row $amp {
+        lappend rows [list [dict get $row corner] [format %.1f [dict get $row gain_db]] \
+            [format %.0f [dict get $row gbw_khz]] [format %.0f [dict get $row ugf_khz]] \
+            [format %.1f [dict get $row pm_deg]] [format %.0f [dict get $row tail_mv]] \
+            [format %.3f [dict get $row out_v]] [format %.3f [dict get $row i_total_ua]]]
+    }
+    lappend lines {*}[table {corner "gain (dB)" "GBW (kHz)" "UGF (kHz)" "PM (deg)" "tail VSD (mV)" "OUT (V)" "IDD (uA)"} $rows]
+    set least [corners::extreme $amp pm_deg least]
+    lappend lines [format "The least phase margin is %.1f degrees, at %s, against the design target of %g degrees." \
+        [dict get $least pm_deg] [dict get $least corner] [dict get $spec amp.pm_min]] ""
+
+    lappend lines "3 Bias" "------" "" \
+        "The bias bench (bench/tran_bias.sp) gives the branch currents of a settled copy, with the" \
+        "outputs held at half the supply, and the VBP error of copies on supply ramps of 1 us," \
+        "10 us, 1 ms and 5 ms after 8 ms. Its results are listed below." ""
+    set rows {}
+    foreach row $bias {
+        set temp [dict get [limits::corner $table [dict get $row corner]] temp]
+        set ut [bias::thermal_voltage $temp]
+        lappend rows [list [dict get $row corner] [format %.2f [dict get $row i_core_na]] \
+            [format %.1f [dict get $row i_bias_na]] [format %.1f [dict get $row i_pr_inn_pa]] \
+            [format %.0f [expr {$ut / ([dict get $row i_pr_inn_pa] * 1e-12) / 1e6}]] \
+            [format %.0f [dict get $row i_pr_vx_pa]] \
+            [format %.1f [expr {$ut / ([dict get $row i_pr_vx_pa] * 1e-12) / 1e6}]] \
+            [format %.3f [dict get $row start_mv]]]
+    }
+    lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_INN (pA)" "Ut/I (MOhm)" "PR_VX (pA)" "Ut/I (MOhm)" "start (mV)"} $rows]
+    set worst [corners::extreme $bias start_mv greatest]
+    lappend lines [format "Every ramped copy reached the settled VBP within %.3f mV (greatest at %s), against the design target of %g mV." \
+        [dict get $worst start_mv] [dict get $worst corner] [dict get $spec bias.start_max_mv]] ""
+
+    lappend lines "4 Current budget" "----------------" "" \
+        "The static supply current of the divider, bias and amplifier as a follower at VCM is" \
+        "listed below, with the amplifier's share including its tail." ""
+    set rows {}
+    foreach row $budget {
+        lappend rows [list [dict get $row corner] [format %.1f [expr {[dict get $row i_ref] * 1e9}]] \
+            [format %.1f [expr {[dict get $row i_bias] * 1e9}]] [format %.1f [expr {[dict get $row i_tail] * 1e9}]] \
+            [format %.1f [expr {[dict get $row i_amp] * 1e9}]] [format %.1f [expr {[dict get $row i_total] * 1e9}]]]
+    }
+    lappend lines {*}[table {corner "divider (nA)" "bias (nA)" "tail (nA)" "amplifier (nA)" "total (nA)"} $rows]
+    foreach row $budget {
+        if {[dict get $row corner] eq $fault} {
+            set real [dict get $row i_total]
+        }
+    }
+    lappend lines [format "At %s the total is %.3f uA. With the tail mirror ratio doubled it is %.3f uA, %s the supply_current limit of %g uA." \
+        $fault [expr {$real * 1e6}] [expr {[dict get $faulted i_total] * 1e6}] \
+        [expr {[dict get $faulted i_total] * 1e6 > $limit ? "past" : "within"}] $limit] \
+        "These figures are static. The supply current while oscillating is the osc bench's, which is not built yet." ""
+    return [join $lines "\n"]
+}

@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# bias.tcl   sizing of the constant-gm bias cell
+# ----------------------------------------------------------------------------
+
+package provide alosize::bias 1.0
+package require alosize::ngspice
+package require alosize::gmid
+package require alosize::passive
+package require alosize::netlist
+
+namespace eval bias {
+    variable rounds    4
+    variable tolerance 0.02
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+}
+
+# ============================================================================
+# Hand formulas
+# ============================================================================
+
+proc bias::thermal_voltage {temp} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp + 273.15) / $charge}]
+}
+
+# Core current of the weak-inversion constant-gm cell with its resistor in
+# the source of the wide device and both bodies at VSS, I = n Ut ln(K) / Rb.
+# With n = 1 this is the bulk-referenced ideal.
+proc bias::core_current {k rb temp {n 1.0}} {
+    foreach {what value} [list "mirror ratio" $k resistance $rb "slope factor" $n] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "bias: $what '$value' is not a positive number"
+        }
+    }
+    if {$k <= 1} {
+        error "bias: the mirror ratio $k must exceed 1"
+    }
+    return [expr {$n * [thermal_voltage $temp] * log($k) / $rb}]
+}
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+# Operating point of the bias cell at one corner, with its outputs held at
+# half the supply. Extra lines may add devices on the VBP node, and probes
+# is a dict of more figures and their expressions.
+proc bias::op_run {name size corner {extra {}} {probes {}}} {
+    set vdd [dict get $corner vdd]
+    set lines [list [netlist::wien_bias $size alosize] \
+        "vdd vdd 0 {vdd}" \
+        "vpi pr_inn 0 {vdd/2}" \
+        "vpv pr_vx 0 {vdd/2}" \
+        "xb vdd 0 vbp pr_inn pr_vx wien_bias" \
+        {*}$extra \
+        [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] \
+        ".control" "op" \
+        "let i_core = @n.xb.xmn1.nsg13_lv_nmos\[ids\]" \
+        "let i_wide = @n.xb.xmn2.nsg13_lv_nmos\[ids\]" \
+        "let i_total = -i(vdd)" \
+        "let v_rb = v(xb.nr)" \
+        "echo \"i_core = \$&i_core\"" \
+        "echo \"i_wide = \$&i_wide\"" \
+        "echo \"i_total = \$&i_total\"" \
+        "let i_pr_inn = i(vpi)" \
+        "let i_pr_vx = i(vpv)" \
+        "echo \"i_pr_inn = \$&i_pr_inn\"" \
+        "echo \"i_pr_vx = \$&i_pr_vx\"" \
+        "echo \"v_rb = \$&v_rb\""]
+    dict for {figure expression} $probes {
+        lappend lines "let $figure = $expression" "echo \"$figure = \$&$figure\""
+    }
+    lappend lines ".endc"
+    set values [ngspice::run $name [join $lines "\n"] \
+        [list i_core i_wide i_total i_pr_inn i_pr_vx v_rb {*}[dict keys $probes]] -corner $corner]
+    check_started $values [dict get $corner name]
+    return $values
+}
+
+# The operating point must not be the cell's zero-current state.
+proc bias::check_started {values corner} {
+    set current [dict get $values i_core]
+    if {![string is double -strict $current] || $current < 1e-10} {
+        error "bias: the operating point at $corner has a core current of '$current' A, the zero-current state"
+    }
+}
+
+# ============================================================================
+# Picks
+# ============================================================================
+
+# The shortest length whose pseudo-resistance Ut/I is at least ratio times
+# margin times the reactance of its leg at every corner. Each entry is
+# {length {corner temp current cap_scale ...}}, the capacitance scaled to the
+# design corner.
+proc bias::pr_pick {entries leg_c freq ratio margin} {
+    if {[llength $entries] == 0} {
+        error "bias: no lengths to size the pseudo-resistor output from"
+    }
+    set chosen ""
+    foreach entry [lsort -real -index 0 $entries] {
+        lassign $entry length points
+        if {[llength $points] == 0 || [llength $points] % 4} {
+            error "bias: length $length has no whole set of corner points"
+        }
+        set holds 1
+        set least ""
+        foreach {name temp current cap_scale} $points {
+            foreach value [list $current $cap_scale] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "bias: corner $name at length $length has '$value', not a positive number"
+                }
+            }
+            set reactance [expr {1.0 / (2 * acos(-1) * $freq * $leg_c * $cap_scale)}]
+            set share [expr {[thermal_voltage $temp] / $current / $reactance}]
+            if {$least eq "" || $share < $least} {
+                set least $share
+                set binding $name
+            }
+            if {$share < $ratio * $margin} {
+                set holds 0
+            }
+        }
+        if {$holds} {
+            return [list $length $least $binding]
+        }
+    }
+    error [format "bias: no length up to %s um holds Ut/I at %g times the leg's reactance at every corner (at the longest, %.1f times at %s)" \
+        $length [expr {$ratio * $margin}] $least $binding]
+}
+
+# ============================================================================
+# Sizing
+# ============================================================================
+
+proc bias::size {spec table corners nmos pmos} {
+    set design [limits::corner $table [dict get $spec bias.design_corner]]
+    set temp   [dict get $design temp]
+    set ut     [thermal_voltage $temp]
+    set ib     [dict get $spec bias.core_current]
+    set k      [dict get $spec bias.k]
+    set n_l    [dict get $spec bias.core_l]
+    set p_l    [dict get $spec bias.mirror_l]
+    set gm_id  [dict get $spec bias.core_gm_id]
+    set notes  {}
+
+    # core and mirror units
+    set n_w [gmid::device_width $nmos $n_l $gm_id $ib]
+    set p_w [gmid::device_width $pmos $p_l [dict get $spec bias.mirror_gm_id] $ib]
+    lappend notes [format "core NMOS unit: gm/ID %g /V at %s gives W = %s um, L = %g um; the wide device is %d units" \
+        $gm_id [divider::engineering $ib A] $n_w $n_l $k]
+    lappend notes [format "PMOS mirror unit: gm/ID %g /V at %s gives W = %s um, L = %g um" \
+        [dict get $spec bias.mirror_gm_id] [divider::engineering $ib A] $p_w $p_l]
+
+    # resistor by hand, then by runs at the design corner
+    set n [expr {1.0 / ($gm_id * $ut)}]
+    set rb [expr {$n * $ut * log($k) / $ib}]
+    lappend notes [format "Rb = n Ut ln(K) / Ib = %.3g MOhm with n = 1/(Ut gm/ID) = %.3f (Ut ln(K) / Ib alone gives %.3g MOhm)" \
+        [expr {$rb / 1e6}] $n [expr {$ut * log($k) / $ib / 1e6}]]
+    set rb_w [dict get $spec bias.rb_w]
+    set rb_l [passive::rhigh_length size_bias_rb $rb $rb_w $design]
+
+    set size [dict create \
+        bias.n_w $n_w bias.n_l $n_l bias.k $k bias.p_w $p_w bias.p_l $p_l \
+        bias.rb_w $rb_w bias.rb_l $rb_l \
+        bias.pr_w [dict get $spec bias.pr_w] bias.pr_inn_l [dict get $spec bias.pr_l_start] \
+        bias.pr_vx_l [dict get $spec bias.pr_l_start] \
+        bias.su_w [dict get $spec bias.startup_w] bias.su_l [dict get $spec bias.startup_l] \
+        bias.su_cap [dict get $spec bias.startup_cap]]
+    lassign [trim_rb $size $ib $design] size current round
+    lappend notes [format "after %d run(s) at %s, Rb of l = %s um gives a core current of %s" \
+        $round [dict get $design name] [dict get $size bias.rb_l] [divider::engineering $current A]]
+
+    # scales of current and capacitance over the corners
+    set cap_tt [lindex [passive::cmim_run size_bias_cap_[dict get $design name] 30 $design] 0]
+    set entries {}
+    foreach name $corners {
+        set corner [limits::corner $table $name]
+        set values [op_run size_bias_$name $size $corner]
+        set cap [lindex [passive::cmim_run size_bias_cap_$name 30 $corner] 0]
+        set scale [expr {[dict get $values i_core] / $current}]
+        lappend entries [list $name [dict get $corner temp] $scale [expr {$cap / $cap_tt}]]
+        lappend notes [format "core current at %s: %s (%.2f of %s)" $name \
+            [divider::engineering [dict get $values i_core] A] $scale [dict get $design name]]
+    }
+
+    # pseudo-resistor outputs, every candidate length at every corner
+    set freq    [dict get $spec wien.freq]
+    set ratio   [dict get $spec bias.pr_leg_ratio]
+    set margin  [dict get $spec bias.pr_margin]
+    set lengths [dict get $spec bias.pr_lengths]
+    set points  [dict create]
+    foreach entry $entries {
+        lassign $entry name temp scale cap_scale
+        set currents [pr_currents size_bias_pr_$name $size [limits::corner $table $name] $lengths]
+        foreach length $lengths current $currents {
+            dict lappend points $length $name $temp $current $cap_scale
+        }
+    }
+    set candidates [lmap length $lengths {list $length [dict get $points $length]}]
+    set c_inn [expr {[dict get $spec gain.c2] + [dict get $spec gain.c_leg]}]
+    set c_vx  [expr {[dict get $spec gain.cb] + [dict get $spec gain.c_leg]}]
+    foreach {output leg_key label node_c} [list inn gain.c2 "C2, the INN leg" $c_inn vx gain.cb "Cb, the VX leg" $c_vx] {
+        set leg_c [dict get $spec $leg_key]
+        lassign [pr_pick $candidates $leg_c $freq $ratio $margin] length least binding
+        dict set size bias.pr_${output}_l $length
+        lappend notes [format "PR_[string toupper $output]: the shortest L = %g um (W = %g um) whose Ut/I is at least %g x %g times the reactance of %s (%g pF) at every corner; the least is %.1f times, at %s" \
+            $length [dict get $size bias.pr_w] $ratio $margin $label [expr {$leg_c * 1e12}] $least $binding]
+        foreach {name temp current cap_scale} [dict get $points $length] {
+            set resistance [expr {[thermal_voltage $temp] / $current}]
+            lappend notes [format "  %s: %s, Ut/I = %.3g MOhm, time constant with %g pF of node %.2f ms" \
+                $name [divider::engineering $current A] [expr {$resistance / 1e6}] \
+                [expr {$node_c * 1e12}] [expr {$resistance * $node_c * $cap_scale * 1e3}]]
+        }
+    }
+    return [dict create size $size current $current notes $notes]
+}
+
+# Scales the resistor length until the core current at the design corner lies
+# within the tolerance of the target, for a bounded count of runs.
+proc bias::trim_rb {size target corner} {
+    variable rounds
+    variable tolerance
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set current [dict get [op_run size_bias_rb_$round $size $corner] i_core]
+        if {abs($current / $target - 1) <= $tolerance} {
+            return [list $size $current $round]
+        }
+        dict set size bias.rb_l [passive::snap [expr {[dict get $size bias.rb_l] * $current / $target}]]
+    }
+    error "bias: the core current did not settle within [expr {$tolerance * 100}]% of\
+           [divider::engineering $target A] in $rounds runs (last [divider::engineering $current A])"
+}
+
+# Output current of a PMOS on VBP at each candidate length, in one run.
+proc bias::pr_currents {name size corner lengths} {
+    set w [dict get $size bias.pr_w]
+    set extra {}
+    set probes {}
+    set index 0
+    foreach length $lengths {
+        incr index
+        lappend extra "vo$index o$index 0 {vdd/2}" \
+            "xo$index o$index vbp vdd vdd sg13_lv_pmos w=${w}u l=${length}u ng=1"
+        dict set probes i_o$index "i(vo$index)"
+    }
+    set values [op_run $name $size $corner $extra $probes]
+    return [lmap key [dict keys $probes] {dict get $values $key}]
+}
