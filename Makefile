@@ -7,7 +7,7 @@ export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners ramp test signoff clean
+.PHONY: all size netlist layout gds extract corners characterise ramp test signoff clean
 
 all: extract
 
@@ -40,6 +40,9 @@ extract: gds netlist
 
 corners: build/size/wien_osc.tcl
 	./alosize corners --commit $$(git rev-parse --short HEAD)
+
+characterise: netlist
+	./alosize characterise --report doc/reports/amp_bias.rst --commit $$(git rev-parse --short HEAD)
 
 ramp: gds netlist
 	signoff sim $(CONFIG) ramp

@@ -62,6 +62,21 @@ proc amp::second_stage {options} {
     return $best
 }
 
+# Gate area of an input device, which must stay small because its gate
+# current flows into INN.
+proc amp::check_area {w l most} {
+    foreach value [list $w $l $most] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "amp: gate size '$value' is not a positive number"
+        }
+    }
+    set area [expr {$w * $l}]
+    if {$area > $most} {
+        error [format "amp: the input device of %s x %g um has %.4g um2 of gate, past %g um2" $w $l $area $most]
+    }
+    return $area
+}
+
 # Mirror multipliers of the tail and second stage from the core current. The
 # tail rounds up, so spare current goes to the first stage; the second-stage
 # NMOS keeps the current density of the load.
@@ -103,11 +118,7 @@ proc amp::size {spec table size nmos pmos nmos_cold pmos_cold ib} {
     set in_l  [dict get $spec amp.input_l]
     set in_gm [dict get $spec amp.input_gm_id]
     set in_w  [gmid::device_width $pmos $in_l $in_gm $half]
-    set area  [expr {$in_w * $in_l}]
-    if {$area > [dict get $spec amp.input_area_max]} {
-        error [format "amp: the input device of %s x %g um has %.3g um2 of gate, past %g um2" \
-            $in_w $in_l $area [dict get $spec amp.input_area_max]]
-    }
+    set area  [check_area $in_w $in_l [dict get $spec amp.input_area_max]]
     lappend notes [format "input pair: gm/ID %g /V at %s gives W = %s um, L = %g um (%.3g um2 of gate each)" \
         $in_gm [divider::engineering $half A] $in_w $in_l $area]
 

@@ -127,7 +127,7 @@ proc bias::pr_pick {entries leg_c freq ratio margin} {
             return [list $length $least $binding]
         }
     }
-    error [format "bias: no length up to %s um holds Ut/I at %g times the leg's reactance at every corner (at the longest, %.1f times at %s)" \
+    error [format "bias: no length up to %s um holds Ut/I at %g times the leg's reactance at every corner (at the longest, %.2f times at %s)" \
         $length [expr {$ratio * $margin}] $least $binding]
 }
 
@@ -228,7 +228,12 @@ proc bias::trim_rb {size target corner} {
         if {abs($current / $target - 1) <= $tolerance} {
             return [list $size $current $round]
         }
-        dict set size bias.rb_l [passive::snap [expr {[dict get $size bias.rb_l] * $current / $target}]]
+        set length [expr {[dict get $size bias.rb_l] * $current / $target}]
+        if {$length < 1} {
+            error [format "bias: the core current of %s would need Rb of l = %.3g um, under 1 um" \
+                [divider::engineering $target A] $length]
+        }
+        dict set size bias.rb_l [passive::snap $length]
     }
     error "bias: the core current did not settle within [expr {$tolerance * 100}]% of\
            [divider::engineering $target A] in $rounds runs (last [divider::engineering $current A])"

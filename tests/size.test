@@ -43,13 +43,15 @@ test size-5 {the netlist holds the stack in order and the tiles on each side} -b
         [regexp -all {XCBH\d+ TAP2 VDD cap_cmim} $text]
 } -result {1 1 6 3 3}
 
-test size-6 {the committed netlist equals the one written from the size file} -body {
+test size-6 {the committed netlists equal the ones written from the size file} -body {
     set size [size::read build/size/wien_osc.tcl]
-    set channel [open netlist/wien_ref.spice r]
-    set committed [read $channel]
-    close $channel
-    expr {$committed eq [netlist::wien_ref $size build/size/wien_osc.tcl]}
-} -result 1
+    lmap cell {wien_ref wien_bias wien_amp} {
+        set channel [open netlist/$cell.spice r]
+        set committed [read $channel]
+        close $channel
+        expr {$committed eq [netlist::$cell $size build/size/wien_osc.tcl]}
+    }
+} -result {1 1 1}
 
 test size-7 {a size file with a value that is not a positive number fails} -body {
     size::write build/test_runs/size_7/wien_osc.tcl [dict replace $sample ref.l -45] {} spec
