@@ -94,7 +94,8 @@ not built yet is marked as open, and its row stands in signoff/pending.
 -----------------------------
 
 A second reading of the plan and the specification gave two more cases, in
-which nothing was simulated. Both concern parts that are not built yet, and
+which nothing was simulated, and a later reading of the current budget gave
+R11. Both concern parts that are not built yet, and
 both hold for the plan as written. Each rule below is part of the part's
 description until the part is built, and its case stands in the reason of a
 row in signoff/pending.
@@ -135,6 +136,19 @@ row in signoff/pending.
        must fail when oscillation stops at either supply.
      - Not built yet. Listed in the rows of the calibrator and of the osc
        bench.
+   * - R11
+     - With a 300 nA second stage at tt, the total at ff_hot is 1.10 uA and
+       doubling the tail mirror ratio gives only 1.43 uA, so the fault
+       tail_mirror_doubled would pass supply_current.
+     - The sizing prints, beside the real total at ff_hot, the total with
+       the tail mirror ratio doubled, and spare current goes to the first
+       stage. If the doubled total can't pass 1.5 uA without raising the
+       real one, the fault is a listed miss and no current is spent on it.
+     - Built for the sizing. The tail rounds up to 6 mirror units (180 nA
+       at tt) and the second stage takes 9 (270 nA). The static total at
+       ff_hot is 1.253 uA, and a run with the tail mirror ratio doubled gives
+       1.677 uA (runs: ``make size`` and ``make characterise``, in
+       doc/reports/amp_bias.rst). The fault itself comes with the osc bench.
 
 3 Divider
 ---------
@@ -159,3 +173,31 @@ the run that made it.
    * - ``signoff run signoff/wien_osc.toml``
      - DRC, LVS and extraction of wien_ref, and the rows tap_voltage and
        reference_current on the extracted netlist at the six corners.
+
+4 Bias and amplifier
+--------------------
+
+The cells wien_bias and wien_amp are covered by the runs below, on their
+schematic netlists. Each figure names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make size``
+     - The sized values with their derivation, the headroom pick of the
+       second stage at ss_cold, the pseudo-resistor outputs against the
+       reactance of their legs at every corner, and the static current
+       budget at the six corners with the doubled-tail total at ff_hot.
+   * - ``make characterise`` (doc/reports/amp_bias.rst)
+     - Open-loop gain, GBW, unity-gain frequency and phase margin of the
+       amplifier with its loads at the six corners, the bias cell's branch
+       currents and its start from four supply ramps at the six corners, and
+       the current budget.
+   * - ``make test``
+     - The gm/ID tables against 1/(n Ut) and a direct run, Wien R and C and
+       the paper's pair against hand values, the core current against
+       n Ut ln(K) / Rb, the amplifier's GBW and gain against hand values
+       from its operating point, and the picks and checks of the sizing.

@@ -1,0 +1,98 @@
+.. ----------------------------------------------------------------------------
+.. wien_bias_amp.rst   design note of the bias and amplifier cells
+.. ----------------------------------------------------------------------------
+
+wien_bias and wien_amp
+======================
+
+1 Circuits
+----------
+
+wien_bias is a constant-gm cell in weak inversion. Two sg13_lv_nmos of one
+and K = 4 units share their gate VBN, an rhigh resistor Rb sits in the
+source of the wide device, and both bodies are at VSS. A 1:1 sg13_lv_pmos
+mirror closes the loop and gives the gate voltage VBP, from which the
+amplifier's tail and second-stage source are mirrored. Two long PMOS on VBP
+source the small currents of the pseudo-resistor bias of INN and VX.
+
+The start-up circuit draws no static current. A cap_cmim from VDD lifts
+node SU with the supply, and the NMOS on SU pulls VBP down until the core
+runs. The core's current then flows in a copy of the narrow NMOS, which
+discharges SU and turns the kick device off.
+
+wien_amp is a two-stage Miller amplifier. The PMOS input pair sits in its own
+n-well, tied to the tail, and loads into an NMOS mirror. The second stage is
+an NMOS common source with a PMOS mirror source, and the Miller capacitor
+runs from the first stage's output through an rhigh zero resistor to OUT.
+INP is the non-inverting input.
+
+The ports of the two cells are listed below.
+
+======  ========  ======  ===================================================
+cell    port      kind    function
+======  ========  ======  ===================================================
+both    VDD       supply  1.2 V nominal, 1.08 V to 1.32 V
+both    VSS       supply  ground
+both    VBP       bias    PMOS mirror gate, from wien_bias to wien_amp
+bias    PR_INN    output  sourced bias current of the INN pseudo-resistors
+bias    PR_VX     output  sourced bias current of the VX pseudo-resistor
+amp     INP       input   non-inverting input, from the Wien bridge
+amp     INN       input   inverting input, from the gain network
+amp     OUT       output  oscillator output
+======  ========  ======  ===================================================
+
+2 Sizing
+--------
+
+``make size`` sizes both cells at tt from the gm/ID tables of the kit's
+models, which it sweeps at the six corners of the specification and keeps in
+build/gmid/. Every value and its derivation is written to
+build/size/wien_osc.tcl, and ``make netlist`` writes the cells from it.
+
+Each device takes its width from a gm/ID target and its drain current at a
+length that the specification file gives. Rb starts from n Ut ln(K) / Ib and
+is then scaled by runs of the whole cell until the core current lies within
+2% of its 30 nA target. The mirror multipliers follow from the core current.
+The tail rounds up, so spare current goes to the first stage, and the second
+stage keeps the current density of the NMOS load, so the first stage has no
+systematic offset. Cc is gm1 / (2 pi GBW) for a GBW target of 1 MHz, and Rz
+is twice 1 / gm6, which places the zero in the left half-plane.
+
+The second stage is chosen by headroom at ss_cold. With VCM from the divider
+at that corner and VGS and VSG taken from the ss_cold tables, the input
+device has about 535 mV of headroom with an NMOS second stage and about
+286 mV with a PMOS one, and the tail about 23 mV more than 4 Ut
+(run: ``make size``).
+
+The length of each pseudo-resistor bias output is the shortest of a list
+whose Ut/I is at least 30 times the reactance of its leg at 25 kHz, with a
+margin of 1.2, at every corner. The legs are the planned C2 of 2 pF for INN
+and the planned Cb of 10 pF for VX, until the gain network is sized.
+
+3 Results
+---------
+
+The sized values, the amp and bias benches at the six corners and the
+current budget are in doc/reports/amp_bias.rst, by ``make characterise``.
+
+The amplifier keeps a phase margin of at least 45 degrees at every corner
+with its loads. The bias cell starts from supply ramps of 1 us to 5 ms at
+every corner. The static total at ff_hot stays within the supply_current
+limit, and the same total with the tail mirror ratio doubled passes it, so
+tail_mirror_doubled can be caught once the osc bench exists.
+
+4 Known limits
+--------------
+
+The narrow, long PMOS outputs do not track the core current. Their current
+rises by about 13 times from ss_cold to ff_hot, against about 5 times for the
+core, because of the narrow-width shift of the threshold voltage. With the
+30-times rule held at ff_hot, the INN time constant with 3 pF of node is
+about 4 ms at ss_cold, past the 1 ms rule (run: ``make size``). The core's own
+spread of Ut / I, about 3.3 to 1, is also wider than the window that the two
+rules leave with the planned capacitors, so the gain network must widen that
+window by its choice of capacitors.
+
+The core current follows n Ut ln(K) / Rb, with n of about 1.3 from the
+sub-threshold slope, rather than the bulk-referenced Ut ln(K) / Rb, which is
+about 34% low (tests sizing-13 and bias-ideal-formula of `make test`).
