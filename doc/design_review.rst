@@ -146,8 +146,8 @@ row in signoff/pending.
        real one, the fault is a listed miss and no current is spent on it.
      - Built for the sizing. The tail rounds up to 6 mirror units (180 nA
        at tt) and the second stage takes 9 (270 nA). The static total at
-       ff_hot is 1.253 uA, and a run with the tail mirror ratio doubled gives
-       1.677 uA (runs: ``make size`` and ``make characterise``, in
+       ff_hot is 1.220 uA, and a run with the tail mirror ratio doubled gives
+       1.628 uA (runs: ``make size`` and ``make characterise``, in
        doc/reports/amp_bias.rst). The fault itself comes with the osc bench.
 
 3 Divider
@@ -194,8 +194,8 @@ schematic netlists. Each figure names the run that made it.
    * - ``make characterise`` (doc/reports/amp_bias.rst)
      - Open-loop gain, GBW, unity-gain frequency and phase margin of the
        amplifier with its loads at the six corners, the bias cell's branch
-       currents and its start from four supply ramps at the six corners, and
-       the current budget.
+       currents and its start from four supply ramps and from the
+       zero-current state at the six corners, and the current budget.
    * - ``make test``
      - The gm/ID tables against 1/(n Ut) and a direct run, Wien R and C and
        the paper's pair against hand values, the core current against

@@ -15,10 +15,14 @@ mirror closes the loop and gives the gate voltage VBP, from which the
 amplifier's tail and second-stage source are mirrored. Two long PMOS on VBP
 source the small currents of the pseudo-resistor bias of INN and VX.
 
-The start-up circuit draws no static current. A cap_cmim from VDD lifts
-node SU with the supply, and the NMOS on SU pulls VBP down until the core
-runs. The core's current then flows in a copy of the narrow NMOS, which
-discharges SU and turns the kick device off.
+The start-up circuit works from the zero-current state on a steady supply
+as well as from a ramp. The NMOS MSL, with its gate on TAP1 of the divider,
+is the divider's bottom device four times longer, and holds node SU low with
+about a quarter of the divider current. While SU is low, an inverter turns
+the NMOS MNK on, which pulls VBP down until the core runs. The PMOS MSP on
+VBP then lifts SU, and MNK turns off. MSL's current, about 4 nA at tt and
+11 nA at ff_hot, is the start-up circuit's only static current
+(run: ``make size``).
 
 wien_amp is a two-stage Miller amplifier. The PMOS input pair sits in its own
 n-well, tied to the tail, and loads into an NMOS mirror. The second stage is
@@ -34,6 +38,7 @@ cell    port      kind    function
 both    VDD       supply  1.2 V nominal, 1.08 V to 1.32 V
 both    VSS       supply  ground
 both    VBP       bias    PMOS mirror gate, from wien_bias to wien_amp
+bias    TAP1      input   lowest divider tap, gate of the start-up hold device
 bias    PR_INN    output  sourced bias current of the INN pseudo-resistors
 bias    PR_VX     output  sourced bias current of the VX pseudo-resistor
 amp     INP       input   non-inverting input, from the Wien bridge
@@ -76,8 +81,8 @@ The sized values, the amp and bias benches at the six corners and the
 current budget are in doc/reports/amp_bias.rst, by ``make characterise``.
 
 The amplifier keeps a phase margin of at least 45 degrees at every corner
-with its loads. The bias cell starts from supply ramps of 1 us to 5 ms at
-every corner. The static total at ff_hot stays within the supply_current
+with its loads. The bias cell starts from supply ramps of 1 us to 5 ms and
+from the zero-current state at every corner. The static total at ff_hot stays within the supply_current
 limit, and the same total with the tail mirror ratio doubled passes it, so
 tail_mirror_doubled can be caught once the osc bench exists.
 
@@ -89,9 +94,13 @@ rises by about 13 times from ss_cold to ff_hot, against about 5 times for the
 core, because of the narrow-width shift of the threshold voltage. With the
 30-times rule held at ff_hot, the INN time constant with 3 pF of node is
 about 4 ms at ss_cold, past the 1 ms rule (run: ``make size``). The core's own
-spread of Ut / I, about 3.3 to 1, is also wider than the window that the two
+spread of Ut / I, about 3.2 to 1 from ss_cold to ff_hot, is also wider than the window that the two
 rules leave with the planned capacitors, so the gain network must widen that
 window by its choice of capacitors.
+
+At tt the cell leaves the zero-current state in ngspice even without MNK, so
+only the bias bench at ss_cold shows that the start-up circuit is needed
+(tests bench-24 and bench-no-startup of ``make test``).
 
 The core current follows n Ut ln(K) / Rb, with n of about 1.3 from the
 sub-threshold slope, rather than the bulk-referenced Ut ln(K) / Rb, which is

@@ -16,7 +16,7 @@ namespace eval bench {
         }
         bias {
             deck    bench/tran_bias.sp
-            cells   {wien_bias}
+            cells   {wien_ref wien_bias}
             figures {i_core_na i_bias_na i_pr_inn_pa i_pr_vx_pa vbp_v start_mv}
         }
     }
@@ -179,13 +179,14 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
         "The devices of the two cells are listed below (W and L in um)." \
         ""]
     set devices [list \
-        [list "core NMOS (XMN1, XMN2, XMNS)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k], 1"] \
-        [list "PMOS mirror (XMP1, XMP2)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1"] \
+        [list "core NMOS (XMN1, XMN2)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k]"] \
+        [list "PMOS mirror (XMP1, XMP2, XMSP)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1, 1"] \
         [list "Rb (XRB)" rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] 1] \
         [list "PR_INN output (XMPI)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_inn_l] 1] \
         [list "PR_VX output (XMPV)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_vx_l] 1] \
+        [list "start-up hold (XMSL)" sg13_lv_nmos [dict get $size ref.unit_w] [dict get $size bias.su_leak_l] 1] \
+        [list "start-up inverter (XMIP, XMIN)" "sg13_lv_pmos, nmos" [dict get $size bias.su_inv_w] [dict get $size bias.su_inv_l] "1, 1"] \
         [list "start-up kick (XMNK)" sg13_lv_nmos [dict get $size bias.su_w] [dict get $size bias.su_l] 1] \
-        [list "start-up capacitor (XCSU)" cap_cmim [dict get $size bias.su_cap] [dict get $size bias.su_cap] 1] \
         [list "tail (XMT)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] [dict get $size amp.tail_m]] \
         [list "input pair (XM1, XM2)" sg13_lv_pmos [dict get $size amp.in_w] [dict get $size amp.in_l] "1, 1"] \
         [list "NMOS load (XM3, XM4)" sg13_lv_nmos [dict get $size amp.load_w] [dict get $size amp.load_l] "1, 1"] \
@@ -214,8 +215,9 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
 
     lappend lines "3 Bias" "------" "" \
         "The bias bench (bench/tran_bias.sp) gives the branch currents of a settled copy, with the" \
-        "outputs held at half the supply, and the VBP error of copies on supply ramps of 1 us," \
-        "10 us, 1 ms and 5 ms after 8 ms. Its results are listed below." ""
+        "outputs held at half the supply, and the greatest VBP error after 8 ms of copies on supply" \
+        "ramps of 1 us, 10 us, 1 ms and 5 ms and of a copy held in the zero-current state at the" \
+        "start on a steady supply. Its results are listed below." ""
     set rows {}
     foreach row $bias {
         set temp [dict get [limits::corner $table [dict get $row corner]] temp]
@@ -229,7 +231,7 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
     }
     lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_INN (pA)" "Ut/I (MOhm)" "PR_VX (pA)" "Ut/I (MOhm)" "start (mV)"} $rows]
     set worst [corners::extreme $bias start_mv greatest]
-    lappend lines [format "Every ramped copy reached the settled VBP within %.3f mV (greatest at %s), against the design target of %g mV." \
+    lappend lines [format "Every copy reached the settled VBP within %.3f mV (greatest at %s), against the design target of %g mV." \
         [dict get $worst start_mv] [dict get $worst corner] [dict get $spec bias.start_max_mv]] ""
 
     lappend lines "4 Current budget" "----------------" "" \

@@ -49,11 +49,13 @@ proc bias::core_current {k rb temp {n 1.0}} {
 # is a dict of more figures and their expressions.
 proc bias::op_run {name size corner {extra {}} {probes {}}} {
     set vdd [dict get $corner vdd]
-    set lines [list [netlist::wien_bias $size alosize] \
+    set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
         "vdd vdd 0 {vdd}" \
+        "vref vref 0 {vdd}" \
+        "xref vref 0 tap1 tap2 tap3 wien_ref" \
         "vpi pr_inn 0 {vdd/2}" \
         "vpv pr_vx 0 {vdd/2}" \
-        "xb vdd 0 vbp pr_inn pr_vx wien_bias" \
+        "xb vdd 0 tap1 vbp pr_inn pr_vx wien_bias" \
         {*}$extra \
         [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] \
         ".control" "op" \
@@ -61,6 +63,8 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "let i_wide = @n.xb.xmn2.nsg13_lv_nmos\[ids\]" \
         "let i_total = -i(vdd)" \
         "let v_rb = v(xb.nr)" \
+        "let i_hold = @n.xb.xmsl.nsg13_lv_nmos\[ids\]" \
+        "echo \"i_hold = \$&i_hold\"" \
         "echo \"i_core = \$&i_core\"" \
         "echo \"i_wide = \$&i_wide\"" \
         "echo \"i_total = \$&i_total\"" \
@@ -74,7 +78,7 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
     }
     lappend lines ".endc"
     set values [ngspice::run $name [join $lines "\n"] \
-        [list i_core i_wide i_total i_pr_inn i_pr_vx v_rb {*}[dict keys $probes]] -corner $corner]
+        [list i_core i_wide i_total i_pr_inn i_pr_vx v_rb i_hold {*}[dict keys $probes]] -corner $corner]
     check_started $values [dict get $corner name]
     return $values
 }
@@ -135,7 +139,7 @@ proc bias::pr_pick {entries leg_c freq ratio margin} {
 # Sizing
 # ============================================================================
 
-proc bias::size {spec table corners nmos pmos} {
+proc bias::size {spec table corners nmos pmos ref} {
     set design [limits::corner $table [dict get $spec bias.design_corner]]
     set temp   [dict get $design temp]
     set ut     [thermal_voltage $temp]
@@ -162,13 +166,16 @@ proc bias::size {spec table corners nmos pmos} {
     set rb_w [dict get $spec bias.rb_w]
     set rb_l [passive::rhigh_length size_bias_rb $rb $rb_w $design]
 
-    set size [dict create \
+    set size [dict merge $ref [dict create \
         bias.n_w $n_w bias.n_l $n_l bias.k $k bias.p_w $p_w bias.p_l $p_l \
         bias.rb_w $rb_w bias.rb_l $rb_l \
         bias.pr_w [dict get $spec bias.pr_w] bias.pr_inn_l [dict get $spec bias.pr_l_start] \
         bias.pr_vx_l [dict get $spec bias.pr_l_start] \
         bias.su_w [dict get $spec bias.startup_w] bias.su_l [dict get $spec bias.startup_l] \
-        bias.su_cap [dict get $spec bias.startup_cap]]
+        bias.su_leak_l [passive::snap [expr {[dict get $spec bias.startup_leak_ratio] * [dict get $ref ref.l]}]] \
+        bias.su_inv_w [dict get $spec bias.startup_inv_w] bias.su_inv_l [dict get $spec bias.startup_inv_l]]]
+    lappend notes [format "start-up: MSL on TAP1 is the divider's bottom device %g times longer (L = %s um), so it holds SU low with a fraction of the divider current until MSP on VBP lifts it" \
+        [dict get $spec bias.startup_leak_ratio] [dict get $size bias.su_leak_l]]
     lassign [trim_rb $size $ib $design] size current round
     lappend notes [format "after %d run(s) at %s, Rb of l = %s um gives a core current of %s" \
         $round [dict get $design name] [dict get $size bias.rb_l] [divider::engineering $current A]]
@@ -182,8 +189,9 @@ proc bias::size {spec table corners nmos pmos} {
         set cap [lindex [passive::cmim_run size_bias_cap_$name 30 $corner] 0]
         set scale [expr {[dict get $values i_core] / $current}]
         lappend entries [list $name [dict get $corner temp] $scale [expr {$cap / $cap_tt}]]
-        lappend notes [format "core current at %s: %s (%.2f of %s)" $name \
-            [divider::engineering [dict get $values i_core] A] $scale [dict get $design name]]
+        lappend notes [format "core current at %s: %s (%.2f of %s); start-up hold current %s" $name \
+            [divider::engineering [dict get $values i_core] A] $scale [dict get $design name] \
+            [divider::engineering [dict get $values i_hold] A]]
     }
 
     # pseudo-resistor outputs, every candidate length at every corner

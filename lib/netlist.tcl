@@ -61,10 +61,10 @@ proc netlist::wien_bias {size source} {
     set p  "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
     set pr_w [dict get $size bias.pr_w]
     set su "w=[dict get $size bias.su_w]u l=[dict get $size bias.su_l]u ng=1"
-    set cap [dict get $size bias.su_cap]
+    set inv "w=[dict get $size bias.su_inv_w]u l=[dict get $size bias.su_inv_l]u ng=1"
 
     set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
-    lappend lines ".subckt wien_bias VDD VSS VBP PR_INN PR_VX" "" "* weak-inversion core, Rb in the source of the wide device"
+    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_VX" "" "* weak-inversion core, Rb in the source of the wide device"
     lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
     lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
     lappend lines "XRB  NR  VSS VSS rhigh w=[dict get $size bias.rb_w]u l=[dict get $size bias.rb_l]u"
@@ -73,11 +73,14 @@ proc netlist::wien_bias {size source} {
     lappend lines "" "* pseudo-resistor bias outputs"
     lappend lines "XMPI PR_INN VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_inn_l]u ng=1"
     lappend lines "XMPV PR_VX  VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_vx_l]u ng=1"
-    lappend lines "" "* start-up: the capacitor lifts SU with the supply, MNK pulls VBP down"
-    lappend lines "* until the core runs and MNS discharges SU"
-    lappend lines "XMNS SU  VBN VSS VSS sg13_lv_nmos $n"
-    lappend lines "XMNK VBP SU  VSS VSS sg13_lv_nmos $su"
-    lappend lines "XCSU VDD SU cap_cmim w=${cap}u l=${cap}u"
+    lappend lines "" "* start-up: in the zero-current state the divider-biased MSL holds SU low,"
+    lappend lines "* and the inverter turns MNK on to pull VBP down; once the core runs, MSP"
+    lappend lines "* lifts SU and MNK turns off"
+    lappend lines "XMSP SU  VBP  VDD VDD sg13_lv_pmos $p"
+    lappend lines "XMSL SU  TAP1 VSS VSS sg13_lv_nmos w=[dict get $size ref.unit_w]u l=[dict get $size bias.su_leak_l]u ng=1"
+    lappend lines "XMIP SUB SU   VDD VDD sg13_lv_pmos $inv"
+    lappend lines "XMIN SUB SU   VSS VSS sg13_lv_nmos $inv"
+    lappend lines "XMNK VBP SUB  VSS VSS sg13_lv_nmos $su"
     lappend lines "" ".ends wien_bias" ""
     return [join $lines "\n"]
 }

@@ -10,7 +10,7 @@ namespace eval size {
         ref.bypass.mos_w ref.bypass.mos_l ref.bypass.cap_w ref.bypass.cap_l ref.bypass.tiles
         wien.r_w wien.r_l wien.c_side load.c2_side load.leg_side load.cb_side
         bias.n_w bias.n_l bias.k bias.p_w bias.p_l bias.rb_w bias.rb_l
-        bias.pr_w bias.pr_inn_l bias.pr_vx_l bias.su_w bias.su_l bias.su_cap
+        bias.pr_w bias.pr_inn_l bias.pr_vx_l bias.su_w bias.su_l bias.su_leak_l bias.su_inv_w bias.su_inv_l
         amp.tail_m amp.source_m amp.second_m amp.in_w amp.in_l amp.load_w amp.load_l
         amp.cc_side amp.rz_w amp.rz_l
     }
@@ -72,7 +72,7 @@ proc size::run {spec table} {
 
     # bias cell
     set bias [bias::size $spec $table $corners \
-        [dict get $tables $design nmos] [dict get $tables $design pmos]]
+        [dict get $tables $design nmos] [dict get $tables $design pmos] $size]
     set size [dict merge $size [dict get $bias size]]
     lappend notes "" "bias cell" {*}[dict get $bias notes]
 

@@ -49,7 +49,9 @@ namespace eval spec {
         bias.pr_margin          double  1
         bias.startup_w          double  1
         bias.startup_l          double  1
-        bias.startup_cap        double  1
+        bias.startup_leak_ratio double  1
+        bias.startup_inv_w      double  1
+        bias.startup_inv_l      double  1
         amp.tail_current        double  1
         amp.second_current      double  1
         amp.gbw                 double  1

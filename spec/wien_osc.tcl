@@ -52,9 +52,11 @@ bias.pr_l_start          40
 bias.pr_lengths          {10 15 20 30 40 60 80 100 120 150 200 250 300 350 400 500}
 bias.pr_leg_ratio        30
 bias.pr_margin           1.2
-bias.startup_w           0.5
-bias.startup_l           1
-bias.startup_cap         10
+bias.startup_w           0.15
+bias.startup_l           2
+bias.startup_leak_ratio  4
+bias.startup_inv_w       0.15
+bias.startup_inv_l       1
 
 # amplifier
 amp.tail_current         180e-9

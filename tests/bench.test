@@ -169,29 +169,42 @@ test bench-22 {the DC gain agrees with gm / gds of the two stages at tt} -body {
     expr {abs([dict get $bench_amp gain_db] - $hand) < 3 ? "agrees" : "bench [dict get $bench_amp gain_db] dB, hand $hand dB"}
 } -result agrees
 
-# A copy of the netlists whose bias cell has no start-up capacitor and no
-# kick device.
+# A copy of the netlists whose bias cell has no kick device, the only device
+# that can pull VBP out of the zero-current state.
 proc bench_no_startup {} {
     set folder [file join build test_runs bench_no_startup]
     foreach cell {wien_ref wien_amp} {
         bench_copy bench_no_startup $cell.spice [bench_text netlist/$cell.spice]
     }
-    set text [regsub -all -line {^X(CSU|MNK)\s.*\n} [bench_text netlist/wien_bias.spice] ""]
+    set text [regsub -all -line {^XMNK\s.*\n} [bench_text netlist/wien_bias.spice] ""]
     bench_copy bench_no_startup wien_bias.spice $text
     return $folder
 }
 
-# In ngspice the ramped copies settle on the same VBP without XCSU and XMNK
-# too (start_mv of 0.0001 mV at tt), so this case fails.
+# At tt the copy held in the zero-current state leaves it in ngspice without
+# the kick device too, so this case fails.
 test bench-no-startup {the bias bench catches a cell without its start-up} -body {
     set folder [bench_no_startup]
-    set devices [regexp -all -line {^X(CSU|MNK)\s} [bench_text [file join $folder wien_bias.spice]]]
+    set devices [regexp -all -line {^XMNK\s} [bench_text [file join $folder wien_bias.spice]]]
     set row [lindex [bench::sweep bias $bench_table {tt} $folder] 0]
     list $devices [expr {[dict get $row start_mv] > [dict get $bench_spec bias.start_max_mv] ? "caught" : "start_mv [dict get $row start_mv]"}]
 } -result {0 caught}
 
-test bench-23 {the cell current is the two core branches and the two outputs at tt} -body {
+test bench-24 {the bias bench catches a cell without its start-up at ss_cold} -body {
+    set folder [bench_no_startup]
+    set row [lindex [bench::sweep bias $bench_table {ss_cold} $folder] 0]
+    expr {[dict get $row start_mv] > [dict get $bench_spec bias.start_max_mv] ? "caught" : "start_mv [dict get $row start_mv]"}
+} -result caught
+
+# The start-up hold device is the divider's bottom device at the same gate
+# voltage and four times its length, so it carries about a quarter of the
+# divider current.
+test bench-23 {the cell current is the two core branches, the two outputs and the start-up hold at tt} -body {
+    set tt [limits::corner $bench_table tt]
     set row [lindex [bench::sweep bias $bench_table {tt} netlist] 0]
-    set hand [expr {2 * [dict get $row i_core_na] + ([dict get $row i_pr_inn_pa] + [dict get $row i_pr_vx_pa]) * 1e-3}]
+    set divider [dict get [ngspice::run bench_23_ref [corners::bench bench/ref.sp netlist/wien_ref.spice] \
+        i_ref_na -corner $tt] i_ref_na]
+    set hold [expr {$divider / [dict get $bench_spec bias.startup_leak_ratio]}]
+    set hand [expr {2 * [dict get $row i_core_na] + ([dict get $row i_pr_inn_pa] + [dict get $row i_pr_vx_pa]) * 1e-3 + $hold}]
     expr {abs([dict get $row i_bias_na] / $hand - 1) < 0.03 ? "agrees" : "bench [dict get $row i_bias_na] nA, hand $hand nA"}
 } -result agrees

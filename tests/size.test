@@ -8,7 +8,8 @@ set sample {
     ref.bypass.tiles 3
     wien.r_w 0.5 wien.r_l 600 wien.c_side 46 load.c2_side 36 load.leg_side 26 load.cb_side 82
     bias.n_w 0.4 bias.n_l 4 bias.k 4 bias.p_w 0.8 bias.p_l 4 bias.rb_w 0.5 bias.rb_l 550
-    bias.pr_w 0.15 bias.pr_inn_l 350 bias.pr_vx_l 80 bias.su_w 0.5 bias.su_l 1 bias.su_cap 10
+    bias.pr_w 0.15 bias.pr_inn_l 350 bias.pr_vx_l 80 bias.su_w 0.15 bias.su_l 2 bias.su_leak_l 180
+    bias.su_inv_w 0.15 bias.su_inv_l 1
     amp.tail_m 6 amp.source_m 9 amp.second_m 3 amp.in_w 1.7 amp.in_l 1 amp.load_w 0.5
     amp.load_l 4 amp.cc_side 16 amp.rz_w 0.5 amp.rz_l 114
 }
