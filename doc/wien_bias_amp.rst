@@ -69,6 +69,13 @@ device has about 535 mV of headroom with an NMOS second stage and about
 286 mV with a PMOS one, and the tail about 23 mV more than 4 Ut
 (run: ``make size``).
 
+The second stage must source the peak current of its load, the Wien network
+at its sized values and the planned gain network, at an output amplitude of
+0.3 V. At every corner its mirror current exceeds that peak, by the least
+ratio of 1.34 at ss_cold (run: ``make size``). The NMOS sinks by its gate
+drive, which the bias does not bound, and the transient check of both
+directions belongs to the osc bench.
+
 The length of each pseudo-resistor bias output is the shortest of a list
 whose Ut/I is at least 30 times the reactance of its leg at 25 kHz, with a
 margin of 1.2, at every corner. The legs are the planned C2 of 2 pF for INN

@@ -250,3 +250,75 @@ proc amp::budget_notes {rows faulted fault limit} {
     }
     return $notes
 }
+
+# ============================================================================
+# Output drive
+# ============================================================================
+
+# Peak current into the Wien network, whose input impedance at f0 is
+# 1.5 R (1 - j), and into the gain network, at an output amplitude. The two
+# are added as if in phase, which bounds their sum.
+proc amp::load_peak {amplitude freq r c_load} {
+    foreach value [list $amplitude $freq $r $c_load] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "amp: load value '$value' is not a positive number"
+        }
+    }
+    set wien [expr {$amplitude / (1.5 * sqrt(2) * $r)}]
+    set gain [expr {2 * acos(-1) * $freq * $c_load * $amplitude}]
+    return [expr {$wien + $gain}]
+}
+
+# The second stage's source current must exceed the peak load at every
+# corner. Each entry is {corner source peak}; returns the least ratio.
+proc amp::check_drive {entries} {
+    if {[llength $entries] == 0} {
+        error "amp: no corners to check the output drive at"
+    }
+    set least ""
+    foreach entry $entries {
+        lassign $entry corner source peak
+        foreach value [list $source $peak] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "amp: drive current '$value' at $corner is not a positive number"
+            }
+        }
+        set ratio [expr {$source / $peak}]
+        if {$ratio < 1} {
+            error [format "amp: at %s the second stage sources %s, less than the peak load of %s" \
+                $corner [divider::engineering $source A] [divider::engineering $peak A]]
+        }
+        if {$least eq "" || $ratio < [lindex $least 1]} {
+            set least [list $corner $ratio]
+        }
+    }
+    return $least
+}
+
+# Source current of the second stage from the budget rows, against the load
+# of the sized Wien network and the planned gain network at each corner.
+proc amp::drive {spec table size rows} {
+    set amplitude [dict get $spec amp.amplitude]
+    set freq [dict get $spec wien.freq]
+    set entries {}
+    set notes {}
+    foreach row $rows {
+        set name [dict get $row corner]
+        set corner [limits::corner $table $name]
+        set r [lindex [passive::rhigh_run size_drive_r_$name [dict get $size wien.r_w] \
+            [list [dict get $size wien.r_l]] $corner] 0]
+        lassign [passive::cmim_run size_drive_c_$name \
+            [list [dict get $size load.cb_side] [dict get $size load.leg_side]] $corner] cb leg
+        set c_load [expr {$cb * $leg / ($cb + $leg)}]
+        set peak [load_peak $amplitude $freq $r $c_load]
+        set source [expr {[dict get $row i_amp] - [dict get $row i_tail]}]
+        lappend entries [list $name $source $peak]
+        lappend notes [format "%-16s R = %.3g MOhm, Cb with C1 plus Cvar %.3g pF: peak load %s, second stage sources %s" \
+            $name [expr {$r / 1e6}] [expr {$c_load * 1e12}] [divider::engineering $peak A] \
+            [divider::engineering $source A]]
+    }
+    lassign [check_drive $entries] corner ratio
+    lappend notes [format "the least ratio of source current to peak load is %.2f, at %s; the NMOS sinks by its gate drive, which the bias does not bound" \
+        $ratio $corner]
+    return $notes
+}

@@ -158,7 +158,7 @@ proc bias::size {spec table corners nmos pmos ref} {
     lappend notes [format "PMOS mirror unit: gm/ID %g /V at %s gives W = %s um, L = %g um" \
         [dict get $spec bias.mirror_gm_id] [divider::engineering $ib A] $p_w $p_l]
 
-    # resistor by hand, then by runs at the design corner
+    # resistor from its formula, then from runs at the design corner
     set n [expr {1.0 / ($gm_id * $ut)}]
     set rb [expr {$n * $ut * log($k) / $ib}]
     lappend notes [format "Rb = n Ut ln(K) / Ib = %.3g MOhm with n = 1/(Ut gm/ID) = %.3f (Ut ln(K) / Ib alone gives %.3g MOhm)" \

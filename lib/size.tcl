@@ -87,6 +87,8 @@ proc size::run {spec table} {
     lassign [amp::budget $spec $table $size $corners] rows faulted
     lappend notes "" "current budget (static, divider, bias and amplifier as a follower at VCM)" \
         {*}[amp::budget_notes $rows $faulted [dict get $spec amp.fault_corner] $limit]
+    lappend notes "" [format "output drive at an amplitude of %g V" [dict get $spec amp.amplitude]] \
+        {*}[amp::drive $spec $table $size $rows]
     return [list $size $notes]
 }
 

@@ -65,6 +65,7 @@ namespace eval spec {
         amp.headroom_corner     word    1
         amp.fault_corner        word    1
         amp.pm_min              double  1
+        amp.amplitude           double  1
         bias.start_max_mv       double  1
     }
 }

@@ -72,4 +72,5 @@ amp.rz_w                 0.5
 amp.headroom_corner      ss_cold
 amp.fault_corner         ff_hot
 amp.pm_min               45
+amp.amplitude            0.3
 bias.start_max_mv        5

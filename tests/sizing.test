@@ -164,3 +164,30 @@ test sizing-25 {an input device just within the gate-area limit passes} -body {
 test sizing-26 {a garbled width fails} -body {
     amp::check_area 1u 1 10
 } -returnCodes error -result {amp: gate size '1u' is not a positive number}
+
+# ============================================================================
+# Output drive
+# ============================================================================
+
+test sizing-28 {the Wien load alone at 0.3 V and 2 MOhm is the plan's 71 nA peak} -body {
+    set both [amp::load_peak 0.3 25e3 2e6 1e-12]
+    set gain [expr {2 * $pi * 25e3 * 1e-12 * 0.3}]
+    format %.1f [expr {($both - $gain) * 1e9}]
+} -result 70.7
+
+test sizing-29 {a source current just below the peak load fails} -body {
+    amp::check_drive {{tt 2e-7 1e-7} {ss_cold 0.999e-7 1e-7}}
+} -returnCodes error -result {amp: at ss_cold the second stage sources 99.9 nA, less than the peak load of 100 nA}
+
+test sizing-30 {the least drive ratio is found in either order} -body {
+    list [amp::check_drive {{tt 3e-7 1e-7} {ss_cold 1.3e-7 1e-7}}] \
+        [amp::check_drive {{ss_cold 1.3e-7 1e-7} {tt 3e-7 1e-7}}]
+} -result {{ss_cold 1.3} {ss_cold 1.3}}
+
+test sizing-31 {a garbled drive current fails} -body {
+    amp::check_drive {{tt abc 1e-7}}
+} -returnCodes error -result {amp: drive current 'abc' at tt is not a positive number}
+
+test sizing-32 {no corners fail the drive check} -body {
+    amp::check_drive {}
+} -returnCodes error -result {amp: no corners to check the output drive at}
