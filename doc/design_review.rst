@@ -199,5 +199,5 @@ schematic netlists. Each figure names the run that made it.
    * - ``make test``
      - The gm/ID tables against 1/(n Ut) and a direct run, Wien R and C and
        the paper's pair against hand values, the core current against
-       n Ut ln(K) / Rb, the amplifier's GBW and gain against hand values
+       n Ut ln(K) / Rb, the amplifier's GBW, gain and phase margin against hand values
        from its operating point, and the picks and checks of the sizing.

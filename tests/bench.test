@@ -169,6 +169,24 @@ test bench-22 {the DC gain agrees with gm / gds of the two stages at tt} -body {
     expr {abs([dict get $bench_amp gain_db] - $hand) < 3 ? "agrees" : "bench [dict get $bench_amp gain_db] dB, hand $hand dB"}
 } -result agrees
 
+# Two-pole hand estimate of the phase margin with the left-half-plane zero
+# of Rz = 2 / gm6: PM = 90 - atan(UGF / p2) + atan(UGF / z), p2 = gm6 / CL
+# with CL the series Cb and C1 plus Cvar, z = gm6 / Cc. The first stage's
+# output capacitance and the Wien arm are left out, so it reads a few
+# degrees high; 10 degrees still catches a factor of 2 or a wrong sense.
+test bench-25 {the phase margin agrees with a two-pole hand estimate at tt} -body {
+    set tt [limits::corner $bench_table tt]
+    set op [bench_gain_op $tt]
+    lassign [passive::cmim_run bench_pm_caps [list [dict get $bench_size amp.cc_side] \
+        [dict get $bench_size load.cb_side] [dict get $bench_size load.leg_side]] $tt] cc cb leg
+    set load [expr {$cb * $leg / ($cb + $leg)}]
+    set gm6 [dict get $op gm_xm6]
+    set ugf [expr {[dict get $bench_amp ugf_khz] * 1e3 * 2 * acos(-1)}]
+    set deg [expr {180 / acos(-1)}]
+    set hand [expr {90 - atan($ugf / ($gm6 / $load)) * $deg + atan($ugf / ($gm6 / $cc)) * $deg}]
+    expr {abs([dict get $bench_amp pm_deg] - $hand) < 10 ? "agrees" : "bench [dict get $bench_amp pm_deg], hand $hand"}
+} -result agrees
+
 # A copy of the netlists whose bias cell has no kick device, the only device
 # that can pull VBP out of the zero-current state.
 proc bench_no_startup {} {
