@@ -101,7 +101,7 @@ rises by about 13 times from ss_cold to ff_hot, against about 5 times for the
 core, because of the narrow-width shift of the threshold voltage. With the
 30-times rule held at ff_hot, the INN time constant with 3 pF of node is
 about 4 ms at ss_cold, past the 1 ms rule (run: ``make size``). The core's own
-spread of Ut / I, about 3.2 to 1 from ss_cold to ff_hot, is also wider than the window that the two
+spread of Ut / I, about 3.2 to 1 from ss_cold to ff_hot (run: ``make size``), is also wider than the window that the two
 rules leave with the planned capacitors, so the gain network must widen that
 window by its choice of capacitors.
 

@@ -24,7 +24,7 @@ proc amp::headroom {vdd vcm vsg_in vgs_n vsg_p temp} {
             error "amp: headroom input '$value' is not a number"
         }
     }
-    set saturation [expr {4 * [bias::thermal_voltage $temp]}]
+    set saturation [expr {4 * [gmid::thermal_voltage $temp]}]
     set tail [expr {$vdd - $vcm - $vsg_in - $saturation}]
     if {$tail < 0} {
         error [format "amp: the tail has %.0f mV less than 4 Ut across it at VCM = %.3f V" \

@@ -221,7 +221,7 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
     set rows {}
     foreach row $bias {
         set temp [dict get [limits::corner $table [dict get $row corner]] temp]
-        set ut [bias::thermal_voltage $temp]
+        set ut [gmid::thermal_voltage $temp]
         lappend rows [list [dict get $row corner] [format %.2f [dict get $row i_core_na]] \
             [format %.1f [dict get $row i_bias_na]] [format %.1f [dict get $row i_pr_inn_pa]] \
             [format %.0f [expr {$ut / ([dict get $row i_pr_inn_pa] * 1e-12) / 1e6}]] \

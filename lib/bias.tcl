@@ -11,19 +11,11 @@ package require alosize::netlist
 namespace eval bias {
     variable rounds    4
     variable tolerance 0.02
-    variable boltzmann 1.380649e-23
-    variable charge    1.602176634e-19
 }
 
 # ============================================================================
 # Hand formulas
 # ============================================================================
-
-proc bias::thermal_voltage {temp} {
-    variable boltzmann
-    variable charge
-    return [expr {$boltzmann * ($temp + 273.15) / $charge}]
-}
 
 # Core current of the weak-inversion constant-gm cell with its resistor in
 # the source of the wide device and both bodies at VSS, I = n Ut ln(K) / Rb.
@@ -37,7 +29,7 @@ proc bias::core_current {k rb temp {n 1.0}} {
     if {$k <= 1} {
         error "bias: the mirror ratio $k must exceed 1"
     }
-    return [expr {$n * [thermal_voltage $temp] * log($k) / $rb}]
+    return [expr {$n * [gmid::thermal_voltage $temp] * log($k) / $rb}]
 }
 
 # ============================================================================
@@ -118,7 +110,7 @@ proc bias::pr_pick {entries leg_c freq ratio margin} {
                 }
             }
             set reactance [expr {1.0 / (2 * acos(-1) * $freq * $leg_c * $cap_scale)}]
-            set share [expr {[thermal_voltage $temp] / $current / $reactance}]
+            set share [expr {[gmid::thermal_voltage $temp] / $current / $reactance}]
             if {$least eq "" || $share < $least} {
                 set least $share
                 set binding $name
@@ -142,7 +134,7 @@ proc bias::pr_pick {entries leg_c freq ratio margin} {
 proc bias::size {spec table corners nmos pmos ref} {
     set design [limits::corner $table [dict get $spec bias.design_corner]]
     set temp   [dict get $design temp]
-    set ut     [thermal_voltage $temp]
+    set ut     [gmid::thermal_voltage $temp]
     set ib     [dict get $spec bias.core_current]
     set k      [dict get $spec bias.k]
     set n_l    [dict get $spec bias.core_l]
@@ -160,7 +152,7 @@ proc bias::size {spec table corners nmos pmos ref} {
 
     # resistor from its formula, then from runs at the design corner
     set n [expr {1.0 / ($gm_id * $ut)}]
-    set rb [expr {$n * $ut * log($k) / $ib}]
+    set rb [expr {[core_current $k 1.0 $temp $n] / $ib}]
     lappend notes [format "Rb = n Ut ln(K) / Ib = %.3g MOhm with n = 1/(Ut gm/ID) = %.3f (Ut ln(K) / Ib alone gives %.3g MOhm)" \
         [expr {$rb / 1e6}] $n [expr {$ut * log($k) / $ib / 1e6}]]
     set rb_w [dict get $spec bias.rb_w]
@@ -201,7 +193,7 @@ proc bias::size {spec table corners nmos pmos ref} {
     set lengths [dict get $spec bias.pr_lengths]
     set points  [dict create]
     foreach entry $entries {
-        lassign $entry name temp scale cap_scale
+        lassign $entry name temp - cap_scale
         set currents [pr_currents size_bias_pr_$name $size [limits::corner $table $name] $lengths]
         foreach length $lengths current $currents {
             dict lappend points $length $name $temp $current $cap_scale
@@ -217,7 +209,7 @@ proc bias::size {spec table corners nmos pmos ref} {
         lappend notes [format "PR_[string toupper $output]: the shortest L = %g um (W = %g um) whose Ut/I is at least %g x %g times the reactance of %s (%g pF) at every corner; the least is %.1f times, at %s" \
             $length [dict get $size bias.pr_w] $ratio $margin $label [expr {$leg_c * 1e12}] $least $binding]
         foreach {name temp current cap_scale} [dict get $points $length] {
-            set resistance [expr {[thermal_voltage $temp] / $current}]
+            set resistance [expr {[gmid::thermal_voltage $temp] / $current}]
             lappend notes [format "  %s: %s, Ut/I = %.3g MOhm, time constant with %g pF of node %.2f ms" \
                 $name [divider::engineering $current A] [expr {$resistance / 1e6}] \
                 [expr {$node_c * 1e12}] [expr {$resistance * $node_c * $cap_scale * 1e3}]]

@@ -487,16 +487,21 @@ proc gmid::for_gm_id {table l gm_id} {
            at VGS = [lindex $grid end] V it is still [lindex $values end] 1/V"
 }
 
+# Thermal voltage kT/q at a temperature in C.
+proc gmid::thermal_voltage {temp} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp + 273.15) / $charge}]
+}
+
 # Slope factor n = (vgs2 - vgs1) / (Ut ln(id2 / id1)) from the table's
 # current, with Ut at the table's temperature.
 proc gmid::slope_factor {table l vgs1 vgs2} {
-    variable boltzmann
-    variable charge
     set id1 [at $table $l $vgs1 id_w]
     set id2 [at $table $l $vgs2 id_w]
     if {$vgs1 == $vgs2 || $id1 == $id2} {
         error "gmid: the slope factor needs two points of different VGS and current"
     }
-    set ut [expr {$boltzmann * ([dict get $table key corner temp] + 273.15) / $charge}]
+    set ut [thermal_voltage [dict get $table key corner temp]]
     return [expr {($vgs2 - $vgs1) / ($ut * log($id2 / $id1))}]
 }

@@ -47,7 +47,7 @@ proc wien::size {spec corner} {
     set notes [list \
         [format "f0 = 1/(2 pi R C) = %g kHz needs RC = %.4g us" [expr {$freq / 1e3}] [expr {$r * $c * 1e6}]] \
         [format "chosen pair: R = %g MOhm, C = %.4g pF" [expr {$r / 1e6}] [expr {$c * 1e12}]] \
-        [format "paper's pair: R = %g MOhm, C = %g pF gives %.2f kHz by the same formula (eq. 4 of the oscillator paper); this gates nothing" \
+        [format "paper's pair: R = %g MOhm, C = %g pF gives %.2f kHz by the same formula (eq. 4 in section II of A Sub-uW 22-kHz CMOS Oscillator for Ultra Low Power Radio); this gates nothing" \
             [expr {$paper_r / 1e6}] [expr {$paper_c * 1e12}] [expr {$paper_f / 1e3}]]]
 
     set length [passive::rhigh_length size_wien_r $r $w $corner]

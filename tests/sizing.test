@@ -115,7 +115,7 @@ test sizing-27 {a target that needs an Rb under 1 um fails before it is run} -bo
 
 # Ut/I over the reactance of 2 pF at 25 kHz: at 27 C, 1 pA gives 25.86 MOhm
 # against 3.183 MOhm, 8.13 times. The currents below are chosen around 30 x.
-set ut27 [bias::thermal_voltage 27]
+set ut27 [gmid::thermal_voltage 27]
 set x2p  [expr {1.0 / (2 * $pi * 25e3 * 2e-12)}]
 set i30  [expr {$ut27 / (30 * $x2p)}]
 set short [list 100 [list tt 27 [expr {$i30 * 1.001}] 1.0 hot 27 [expr {$i30 * 0.5}] 1.0]]
