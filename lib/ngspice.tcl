@@ -99,9 +99,96 @@ proc ngspice::header {corner {seed ""}} {
 # Runs one deck in its own folder under the run root and returns a dict of
 # the expected values. The body holds the circuit and one .control block.
 proc ngspice::run {name body expect args} {
-    variable root
+    set folder [prepare $name $body $args]
+    set here [pwd]
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set failed [catch {exec $ngspice::program -b deck.sp >& run.log} message details]
+    cd $here
+    set ::env(PDK) $saved
+    set status ""
+    if {$failed} {
+        set code [dict get $details -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exit status [lindex $code 2]" : $message}]
+    }
+    return [collect $folder $expect $status]
+}
+
+# Runs a list of decks, each {name body expect options}, with at most jobs
+# runs at once, and returns their value dicts in the order given. The first
+# failed run fails the batch once every started run has ended.
+proc ngspice::batch {runs jobs} {
     variable program
-    set options [dict merge {-corner {} -seed {} -title {alosize run}} $args]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ngspice: '$jobs' is not a count of parallel runs"
+    }
+    variable status  [dict create]
+    set folders {}
+    foreach item $runs {
+        if {[llength $item] != 4} {
+            error "ngspice: a batch entry needs a name, a body, the expected names and options"
+        }
+        lassign $item name body - options
+        set folder [prepare $name $body $options]
+        if {$folder in $folders} {
+            error "ngspice: the batch names run $name twice"
+        }
+        lappend folders $folder
+    }
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    set next 0
+    set running 0
+    while {$next < [llength $folders] || $running > 0} {
+        while {$running < $jobs && $next < [llength $folders]} {
+            set folder [lindex $folders $next]
+            set channel [open "|[list sh -c {cd "$1" && exec "$2" -b deck.sp > run.log 2>&1} sh $folder $program]" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ngspice::ended $channel $folder]
+            incr next
+            incr running
+        }
+        vwait ngspice::status
+        set running [expr {$next - [dict size $status]}]
+    }
+    set ::env(PDK) $saved
+    set results {}
+    set first ""
+    foreach item $runs folder $folders {
+        if {[catch {collect $folder [lindex $item 2] [dict get $status $folder]} values]} {
+            if {$first eq ""} {
+                set first $values
+            }
+            continue
+        }
+        lappend results $values
+    }
+    if {$first ne ""} {
+        error $first
+    }
+    return $results
+}
+
+proc ngspice::ended {channel folder} {
+    variable status
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set result ""
+    if {[catch {close $channel} message details]} {
+        set code [dict get $details -errorcode]
+        set result [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exit status [lindex $code 2]" : $message}]
+    }
+    dict set status $folder $result
+}
+
+# Makes the run folder with its deck and the kit's .spiceinit.
+proc ngspice::prepare {name body arguments} {
+    variable root
+    set options [dict merge {-corner {} -seed {} -title {alosize run}} $arguments]
     if {![regexp {^[\w.-]+$} $name]} {
         error "ngspice: run name '$name' is not a plain word"
     }
@@ -119,28 +206,20 @@ proc ngspice::run {name body expect args} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel
+    return $folder
+}
 
+# Reads the log of a finished run; status is empty for a clean exit.
+proc ngspice::collect {folder expect status} {
     set log [file join $folder run.log]
-    set here [pwd]
-    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
-    set ::env(PDK) ihp-sg13g2
-    cd $folder
-    set failed [catch {exec $program -b deck.sp >& $log} message details]
-    cd $here
-    set ::env(PDK) $saved
-
     if {![file exists $log]} {
-        error "ngspice: run $folder: no log ($message)"
+        error "ngspice: run $folder: no log ($status)"
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {$failed} {
-        set code [dict get $details -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice: run $folder: exit status [lindex $code 2]"
-        }
-        error "ngspice: run $folder: $message"
+    if {$status ne ""} {
+        error "ngspice: run $folder: $status"
     }
     set bad [errors $text]
     if {[llength $bad]} {

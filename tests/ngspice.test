@@ -76,3 +76,34 @@ test ngspice-12 {a value printed twice fails} -body {
 test ngspice-13 {a seed without a corner fails} -body {
     ngspice::run runner_13 [deck_body deck_nmos.sp] i_d -seed 3
 } -returnCodes error -result {ngspice: a seed needs a corner}
+
+test ngspice-14 {a batch returns its values in the order given} -body {
+    set fast [list runner_14b [deck_body deck_nmos.sp] i_d [list -corner $ff_hot]]
+    set typical [list runner_14a [deck_body deck_nmos.sp] i_d [list -corner $tt]]
+    lassign [ngspice::batch [list $typical $fast] 2] first second
+    set single [dict get [ngspice::run runner_14c [deck_body deck_nmos.sp] i_d -corner $tt] i_d]
+    list [expr {[dict get $first i_d] == $single}] [expr {[dict get $second i_d] != $single}]
+} -result {1 1}
+
+test ngspice-15 {one failed run fails the batch, naming its folder} -body {
+    set good [list runner_15a [deck_body deck_nmos.sp] i_d [list -corner $tt]]
+    set bad  [list runner_15b [deck_body deck_error.sp] v_a [list -corner $tt]]
+    ngspice::batch [list $good $bad [lreplace $good 0 0 runner_15c]] 1
+} -returnCodes error -match glob -result {ngspice: run */runner_15b: *}
+
+test ngspice-16 {a non-zero exit in a batch fails} -body {
+    set saved $ngspice::program
+    set ngspice::program false
+    set failed [catch {ngspice::batch [list [list runner_16 [deck_body deck_nmos.sp] i_d [list -corner $tt]]] 2} message]
+    set ngspice::program $saved
+    list $failed [regexp {exit status 1$} $message]
+} -result {1 1}
+
+test ngspice-17 {a batch needs a count of parallel runs} -body {
+    ngspice::batch {} 0
+} -returnCodes error -result {ngspice: '0' is not a count of parallel runs}
+
+test ngspice-18 {a batch that names a run twice fails} -body {
+    set good [list runner_18 [deck_body deck_nmos.sp] i_d [list -corner $tt]]
+    ngspice::batch [list $good $good] 2
+} -returnCodes error -result {ngspice: the batch names run runner_18 twice}
