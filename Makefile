@@ -7,7 +7,7 @@ export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners characterise ramp test signoff clean
+.PHONY: all size netlist layout gds extract corners characterise gain ramp test signoff clean
 
 all: extract
 
@@ -43,6 +43,9 @@ corners: build/size/wien_osc.tcl
 
 characterise: netlist
 	./alosize characterise --report doc/reports/amp_bias.rst --commit $$(git rev-parse --short HEAD)
+
+gain: netlist
+	./alosize gain --report doc/reports/wien_gain.rst --commit $$(git rev-parse --short HEAD)
 
 ramp: gds netlist
 	signoff sim $(CONFIG) ramp

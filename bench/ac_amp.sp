@@ -3,15 +3,15 @@ amp bench of wien_amp
 * ac_amp.sp   open-loop gain, GBW and phase margin with the real loads
 * ----------------------------------------------------------------------------
 
-* Wien network at its sized values and the planned gain network, in um
-.param rs_l=617.545 c_side=46.015 leg_side=25.765 cb_side=81.595
+* Wien network and gain-network load at their sized values, in um
+.param rs_l=617.545 c_side=46.015 leg_side=17.860 cb_side=102.220
 
 * divider, bias and amplifier
 vdd   vdd 0 {vdd}
 xref  vdd 0 tap1 vcm tap3 wien_ref
-xbias vdd 0 tap1 vbp pr_inn pr_vx wien_bias
-vpi   pr_inn 0 {vdd/2}
-vpv   pr_vx 0 {vdd/2}
+xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias
+vpi   pr_inn 0 {vdd/4}
+vpf   pr_fb 0 {vdd/4}
 xamp  vdd 0 inp inn out vbp wien_amp
 
 * input on the DC level of VCM, loop closed at DC only; the loads return to
@@ -28,7 +28,8 @@ xcs   ws wb cap_cmim w={c_side*1e-6} l={c_side*1e-6}
 xrp   wb vcm 0 rhigh w=0.5u l={rs_l*1e-6}
 xcp   wb vcm cap_cmim w={c_side*1e-6} l={c_side*1e-6}
 
-* gain network with INN at AC ground, the heavier case: Cb into C1 and Cvar
+* gain network with INN at AC ground, the heavier case: Cb into the varactor
+* at its greatest capacitance
 xcb   out vx cap_cmim w={cb_side*1e-6} l={cb_side*1e-6}
 xcl   vx vcm cap_cmim w={leg_side*1e-6} l={leg_side*1e-6}
 rvx   vx vcm 1e12

@@ -8,9 +8,9 @@ bias bench of wien_bias
 vdd   vdd 0 {vdd}
 vdr   vdr 0 {vdd}
 xref  vdr 0 t1 t2 t3 wien_ref
-xb    vdd 0 t1 vbp pi pv wien_bias
-vpi   pi 0 {vdd/2}
-vpv   pv 0 {vdd/2}
+xb    vdd 0 t1 vbp pi pf wien_bias
+vpi   pi 0 {vdd/4}
+vpf   pf 0 {vdd/4}
 .nodeset v(vbp)={vdd-0.35}
 
 * copies on supply ramps of 1 us, 10 us, 1 ms and 5 ms; their outputs follow
@@ -44,13 +44,13 @@ vhz   hz 0 {vdd/2}
 op
 let i_core_na = @n.xb.xmn1.nsg13_lv_nmos[ids] * 1e9
 let i_bias_na = -i(vdd) * 1e9
-let i_pr_inn_pa = i(vpi) * 1e12
-let i_pr_vx_pa = i(vpv) * 1e12
+let i_pr_inn_pa = -i(vpi) * 1e12
+let i_pr_fb_pa = -i(vpf) * 1e12
 let vbp_v = v(vbp)
 echo "i_core_na = $&i_core_na"
 echo "i_bias_na = $&i_bias_na"
 echo "i_pr_inn_pa = $&i_pr_inn_pa"
-echo "i_pr_vx_pa = $&i_pr_vx_pa"
+echo "i_pr_fb_pa = $&i_pr_fb_pa"
 echo "vbp_v = $&vbp_v"
 tran 2u 8m
 meas tran vbp1_end find v(vbp1) at=8m

@@ -17,7 +17,7 @@ namespace eval bench {
         bias {
             deck    bench/tran_bias.sp
             cells   {wien_ref wien_bias}
-            figures {i_core_na i_bias_na i_pr_inn_pa i_pr_vx_pa vbp_v start_mv}
+            figures {i_core_na i_bias_na i_pr_inn_pa i_pr_fb_pa vbp_v start_mv}
         }
     }
 
@@ -182,8 +182,7 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
         [list "core NMOS (XMN1, XMN2)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k]"] \
         [list "PMOS mirror (XMP1, XMP2, XMSP)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1, 1"] \
         [list "Rb (XRB)" rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] 1] \
-        [list "PR_INN output (XMPI)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_inn_l] 1] \
-        [list "PR_VX output (XMPV)" sg13_lv_pmos [dict get $size bias.pr_w] [dict get $size bias.pr_vx_l] 1] \
+        [list "pseudo-resistor sinks (XMOI, XMOF)" sg13_lv_nmos [dict get $size bias.pr_w] [dict get $size bias.pr_l] "1, 1"] \
         [list "start-up hold (XMSL)" sg13_lv_nmos [dict get $size ref.unit_w] [dict get $size bias.su_leak_l] 1] \
         [list "start-up inverter (XMIP, XMIN)" "sg13_lv_pmos, nmos" [dict get $size bias.su_inv_w] [dict get $size bias.su_inv_l] "1, 1"] \
         [list "start-up kick (XMNK)" sg13_lv_nmos [dict get $size bias.su_w] [dict get $size bias.su_l] 1] \
@@ -198,7 +197,8 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
 
     lappend lines "2 Amplifier" "-----------" "" \
         "The amp bench (bench/ac_amp.sp) drives the Wien network at its sized values and the" \
-        "planned gain network with INN at AC ground, and closes the loop at DC only." \
+        "gain network's Cb into the varactor's greatest capacitance with INN at AC ground, and" \
+        "closes the loop at DC only." \
         "GBW is the gain times the frequency at 10 kHz, and UGF is the unity-gain crossing." \
         "Its results are listed below." ""
     set rows {}
@@ -215,21 +215,16 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
 
     lappend lines "3 Bias" "------" "" \
         "The bias bench (bench/tran_bias.sp) gives the branch currents of a settled copy, with the" \
-        "outputs held at half the supply, and the greatest VBP error after 8 ms of copies on supply" \
+        "sinks held at a quarter of the supply, and the greatest VBP error after 8 ms of copies on supply" \
         "ramps of 1 us, 10 us, 1 ms and 5 ms and of a copy held in the zero-current state at the" \
         "start on a steady supply. Its results are listed below." ""
     set rows {}
     foreach row $bias {
-        set temp [dict get [limits::corner $table [dict get $row corner]] temp]
-        set ut [gmid::thermal_voltage $temp]
         lappend rows [list [dict get $row corner] [format %.2f [dict get $row i_core_na]] \
-            [format %.1f [dict get $row i_bias_na]] [format %.1f [dict get $row i_pr_inn_pa]] \
-            [format %.0f [expr {$ut / ([dict get $row i_pr_inn_pa] * 1e-12) / 1e6}]] \
-            [format %.0f [dict get $row i_pr_vx_pa]] \
-            [format %.1f [expr {$ut / ([dict get $row i_pr_vx_pa] * 1e-12) / 1e6}]] \
-            [format %.3f [dict get $row start_mv]]]
+            [format %.1f [dict get $row i_bias_na]] [format %.0f [dict get $row i_pr_inn_pa]] \
+            [format %.0f [dict get $row i_pr_fb_pa]] [format %.3f [dict get $row start_mv]]]
     }
-    lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_INN (pA)" "Ut/I (MOhm)" "PR_VX (pA)" "Ut/I (MOhm)" "start (mV)"} $rows]
+    lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_INN sink (pA)" "PR_FB sink (pA)" "start (mV)"} $rows]
     set worst [corners::extreme $bias start_mv greatest]
     lappend lines [format "Every copy reached the settled VBP within %.3f mV (greatest at %s), against the design target of %g mV." \
         [dict get $worst start_mv] [dict get $worst corner] [dict get $spec bias.start_max_mv]] ""

@@ -45,9 +45,9 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "vdd vdd 0 {vdd}" \
         "vref vref 0 {vdd}" \
         "xref vref 0 tap1 tap2 tap3 wien_ref" \
-        "vpi pr_inn 0 {vdd/2}" \
-        "vpv pr_vx 0 {vdd/2}" \
-        "xb vdd 0 tap1 vbp pr_inn pr_vx wien_bias" \
+        "vpi pr_inn 0 {vdd/4}" \
+        "vpf pr_fb 0 {vdd/4}" \
+        "xb vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
         {*}$extra \
         [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] \
         ".control" "op" \
@@ -61,16 +61,16 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "echo \"i_wide = \$&i_wide\"" \
         "echo \"i_total = \$&i_total\"" \
         "let i_pr_inn = i(vpi)" \
-        "let i_pr_vx = i(vpv)" \
+        "let i_pr_fb = i(vpf)" \
         "echo \"i_pr_inn = \$&i_pr_inn\"" \
-        "echo \"i_pr_vx = \$&i_pr_vx\"" \
+        "echo \"i_pr_fb = \$&i_pr_fb\"" \
         "echo \"v_rb = \$&v_rb\""]
     dict for {figure expression} $probes {
         lappend lines "let $figure = $expression" "echo \"$figure = \$&$figure\""
     }
     lappend lines ".endc"
     set values [ngspice::run $name [join $lines "\n"] \
-        [list i_core i_wide i_total i_pr_inn i_pr_vx v_rb i_hold {*}[dict keys $probes]] -corner $corner]
+        [list i_core i_wide i_total i_pr_inn i_pr_fb v_rb i_hold {*}[dict keys $probes]] -corner $corner]
     check_started $values [dict get $corner name]
     return $values
 }
@@ -81,50 +81,6 @@ proc bias::check_started {values corner} {
     if {![string is double -strict $current] || $current < 1e-10} {
         error "bias: the operating point at $corner has a core current of '$current' A, the zero-current state"
     }
-}
-
-# ============================================================================
-# Picks
-# ============================================================================
-
-# The shortest length whose pseudo-resistance Ut/I is at least ratio times
-# margin times the reactance of its leg at every corner. Each entry is
-# {length {corner temp current cap_scale ...}}, the capacitance scaled to the
-# design corner.
-proc bias::pr_pick {entries leg_c freq ratio margin} {
-    if {[llength $entries] == 0} {
-        error "bias: no lengths to size the pseudo-resistor output from"
-    }
-    set chosen ""
-    foreach entry [lsort -real -index 0 $entries] {
-        lassign $entry length points
-        if {[llength $points] == 0 || [llength $points] % 4} {
-            error "bias: length $length has no whole set of corner points"
-        }
-        set holds 1
-        set least ""
-        foreach {name temp current cap_scale} $points {
-            foreach value [list $current $cap_scale] {
-                if {![string is double -strict $value] || $value <= 0} {
-                    error "bias: corner $name at length $length has '$value', not a positive number"
-                }
-            }
-            set reactance [expr {1.0 / (2 * acos(-1) * $freq * $leg_c * $cap_scale)}]
-            set share [expr {[gmid::thermal_voltage $temp] / $current / $reactance}]
-            if {$least eq "" || $share < $least} {
-                set least $share
-                set binding $name
-            }
-            if {$share < $ratio * $margin} {
-                set holds 0
-            }
-        }
-        if {$holds} {
-            return [list $length $least $binding]
-        }
-    }
-    error [format "bias: no length up to %s um holds Ut/I at %g times the leg's reactance at every corner (at the longest, %.2f times at %s)" \
-        $length [expr {$ratio * $margin}] $least $binding]
 }
 
 # ============================================================================
@@ -161,8 +117,7 @@ proc bias::size {spec table corners nmos pmos ref} {
     set size [dict merge $ref [dict create \
         bias.n_w $n_w bias.n_l $n_l bias.k $k bias.p_w $p_w bias.p_l $p_l \
         bias.rb_w $rb_w bias.rb_l $rb_l \
-        bias.pr_w [dict get $spec bias.pr_w] bias.pr_inn_l [dict get $spec bias.pr_l_start] \
-        bias.pr_vx_l [dict get $spec bias.pr_l_start] \
+        bias.pr_w [dict get $spec bias.pr_w] bias.pr_l [dict get $spec bias.pr_l] \
         bias.su_w [dict get $spec bias.startup_w] bias.su_l [dict get $spec bias.startup_l] \
         bias.su_leak_l [passive::snap [expr {[dict get $spec bias.startup_leak_ratio] * [dict get $ref ref.l]}]] \
         bias.su_inv_w [dict get $spec bias.startup_inv_w] bias.su_inv_l [dict get $spec bias.startup_inv_l]]]
@@ -172,48 +127,13 @@ proc bias::size {spec table corners nmos pmos ref} {
     lappend notes [format "after %d run(s) at %s, Rb of l = %s um gives a core current of %s" \
         $round [dict get $design name] [dict get $size bias.rb_l] [divider::engineering $current A]]
 
-    # scales of current and capacitance over the corners
-    set cap_tt [lindex [passive::cmim_run size_bias_cap_[dict get $design name] 30 $design] 0]
-    set entries {}
+    # core and output currents over the corners
     foreach name $corners {
-        set corner [limits::corner $table $name]
-        set values [op_run size_bias_$name $size $corner]
-        set cap [lindex [passive::cmim_run size_bias_cap_$name 30 $corner] 0]
-        set scale [expr {[dict get $values i_core] / $current}]
-        lappend entries [list $name [dict get $corner temp] $scale [expr {$cap / $cap_tt}]]
-        lappend notes [format "core current at %s: %s (%.2f of %s); start-up hold current %s" $name \
-            [divider::engineering [dict get $values i_core] A] $scale [dict get $design name] \
-            [divider::engineering [dict get $values i_hold] A]]
-    }
-
-    # pseudo-resistor outputs, every candidate length at every corner
-    set freq    [dict get $spec wien.freq]
-    set ratio   [dict get $spec bias.pr_leg_ratio]
-    set margin  [dict get $spec bias.pr_margin]
-    set lengths [dict get $spec bias.pr_lengths]
-    set points  [dict create]
-    foreach entry $entries {
-        lassign $entry name temp - cap_scale
-        set currents [pr_currents size_bias_pr_$name $size [limits::corner $table $name] $lengths]
-        foreach length $lengths current $currents {
-            dict lappend points $length $name $temp $current $cap_scale
-        }
-    }
-    set candidates [lmap length $lengths {list $length [dict get $points $length]}]
-    set c_inn [expr {[dict get $spec gain.c2] + [dict get $spec gain.c_leg]}]
-    set c_vx  [expr {[dict get $spec gain.cb] + [dict get $spec gain.c_leg]}]
-    foreach {output leg_key label node_c} [list inn gain.c2 "C2, the INN leg" $c_inn vx gain.cb "Cb, the VX leg" $c_vx] {
-        set leg_c [dict get $spec $leg_key]
-        lassign [pr_pick $candidates $leg_c $freq $ratio $margin] length least binding
-        dict set size bias.pr_${output}_l $length
-        lappend notes [format "PR_[string toupper $output]: the shortest L = %g um (W = %g um) whose Ut/I is at least %g x %g times the reactance of %s (%g pF) at every corner; the least is %.1f times, at %s" \
-            $length [dict get $size bias.pr_w] $ratio $margin $label [expr {$leg_c * 1e12}] $least $binding]
-        foreach {name temp current cap_scale} [dict get $points $length] {
-            set resistance [expr {[gmid::thermal_voltage $temp] / $current}]
-            lappend notes [format "  %s: %s, Ut/I = %.3g MOhm, time constant with %g pF of node %.2f ms" \
-                $name [divider::engineering $current A] [expr {$resistance / 1e6}] \
-                [expr {$node_c * 1e12}] [expr {$resistance * $node_c * $cap_scale * 1e3}]]
-        }
+        set values [op_run size_bias_$name $size [limits::corner $table $name]]
+        lappend notes [format "at %s: core %s (%.2f of %s), start-up hold %s, each pseudo-resistor output %s" $name \
+            [divider::engineering [dict get $values i_core] A] [expr {[dict get $values i_core] / $current}] \
+            [dict get $design name] [divider::engineering [dict get $values i_hold] A] \
+            [divider::engineering [dict get $values i_pr_inn] A]]
     }
     return [dict create size $size current $current notes $notes]
 }
@@ -237,20 +157,4 @@ proc bias::trim_rb {size target corner} {
     }
     error "bias: the core current did not settle within [expr {$tolerance * 100}]% of\
            [divider::engineering $target A] in $rounds runs (last [divider::engineering $current A])"
-}
-
-# Output current of a PMOS on VBP at each candidate length, in one run.
-proc bias::pr_currents {name size corner lengths} {
-    set w [dict get $size bias.pr_w]
-    set extra {}
-    set probes {}
-    set index 0
-    foreach length $lengths {
-        incr index
-        lappend extra "vo$index o$index 0 {vdd/2}" \
-            "xo$index o$index vbp vdd vdd sg13_lv_pmos w=${w}u l=${length}u ng=1"
-        dict set probes i_o$index "i(vo$index)"
-    }
-    set values [op_run $name $size $corner $extra $probes]
-    return [lmap key [dict keys $probes] {dict get $values $key}]
 }

@@ -59,20 +59,20 @@ proc netlist::wien_ref {size source} {
 proc netlist::wien_bias {size source} {
     set n  "w=[dict get $size bias.n_w]u l=[dict get $size bias.n_l]u ng=1"
     set p  "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
-    set pr_w [dict get $size bias.pr_w]
+    set sink "w=[dict get $size bias.pr_w]u l=[dict get $size bias.pr_l]u ng=1"
     set su "w=[dict get $size bias.su_w]u l=[dict get $size bias.su_l]u ng=1"
     set inv "w=[dict get $size bias.su_inv_w]u l=[dict get $size bias.su_inv_l]u ng=1"
 
     set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
-    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_VX" "" "* weak-inversion core, Rb in the source of the wide device"
+    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_FB" "" "* weak-inversion core, Rb in the source of the wide device"
     lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
     lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
     lappend lines "XRB  NR  VSS VSS rhigh w=[dict get $size bias.rb_w]u l=[dict get $size bias.rb_l]u"
     lappend lines "XMP1 VBN VBP VDD VDD sg13_lv_pmos $p"
     lappend lines "XMP2 VBP VBP VDD VDD sg13_lv_pmos $p"
-    lappend lines "" "* pseudo-resistor bias outputs"
-    lappend lines "XMPI PR_INN VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_inn_l]u ng=1"
-    lappend lines "XMPV PR_VX  VBP VDD VDD sg13_lv_pmos w=${pr_w}u l=[dict get $size bias.pr_vx_l]u ng=1"
+    lappend lines "" "* pseudo-resistor bias outputs, sinks on VBN"
+    lappend lines "XMOI PR_INN VBN VSS VSS sg13_lv_nmos $sink"
+    lappend lines "XMOF PR_FB  VBN VSS VSS sg13_lv_nmos $sink"
     lappend lines "" "* start-up: in the zero-current state the divider-biased MSL holds SU low,"
     lappend lines "* and the inverter turns MNK on to pull VBP down; once the core runs, MSP"
     lappend lines "* lifts SU and MNK turns off"
@@ -106,6 +106,68 @@ proc netlist::wien_amp {size source} {
     lappend lines "XRZ  NZ   OUT VSS rhigh w=[dict get $size amp.rz_w]u l=[dict get $size amp.rz_l]u"
     lappend lines "" ".ends wien_amp" ""
     return [join $lines "\n"]
+}
+
+proc netlist::wien_gain {size source} {
+    set width  [llength [dict get $size gain.bit_sides]]
+    set sides  [dict get $size gain.bit_sides]
+    set switch "w=[dict get $size gain.switch_w]u l=[dict get $size gain.switch_l]u ng=1"
+    set inv    "w=[dict get $size bias.su_inv_w]u l=[dict get $size gain.switch_l]u ng=1"
+    set w      [dict get $size gain.pr_w]
+    set replica "w=[dict get $size gain.pr_replica_w]u l=[dict get $size gain.pr_replica_l]u ng=1"
+    set bits   [lmap i [netlist::range $width] {string cat "TRIM_GAIN\[" $i "\]"}]
+
+    set lines [banner wien_gain "capacitive gain network of wien_osc" $source]
+    lappend lines ".subckt wien_gain VDD VSS OUT INN VCM VCTRL [join $bits] PR_INN PR_FB" ""
+    lappend lines "* feedback leg: Cb from OUT to VX, the varactor from VX to INN"
+    lappend lines "XCB  OUT VX cap_cmim w=[dict get $size load.cb_side]u l=[dict get $size load.cb_side]u"
+    set device [dict get $size gain.varactor]
+    for {set i 1} {$i <= [dict get $size gain.var_units]} {incr i} {
+        switch $device {
+            hvp {
+                lappend lines "XV$i  VX INN VX VX sg13_hv_pmos w=[dict get $size gain.var_w]u l=[dict get $size gain.var_l]u ng=1"
+            }
+            svar {
+                lappend lines "XV$i  INN VX INN VSS sg13_hv_svaricap w=[dict get $size gain.var_w]u l=[dict get $size gain.var_l]u Nx=[dict get $size gain.var_nx]"
+            }
+            default {
+                error "netlist: no varactor '$device'"
+            }
+        }
+    }
+
+    lappend lines "" "* C2 and the TRIM_GAIN bank, switches at the VCM end; each bit is one"
+    lappend lines "* capacitor, because the series resistor of every cap_cmim adds a node on INN"
+    lappend lines "* and thirty-one of them stop the operating point from converging"
+    lappend lines "XC2  INN VCM cap_cmim w=[dict get $size gain.c2_side]u l=[dict get $size gain.c2_side]u"
+    foreach i [netlist::range $width] side $sides {
+        lappend lines "XCG$i INN BG$i cap_cmim w=${side}u l=${side}u"
+    }
+    foreach i [netlist::range $width] bit $bits {
+        lappend lines \
+            "XSN$i BG$i $bit VCM VSS sg13_lv_nmos $switch" \
+            "XSP$i BG$i TGB$i VCM VDD sg13_lv_pmos $switch" \
+            "XIP$i TGB$i $bit VDD VDD sg13_lv_pmos $inv" \
+            "XIN$i TGB$i $bit VSS VSS sg13_lv_nmos $inv"
+    }
+
+    lappend lines "" "* pseudo-resistors of INN, each a PMOS with its replica"
+    lappend lines "XQ2  PR_INN PR_INN VCM VCM sg13_lv_pmos $replica"
+    lappend lines "XR2  INN    PR_INN VCM VCM sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
+    lappend lines "XQ1  PR_FB  PR_FB  OUT OUT sg13_lv_pmos $replica"
+    lappend lines "XR1  INN    PR_FB  OUT OUT sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
+    lappend lines "" "* VX from VCTRL through rhigh, which stays linear under the swing of OUT"
+    lappend lines "XRV  VCTRL  VX VSS rhigh w=[dict get $size gain.vx_w]u l=[dict get $size gain.vx_l]u"
+    lappend lines "" ".ends wien_gain" ""
+    return [join $lines "\n"]
+}
+
+proc netlist::range {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values $i
+    }
+    return $values
 }
 
 proc netlist::write {path text} {

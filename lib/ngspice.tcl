@@ -24,6 +24,7 @@ namespace eval ngspice {
         {^\s*Too (few|many) parameters for subcircuit}
         {\.?meas(ure)?\s+\S+\s+\S+.*failed!}
         {no such vector}
+        {source stepping failed}
     }
 }
 
@@ -124,6 +125,8 @@ proc ngspice::batch {runs jobs} {
         error "ngspice: '$jobs' is not a count of parallel runs"
     }
     variable status  [dict create]
+    variable said
+    array unset said
     set folders {}
     foreach item $runs {
         if {[llength $item] != 4} {
@@ -143,7 +146,7 @@ proc ngspice::batch {runs jobs} {
     while {$next < [llength $folders] || $running > 0} {
         while {$running < $jobs && $next < [llength $folders]} {
             set folder [lindex $folders $next]
-            set channel [open "|[list sh -c {cd "$1" && exec "$2" -b deck.sp > run.log 2>&1} sh $folder $program]" r]
+            set channel [open "|[list sh -c {cd "$1" && "$2" -b deck.sp > run.log 2>&1; echo "exit $?"} sh $folder $program]" r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ngspice::ended $channel $folder]
             incr next
@@ -170,17 +173,25 @@ proc ngspice::batch {runs jobs} {
     return $results
 }
 
+# The shell reports the exit of ngspice on its own output, which stays open
+# until ngspice ends, so the close does not wait for a running child.
 proc ngspice::ended {channel folder} {
     variable status
-    read $channel
+    variable said
+    append said($folder) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set result ""
-    if {[catch {close $channel} message details]} {
-        set code [dict get $details -errorcode]
-        set result [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exit status [lindex $code 2]" : $message}]
+    catch {close $channel}
+    set text [string trim $said($folder)]
+    unset said($folder)
+    if {![regexp {^exit (\d+)$} $text -> code]} {
+        set result "no exit status ($text)"
+    } elseif {$code != 0} {
+        set result "exit status $code"
+    } else {
+        set result ""
     }
     dict set status $folder $result
 }

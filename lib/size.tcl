@@ -8,12 +8,17 @@ namespace eval size {
     variable keys {
         ref.unit_w ref.l ref.mult ref.widths
         ref.bypass.mos_w ref.bypass.mos_l ref.bypass.cap_w ref.bypass.cap_l ref.bypass.tiles
-        wien.r_w wien.r_l wien.c_side load.c2_side load.leg_side load.cb_side
+        wien.r_w wien.r_l wien.c_side load.leg_side load.cb_side
         bias.n_w bias.n_l bias.k bias.p_w bias.p_l bias.rb_w bias.rb_l
-        bias.pr_w bias.pr_inn_l bias.pr_vx_l bias.su_w bias.su_l bias.su_leak_l bias.su_inv_w bias.su_inv_l
+        bias.pr_w bias.pr_l bias.su_w bias.su_l bias.su_leak_l bias.su_inv_w bias.su_inv_l
         amp.tail_m amp.source_m amp.second_m amp.in_w amp.in_l amp.load_w amp.load_l
         amp.cc_side amp.rz_w amp.rz_l
+        gain.varactor gain.var_units gain.var_w gain.var_l gain.var_nx gain.c2_side gain.bit_sides
+        gain.tt_code gain.switch_w gain.switch_l gain.pr_w gain.pr_replica_w gain.pr_replica_l
+        gain.pr_c2_l gain.pr_fb_l gain.vx_w gain.vx_l
     }
+    variable words {gain.varactor}
+    variable counts {gain.tt_code}
 }
 
 # ============================================================================
@@ -65,9 +70,6 @@ proc size::run {spec table} {
     dict set size wien.r_w       [dict get $wien r_w]
     dict set size wien.r_l       [dict get $wien r_l]
     dict set size wien.c_side    [dict get $wien c_side]
-    dict set size load.c2_side   [dict get $wien c2_side]
-    dict set size load.leg_side  [dict get $wien leg_side]
-    dict set size load.cb_side   [dict get $wien cb_side]
     lappend notes "" "Wien network" {*}[dict get $wien notes]
 
     # bias cell
@@ -81,6 +83,15 @@ proc size::run {spec table} {
         [dict get $tables $cold nmos] [dict get $tables $cold pmos] [dict get $spec bias.core_current]]
     set size [dict merge $size [dict get $amp size]]
     lappend notes "" "amplifier" {*}[dict get $amp notes]
+
+    # gain network, and the amplifier's load from it
+    lassign [gain::size $spec $table $size $corners] size study gain_notes
+    lappend notes "" "gain network" {*}$gain_notes
+    set greatest [expr {[dict get $size gain.var_units] * [lindex [gain::cv_range $study \
+        [dict get $spec gain.design_corner] [dict get $size gain.varactor]] 1]}]
+    dict set size load.leg_side [passive::cmim_side size_load_leg $greatest [limits::corner $table $design]]
+    lappend notes [format "amplifier load: Cb and a cap_cmim of %s um square for the varactor's greatest %.3g pF at %s" \
+        [dict get $size load.leg_side] [expr {$greatest * 1e12}] [dict get $spec gain.design_corner]]
 
     # current budget
     set limit [dict get [limits::spec $table supply_current] max]
@@ -144,11 +155,25 @@ proc size::read {path} {
     if {[catch {dict size $size}]} {
         error "size: $path sets size to something that is not a dict"
     }
+    variable words
+    variable counts
     foreach key $keys {
         if {![dict exists $size $key]} {
             error "size: $path has no $key"
         }
         set value [dict get $size $key]
+        if {$key in $words} {
+            if {![regexp {^[a-z]\w*$} $value]} {
+                error "size: $path gives $key the value '$value', not a word"
+            }
+            continue
+        }
+        if {$key in $counts} {
+            if {![string is integer -strict $value] || $value < 0} {
+                error "size: $path gives $key the value '$value', not a count"
+            }
+            continue
+        }
         foreach number $value {
             if {![string is double -strict $number] || $number <= 0} {
                 error "size: $path gives $key the value '$value', not a positive number"

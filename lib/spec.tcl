@@ -29,9 +29,39 @@ namespace eval spec {
         wien.rhigh_w            double  1
         wien.paper_r            double  1
         wien.paper_c            double  1
-        gain.c2                 double  1
-        gain.c_leg              double  1
-        gain.cb                 double  1
+        gain.design_corner      word    1
+        gain.cv_corners         word    *
+        gain.candidates         word    *
+        gain.vctrl_steps        integer 1
+        gain.var_w              double  1
+        gain.var_l              double  1
+        gain.var_units          integer 1
+        gain.svar_w             double  1
+        gain.svar_l             double  1
+        gain.svar_nx            integer 1
+        gain.thin_w             double  1
+        gain.thin_l             double  1
+        gain.thin_corner        word    1
+        gain.cb_ratio           double  1
+        gain.target_low         double  1
+        gain.target_high        double  1
+        gain.step               double  1
+        gain.step_limit         double  1
+        gain.spare              integer 1
+        gain.bits               integer 1
+        gain.scan_low           double  1
+        gain.scan_bits          integer 1
+        gain.switch_w           double  1
+        gain.switch_l           double  1
+        gain.pr_w               double  1
+        gain.pr_replica_w       double  1
+        gain.pr_replica_l       double  1
+        gain.pr_lengths         double  *
+        gain.pr_ratio           double  1
+        gain.vx_w               double  1
+        gain.pr_margin          double  1
+        gain.settle_max         double  1
+        gain.error_max          double  1
         gmid.lengths            double  *
         gmid.step               double  1
         bias.design_corner      word    1
@@ -43,10 +73,7 @@ namespace eval spec {
         bias.mirror_gm_id       double  1
         bias.rb_w               double  1
         bias.pr_w               double  1
-        bias.pr_l_start         double  1
-        bias.pr_lengths         double  *
-        bias.pr_leg_ratio       double  1
-        bias.pr_margin          double  1
+        bias.pr_l               double  1
         bias.startup_w          double  1
         bias.startup_l          double  1
         bias.startup_leak_ratio double  1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wien.tcl   Wien R and C and the planned gain-network load
+# wien.tcl   Wien R and C from the frequency
 # ----------------------------------------------------------------------------
 
 package provide alosize::wien 1.0
@@ -34,7 +34,7 @@ proc wien::frequency {r c} {
 # ============================================================================
 
 # R is the design target, C follows from f0 = 1/(2 pi R C). The kit devices
-# for both, and for the planned gain network, are sized at the design corner.
+# for both are sized at the design corner.
 proc wien::size {spec corner} {
     set freq [dict get $spec wien.freq]
     set r    [dict get $spec wien.r]
@@ -56,15 +56,5 @@ proc wien::size {spec corner} {
         [format "Rs and Rp: rhigh w = %g um, l = %s um at %s" $w $length [dict get $corner name]] \
         [format "Cs and Cp: cap_cmim %s um square at %s" $side [dict get $corner name]]
 
-    set sides {}
-    foreach {key label} {gain.c2 C2 gain.c_leg "C1 plus Cvar" gain.cb Cb} {
-        set value [dict get $spec $key]
-        set load_side [passive::cmim_side size_[string map {. _} $key] $value $corner]
-        lappend sides $load_side
-        lappend notes [format "planned %s of %g pF: cap_cmim %s um square (bench load until the gain network is sized)" \
-            $label [expr {$value * 1e12}] $load_side]
-    }
-    lassign $sides c2_side leg_side cb_side
-    return [dict create r $r c $c paper_f $paper_f r_l $length r_w $w c_side $side \
-        c2_side $c2_side leg_side $leg_side cb_side $cb_side notes $notes]
+    return [dict create r $r c $c paper_f $paper_f r_l $length r_w $w c_side $side notes $notes]
 }

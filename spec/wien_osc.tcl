@@ -29,10 +29,40 @@ wien.rhigh_w             0.5
 wien.paper_r             1e6
 wien.paper_c             5.99e-12
 
-# gain network, planned load of the amplifier until its cell is sized
-gain.c2                  2e-12
-gain.c_leg               1e-12
-gain.cb                  10e-12
+# gain network
+gain.design_corner       tt
+gain.cv_corners          {ss_cold tt ff_hot ff_hot_low}
+gain.candidates          {hvp}
+gain.vctrl_steps         12
+gain.var_w               10
+gain.var_l               10
+gain.var_units           2
+gain.svar_w              9.74
+gain.svar_l              0.8
+gain.svar_nx             10
+gain.thin_w              10
+gain.thin_l              10
+gain.thin_corner         ff_hot
+gain.cb_ratio            20
+gain.target_low          0.93
+gain.target_high         1.17
+gain.step                0.018
+gain.step_limit          0.02
+gain.spare               2
+gain.bits                5
+gain.scan_low            0.6
+gain.scan_bits           6
+gain.switch_w            0.3
+gain.switch_l            0.13
+gain.pr_w                0.15
+gain.pr_replica_w        0.15
+gain.pr_replica_l        10
+gain.pr_lengths          {4 6 8 10 15 20 30 40 50 60 80 100 120 150 200 250}
+gain.vx_w                0.5
+gain.pr_ratio            30
+gain.pr_margin           1.2
+gain.settle_max          1e-3
+gain.error_max           20e-3
 
 # gm/ID tables
 gmid.lengths             {0.5 1 2 4 8}
@@ -48,10 +78,7 @@ bias.mirror_l            4
 bias.mirror_gm_id        22
 bias.rb_w                0.5
 bias.pr_w                0.15
-bias.pr_l_start          40
-bias.pr_lengths          {10 15 20 30 40 60 80 100 120 150 200 250 300 350 400 500}
-bias.pr_leg_ratio        30
-bias.pr_margin           1.2
+bias.pr_l                800
 bias.startup_w           0.15
 bias.startup_l           2
 bias.startup_leak_ratio  4

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set top  [file dirname $here]
-foreach file {limits spec ngspice divider gmid passive netlist wien bias amp size corners bench trim} {
+foreach file {limits spec ngspice divider gmid passive netlist wien bias amp trim gain size corners bench} {
     source [file join $top lib $file.tcl]
 }
 source [file join $here helpers.tcl]

@@ -112,7 +112,7 @@ test bench-17 {a bench without its .param line fails} -body {
 } -returnCodes error -result {bench: build/test_runs/bench_loads_unset/ac_amp.sp has no .param line}
 
 test bench-18 {a bench missing one load parameter fails} -body {
-    set text [string map {" cb_side=81.595" ""} [bench_text bench/ac_amp.sp]]
+    set text [string map {" cb_side=102.220" ""} [bench_text bench/ac_amp.sp]]
     bench::check_loads [bench_copy bench_loads_short ac_amp.sp $text] $bench_size
 } -returnCodes error -result {bench: build/test_runs/bench_loads_short/ac_amp.sp sets no cb_side}
 
@@ -217,12 +217,12 @@ test bench-24 {the bias bench catches a cell without its start-up at ss_cold} -b
 # The start-up hold device is the divider's bottom device at the same gate
 # voltage and four times its length, so it carries about a quarter of the
 # divider current.
-test bench-23 {the cell current is the two core branches, the two outputs and the start-up hold at tt} -body {
+test bench-23 {the cell current is the two core branches and the start-up hold at tt} -body {
     set tt [limits::corner $bench_table tt]
     set row [lindex [bench::sweep bias $bench_table {tt} netlist] 0]
     set divider [dict get [ngspice::run bench_23_ref [corners::bench bench/ref.sp netlist/wien_ref.spice] \
         i_ref_na -corner $tt] i_ref_na]
     set hold [expr {$divider / [dict get $bench_spec bias.startup_leak_ratio]}]
-    set hand [expr {2 * [dict get $row i_core_na] + ([dict get $row i_pr_inn_pa] + [dict get $row i_pr_vx_pa]) * 1e-3 + $hold}]
+    set hand [expr {2 * [dict get $row i_core_na] + $hold}]
     expr {abs([dict get $row i_bias_na] / $hand - 1) < 0.03 ? "agrees" : "bench [dict get $row i_bias_na] nA, hand $hand nA"}
 } -result agrees

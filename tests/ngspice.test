@@ -107,3 +107,7 @@ test ngspice-18 {a batch that names a run twice fails} -body {
     set good [list runner_18 [deck_body deck_nmos.sp] i_d [list -corner $tt]]
     ngspice::batch [list $good $good] 2
 } -returnCodes error -result {ngspice: the batch names run runner_18 twice}
+
+test ngspice-19 {an operating point that source stepping could not find voids the run} -body {
+    ngspice::errors "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started"
+} -result {{Warning: source stepping failed}}

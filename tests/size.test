@@ -6,12 +6,16 @@ set sample {
     ref.unit_w 0.15 ref.l 45 ref.mult {1 2 4 8} ref.widths {0.15 0.3 0.6 1.2}
     ref.bypass.mos_w 30 ref.bypass.mos_l 30 ref.bypass.cap_w 30 ref.bypass.cap_l 30
     ref.bypass.tiles 3
-    wien.r_w 0.5 wien.r_l 600 wien.c_side 46 load.c2_side 36 load.leg_side 26 load.cb_side 82
+    wien.r_w 0.5 wien.r_l 600 wien.c_side 46 load.leg_side 26 load.cb_side 72
     bias.n_w 0.4 bias.n_l 4 bias.k 4 bias.p_w 0.8 bias.p_l 4 bias.rb_w 0.5 bias.rb_l 550
-    bias.pr_w 0.15 bias.pr_inn_l 350 bias.pr_vx_l 80 bias.su_w 0.15 bias.su_l 2 bias.su_leak_l 180
+    bias.pr_w 0.15 bias.pr_l 800 bias.su_w 0.15 bias.su_l 2 bias.su_leak_l 180
     bias.su_inv_w 0.15 bias.su_inv_l 1
     amp.tail_m 6 amp.source_m 9 amp.second_m 3 amp.in_w 1.7 amp.in_l 1 amp.load_w 0.5
     amp.load_l 4 amp.cc_side 16 amp.rz_w 0.5 amp.rz_l 114
+    gain.varactor hvp gain.var_units 2 gain.var_w 10 gain.var_l 10 gain.var_nx 10
+    gain.c2_side 20 gain.bit_sides {3.5 4.9 6.9 9.8 13.9} gain.tt_code 12 gain.switch_w 0.3
+    gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 10 gain.pr_c2_l 15
+    gain.pr_fb_l 30 gain.vx_w 0.5 gain.vx_l 17000
 }
 
 test size-1 {a size file reads back as written} -body {
@@ -46,13 +50,13 @@ test size-5 {the netlist holds the stack in order and the tiles on each side} -b
 
 test size-6 {the committed netlists equal the ones written from the size file} -body {
     set size [size::read build/size/wien_osc.tcl]
-    lmap cell {wien_ref wien_bias wien_amp} {
+    lmap cell {wien_ref wien_bias wien_amp wien_gain} {
         set channel [open netlist/$cell.spice r]
         set committed [read $channel]
         close $channel
         expr {$committed eq [netlist::$cell $size build/size/wien_osc.tcl]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test size-7 {a size file with a value that is not a positive number fails} -body {
     size::write build/test_runs/size_7/wien_osc.tcl [dict replace $sample ref.l -45] {} spec
@@ -71,3 +75,22 @@ test size-9 {a size file that sets no size fails} -body {
     close $channel
     size::read build/test_runs/size_9/wien_osc.tcl
 } -returnCodes error -match glob -result {size: build/test_runs/size_9/wien_osc.tcl can't be read: can't read "size"*}
+
+test size-10 {a size file with a varactor that is not a word fails} -body {
+    size::write build/test_runs/size_10/wien_osc.tcl [dict replace $sample gain.varactor 2] {} spec
+    size::read build/test_runs/size_10/wien_osc.tcl
+} -returnCodes error -result {size: build/test_runs/size_10/wien_osc.tcl gives gain.varactor the value '2', not a word}
+
+test size-11 {a size file with a negative tt code fails} -body {
+    size::write build/test_runs/size_11/wien_osc.tcl [dict replace $sample gain.tt_code -1] {} spec
+    size::read build/test_runs/size_11/wien_osc.tcl
+} -returnCodes error -result {size: build/test_runs/size_11/wien_osc.tcl gives gain.tt_code the value '-1', not a count}
+
+test size-12 {the gain cell has a capacitor a bit, one switch pair and inverter a bit, and the leg} -body {
+    set text [netlist::wien_gain [dict create {*}$sample] spec]
+    list [regexp -all {XCG0 INN BG0 cap_cmim w=3.5u} $text] [regexp -all {XCG4 INN BG4 cap_cmim w=13.9u} $text] \
+        [regexp -all {XSN\d BG\d TRIM_GAIN\[\d\] VCM VSS sg13_lv_nmos} $text] \
+        [regexp -all {XIP\d TGB\d TRIM_GAIN\[\d\] VDD VDD} $text] \
+        [regexp -all {XV\d  VX INN VX VX sg13_hv_pmos} $text] [regexp {XC2  INN VCM cap_cmim} $text] \
+        [regexp {XCB  OUT VX cap_cmim} $text]
+} -result {1 1 5 5 2 1 1}

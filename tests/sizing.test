@@ -113,41 +113,45 @@ test sizing-27 {a target that needs an Rb under 1 um fails before it is run} -bo
 # Pseudo-resistor outputs
 # ============================================================================
 
-# Ut/I over the reactance of 2 pF at 25 kHz: at 27 C, 1 pA gives 25.86 MOhm
-# against 3.183 MOhm, 8.13 times. The currents below are chosen around 30 x.
-set ut27 [gmid::thermal_voltage 27]
+# The reactance of 2 pF at 25 kHz is 3.183 MOhm, so 30 times is 95.5 MOhm.
+# The resistances below are chosen around it.
 set x2p  [expr {1.0 / (2 * $pi * 25e3 * 2e-12)}]
-set i30  [expr {$ut27 / (30 * $x2p)}]
-set short [list 100 [list tt 27 [expr {$i30 * 1.001}] 1.0 hot 27 [expr {$i30 * 0.5}] 1.0]]
-set long  [list 200 [list tt 27 [expr {$i30 * 0.5}] 1.0 hot 27 [expr {$i30 * 0.999}] 1.0]]
+set r30  [expr {30 * $x2p}]
+set short [list 100 [list tt [expr {$r30 * 0.999}] 1.0 hot [expr {$r30 * 2}] 1.0]]
+set long  [list 200 [list tt [expr {$r30 * 2}] 1.0 hot [expr {$r30 * 1.001}] 1.0]]
 
 test sizing-17 {the pick takes the shortest length that holds at every corner, one order} -body {
-    lindex [bias::pr_pick [list $short $long] 2e-12 25e3 30 1.0] 0
+    lindex [gain::pr_pick [list $short $long] 2e-12 30 1.0] 0
 } -result 200
 
 test sizing-18 {the pick takes the shortest length that holds at every corner, other order} -body {
-    lindex [bias::pr_pick [list $long $short] 2e-12 25e3 30 1.0] 0
+    lindex [gain::pr_pick [list $long $short] 2e-12 30 1.0] 0
 } -result 200
 
 test sizing-19 {the pick names the corner that binds} -body {
-    lindex [bias::pr_pick [list $long] 2e-12 25e3 30 1.0] 2
+    lindex [gain::pr_pick [list $long] 2e-12 30 1.0] 2
 } -result hot
 
-test sizing-20 {a current just past the limit at one corner leaves no length} -body {
-    bias::pr_pick [list $short] 2e-12 25e3 30 1.0
-} -returnCodes error -result {bias: no length up to 100 um holds Ut/I at 30 times the leg's reactance at every corner (at the longest, 29.97 times at tt)}
+test sizing-20 {a resistance just below the limit at one corner leaves no length} -body {
+    gain::pr_pick [list $short] 2e-12 30 1.0
+} -returnCodes error -result {gain: no length up to 100 um holds the resistance at 30 times the leg's reactance at every corner (at the longest, 29.97 times at tt)}
 
-test sizing-21 {a garbled current fails} -body {
-    bias::pr_pick [list {100 {tt 27 abc 1.0}}] 2e-12 25e3 30 1.0
-} -returnCodes error -result {bias: corner tt at length 100 has 'abc', not a positive number}
+test sizing-21 {a garbled resistance fails} -body {
+    gain::pr_pick [list {100 {tt abc 1.0}}] 2e-12 30 1.0
+} -returnCodes error -result {gain: corner tt at length 100 has 'abc', not a positive number}
 
 test sizing-22 {an incomplete set of corner points fails} -body {
-    bias::pr_pick [list {100 {tt 27 1e-10}}] 2e-12 25e3 30 1.0
-} -returnCodes error -result {bias: length 100 has no whole set of corner points}
+    gain::pr_pick [list {100 {tt 1e8}}] 2e-12 30 1.0
+} -returnCodes error -result {gain: length 100 has no whole set of corner points}
 
 test sizing-23 {no lengths fail} -body {
-    bias::pr_pick {} 2e-12 25e3 30 1.0
-} -returnCodes error -result {bias: no lengths to size the pseudo-resistor output from}
+    gain::pr_pick {} 2e-12 30 1.0
+} -returnCodes error -result {gain: no lengths to size the pseudo-resistor from}
+
+test sizing-23a {a capacitance of cap bcs raises the reactance and lowers the share} -body {
+    set entry [list 100 [list tt [expr {$r30 * 1.05}] 0.9]]
+    gain::pr_pick [list $entry] 2e-12 30 1.0
+} -returnCodes error -match glob -result {*at the longest, 28.35 times at tt)}
 
 # ============================================================================
 # Input pair

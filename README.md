@@ -8,6 +8,7 @@ The first block is wien_osc, a 1.2 V, 25 kHz Wien-bridge oscillator for sub-micr
 
 The divider cell wien_ref is sized, netlisted, laid out and characterised over the kit's sections.
 The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted and characterised on the schematic at the six corners, and are not laid out yet.
+The gain network wien_gain (thick-oxide varactor, C2 with its TRIM_GAIN bank, pseudo-resistors) is sized from a C-V study and a loop study at the six corners, netlisted and studied on the schematic, and is not laid out yet.
 The other cells of wien_osc are not built yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
@@ -44,12 +45,13 @@ The steps can also be run one at a time, as listed below.
 | target | command | output |
 |---|---|---|
 | size | `./alosize size` | build/size/wien_osc.tcl, every device value with its derivation, and the gm/ID tables in build/gmid/CORNER/ |
-| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice and wien_amp.spice, equal to the committed ones in netlist/ |
+| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice and wien_gain.spice, equal to the committed ones in netlist/ |
 | layout | `./alosize layout` | build/mag/wien_ref.mag, drawn by Magic from layout/wien_ref.tcl |
 | gds | `./alosize gds` | build/gds/wien_ref.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
 | extract | `./alosize extract` | build/extracted/wien_ref.spice, by `signoff extract` |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | characterise | `./alosize characterise` | doc/reports/amp_bias.rst (with `make characterise`), the amp and bias benches and the current budget at the six corners |
+| gain | `./alosize gain` | doc/reports/wien_gain.rst (with `make gain`), the C-V study and the loop study of every TRIM_GAIN code at the six corners, the bank, the halved C2 and the DC errors |
 | ramp | `signoff sim signoff/wien_osc.toml ramp` | TAP2 just after a supply ramp, on the extracted netlist |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
 
@@ -64,11 +66,15 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 |---|---|---|---|
 | ref | ref.sp | .op of the divider | tap_v, tap2_v, tap3_v, i_ref_na |
 | ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
-| amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the planned gain network as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
-| bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_vx_pa, vbp_v, start_mv |
+| amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the gain network's Cb and greatest varactor capacitance as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
+| bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_fb_pa, vbp_v, start_mv |
 
 The amp bench closes the loop at DC only and takes its input from the DC level of the real VCM, so the load currents that return to VCM do not reach the input.
-Its load parameters are the sized values of the Wien network and the planned gain network, and `./alosize characterise` refuses to run when they differ from the size file.
+Its load parameters are the sized values of the Wien network and the gain network, and `./alosize characterise` refuses to run when they differ from the size file.
+
+The loop study of the gain network is not a deck in bench/: `./alosize gain` writes its decks from the size file, one for each corner and group of TRIM_GAIN codes, and runs them in parallel (ALOSIZE_JOBS, or one for each core).
+It breaks the loop at INP, which follows VCM plus the test signal, and reads the loop gain V(WB)/V(INP) at the zero-phase frequency for VCTRL from 0 to VDD in 12 steps.
+Its decks set `.option gmin=1e-15`, because with the default the operating point of the closed amplifier is not found at ss_cold, and a run whose operating point needed source stepping that failed is an error.
 
 ## 5 Files
 
@@ -76,7 +82,7 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, netlist writer, corner sweep, benches) |
+| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches) |
 | spec/ | design targets; the limits live only in signoff/wien_osc.limits.toml |
 | netlist/ | generated subcircuits, committed with a header naming the generator |
 | bench/ | ngspice decks of the benches |
