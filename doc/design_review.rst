@@ -30,9 +30,14 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - high
      - C1 and the varactor form the OUT to INN leg, C2 runs from INN to VCM,
        and the varactor's far plate VX is coupled to OUT through Cb.
-     - Open. An .ac run of the amplifier with the gain network, OUT/INP
-       against 1 + C2/(C1 + Cvar) within 1%, and the c2_halved fault on the
-       loop bench come with the gain cell.
+     - Built for the gain cell. The .ac run of the amplifier with the gain
+       network at tt, mid VCTRL and the tt code gives OUT/INP within 1% of
+       1 + C2/(C1 + Cvar) with Cvar from the C-V sweep (test gain-16) and
+       with the leg measured in the cell (test gain-16a), and the inverted
+       network's formula is far off (test gain-16b). The loop study with C2
+       and its bank halved gives a greatest
+       loop gain of 1.014 or below at every corner (run: ``make gain``). The
+       c2_halved fault on the loop bench is open.
    * - R2
      - A 1.4 to 1 swing of C1 + Cvar reaches only 0.905 to 1.133 of loop gain
        at tt with an ideal amplifier, and the thick-oxide device hardly tunes
@@ -40,8 +45,10 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - high
      - The swing is sized from a C-V study at ss_cold, tt and ff_hot with
        the gate at VCM, aiming at 0.90 to 1.20 at tt.
-     - Open. The C-V study and the loop bench at every corner with VCTRL
-       swept come with the sizing of the gain network.
+     - Built, with the target of R10 in place of 0.90 to 1.20. The C-V study
+       at ss_cold, tt, ff_hot and ff_hot_low and the loop study of every
+       TRIM_GAIN code at the six corners with VCTRL swept are in
+       doc/reports/wien_gain.rst (run: ``make gain``).
    * - R3
      - 10 pF on VCM is 640 kOhm at 25 kHz against the 1.4 MOhm shunt arm,
        which moves the loop gain by 5 to 14% and f by 8 to 10%.
@@ -79,7 +86,14 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - medium
      - Current-biased pseudo-resistors of about Ut/Ib, held to the
        resistance, 20 mV and 1 ms conditions at every corner.
-     - Open. The .op and 20 ms transient at ss_cold come with the gain cell.
+     - Built for the schematic's operating point. Two pseudo-resistors bias
+       INN, each a long sg13_lv_pmos with a short replica on a sink of the
+       bias cell, and an rhigh biases VX. At the picked code of every corner
+       INN stays within 0.26 mV of VCM, the current through the INN
+       pseudo-resistors times their resistance is at most 0.34 mV, and the
+       time constants are at most 0.51 ms for INN and 0.64 ms for VX (run:
+       ``make gain``). The 20 ms transient at ss_cold comes with the osc
+       bench.
    * - R7
      - The thick-oxide NMOS varactor tunes only from 113 to 125 fF per
        100 um2 at ss_cold, so both loop-gain rows fail there.
@@ -87,15 +101,17 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - A PMOS in its own n-well between accumulation and depletion, Cb at
        least ten times the varactor, VCTRL swept, and the kit's
        sg13_hv_svaricap as fallback.
-     - Open. The C-V table of the chosen varactor and the loop bench at every
-       corner come with the gain cell.
+     - Built. The varactor is two 10 x 10 um units of sg13_hv_pmos in their
+       own n-wells, with Cb 20 times its largest capacitance. The C-V table
+       and the loop study at every corner are in doc/reports/wien_gain.rst
+       (run: ``make gain``).
 
 2 Cases of the second reading
 -----------------------------
 
 A second reading of the plan and the specification gave two more cases, in
 which nothing was simulated, and a later reading of the current budget gave
-R11. Both concern parts that are not built yet, and
+R11. The cases R8 to R10 of the second review of the gain network follow. Both concern parts that are not built yet, and
 both hold for the plan as written. Each rule below is part of the part's
 description until the part is built, and its case stands in the reason of a
 row in signoff/pending.
@@ -123,7 +139,13 @@ row in signoff/pending.
        set by the calibrator for each corner and sample, with its inputs in
        the port table and its code in the calibration table, is the fix to
        be sized.
-     - Not built yet. Listed in the rows loop_gain_low and loop_gain_high.
+     - Built for the schematic. The thin-oxide PMOS and NMOS of 10 x 10 um
+       draw up to 2.2 nA and 9.9 nA of gate current at ff_hot, and the
+       thick-oxide devices none (run: ``make gain``). The gain cell has a
+       five-bit TRIM_GAIN bank, and at the margin-rule code of each corner,
+       cap bcs and cap wcs included, the loop gain holds 0.95 and 1.15. At
+       ff_hot INN stays within 0.21 mV of VCM. The rows stay open until the
+       loop bench and the calibrator exist.
    * - S2
      - The calibrator takes the VCTRL of lowest THD, which can put the loop
        gain at 1.003 at 1.2 V. At 1.32 V with the code and VCTRL fixed, VCM
@@ -146,9 +168,37 @@ row in signoff/pending.
        real one, the fault is a listed miss and no current is spent on it.
      - Built for the sizing. The tail rounds up to 6 mirror units (180 nA
        at tt) and the second stage takes 9 (270 nA). The static total at
-       ff_hot is 1.220 uA, and a run with the tail mirror ratio doubled gives
-       1.628 uA (runs: ``make size`` and ``make characterise``, in
+       ff_hot is 1.222 uA, and a run with the tail mirror ratio doubled gives
+       1.632 uA (runs: ``make size`` and ``make characterise``, in
        doc/reports/amp_bias.rst). The fault itself comes with the osc bench.
+   * - R8
+     - A TRIM_GAIN range of +/-12% about the tt value tops out at a loop gain
+       of 1.128 at ff_hot, where C2 must sit about 15% above its tt value.
+     - The range is set from the C2 windows of all six corners with two
+       steps to spare, and stated as a span about the tt code.
+     - Built for the schematic. The bank is sized from the margin-rule
+       picks of a scan at the six corners, which need C2 from 14.1% below
+       to 32.6% above the ideal centre. It spans -18.0% to +37.7% about the
+       tt code, every pick lies at least two steps inside it, and the loop
+       gain with the code forced to each end at ss_cold and ff_hot is in
+       doc/reports/wien_gain.rst (run: ``make gain``).
+   * - R9
+     - Aiming TRIM_GAIN at 1.05 at mid VCTRL picks a code at ss_cold whose
+       loop gain reaches only 1.147, while the neighbouring code holds.
+     - TRIM_GAIN is picked by the largest smaller margin of the two rows over
+       the VCTRL sweep, with a step of at most 2%.
+     - Built. trim::pick is tested on a synthetic table where the two rules
+       disagree, with the codes in both orders (tests trim-16 and trim-17
+       of ``make test``), and the sizing and the loop study use it at every
+       corner.
+   * - R10
+     - The tt target of 0.90 and 1.20 needs a 1.53 to 1 swing, which the
+       thick-oxide PMOS can't give with Cb.
+     - The design target is 0.93 or below and 1.17 or above at the picked
+       code at every corner.
+     - Built for the check. The loop study holds it at five corners. At
+       ss_cold the picked code reaches 0.927 to 1.1697, a smaller margin of
+       0.0197 against 0.02 (run: ``make gain``, test gain-17, a listed miss).
 
 3 Divider
 ---------
@@ -201,3 +251,32 @@ schematic netlists. Each figure names the run that made it.
        the paper's pair against hand values, the core current against
        n Ut ln(K) / Rb, the amplifier's GBW, gain and phase margin against hand values
        from its operating point, and the picks and checks of the sizing.
+
+5 Gain network
+--------------
+
+The cell wien_gain is covered by the runs below, on the schematic netlists of
+wien_ref, wien_bias, wien_amp and wien_gain. Each figure names the run that
+made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make size``
+     - The C-V ranges of both candidates, Cb and the ideal centre of C2, the
+       scan of C2 at the six corners with the pick of each, the bank sized
+       from the picks, and the lengths of the pseudo-resistors and of the
+       VX rhigh against the reactance of their legs.
+   * - ``make gain`` (doc/reports/wien_gain.rst)
+     - The C-V table, the thin-oxide gate current at ff_hot, the loop study
+       of every code at the six corners with the picked code and its window,
+       the measured bank, the ends of the bank at ss_cold and ff_hot, the
+       halved C2, the DC errors and the time constants of INN and VX.
+   * - ``make test``
+     - The pick rule, window and bank sizing on synthetic tables, the gain
+       formula against an .ac run, the measured bank step and monotonic
+       order, and the design target at ss_cold and ss_cold_fast_rc.
+

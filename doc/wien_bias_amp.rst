@@ -12,8 +12,9 @@ wien_bias is a constant-gm cell in weak inversion. Two sg13_lv_nmos of one
 and K = 4 units share their gate VBN, an rhigh resistor Rb sits in the
 source of the wide device, and both bodies are at VSS. A 1:1 sg13_lv_pmos
 mirror closes the loop and gives the gate voltage VBP, from which the
-amplifier's tail and second-stage source are mirrored. Two long PMOS on VBP
-source the small currents of the pseudo-resistor bias of INN and VX.
+amplifier's tail and second-stage source are mirrored. Two long NMOS on VBN
+sink the small currents of the replicas that set the pseudo-resistors of
+INN in wien_gain.
 
 The start-up circuit works from the zero-current state on a steady supply
 as well as from a ramp. The NMOS MSL, with its gate on TAP1 of the divider,
@@ -39,8 +40,8 @@ both    VDD       supply  1.2 V nominal, 1.08 V to 1.32 V
 both    VSS       supply  ground
 both    VBP       bias    PMOS mirror gate, from wien_bias to wien_amp
 bias    TAP1      input   lowest divider tap, gate of the start-up hold device
-bias    PR_INN    output  sourced bias current of the INN pseudo-resistors
-bias    PR_VX     output  sourced bias current of the VX pseudo-resistor
+bias    PR_INN    output  sink of the replica of the INN to VCM pseudo-resistor
+bias    PR_FB     output  sink of the replica of the OUT to INN pseudo-resistor
 amp     INP       input   non-inverting input, from the Wien bridge
 amp     INN       input   inverting input, from the gain network
 amp     OUT       output  oscillator output
@@ -70,16 +71,15 @@ device has about 535 mV of headroom with an NMOS second stage and about
 (run: ``make size``).
 
 The second stage must source the peak current of its load, the Wien network
-at its sized values and the planned gain network, at an output amplitude of
-0.3 V. At every corner its mirror current exceeds that peak, by the least
-ratio of 1.34 at ss_cold (run: ``make size``). The NMOS sinks by its gate
+at its sized values and the gain network's Cb in series with the varactor,
+at an output amplitude of 0.3 V. At every corner its mirror current exceeds
+that peak, by the least ratio of 1.78 at ss_cold (run: ``make size``). The NMOS sinks by its gate
 drive, which the bias does not bound, and the transient check of both
 directions belongs to the osc bench.
 
-The length of each pseudo-resistor bias output is the shortest of a list
-whose Ut/I is at least 30 times the reactance of its leg at 25 kHz, with a
-margin of 1.2, at every corner. The legs are the planned C2 of 2 pF for INN
-and the planned Cb of 10 pF for VX, until the gain network is sized.
+The two sinks are 0.15 x 800 um. Their length is set with the gain network
+(doc/wien_gain.rst), because it decides how the resistance of the
+pseudo-resistors follows the corners.
 
 3 Results
 ---------
@@ -96,14 +96,10 @@ tail_mirror_doubled can be caught once the osc bench exists.
 4 Known limits
 --------------
 
-The narrow, long PMOS outputs do not track the core current. Their current
-rises by about 13 times from ss_cold to ff_hot, against about 5 times for the
-core, because of the narrow-width shift of the threshold voltage. With the
-30-times rule held at ff_hot, the INN time constant with 3 pF of node is
-about 4 ms at ss_cold, past the 1 ms rule (run: ``make size``). The core's own
-spread of Ut / I, about 3.2 to 1 from ss_cold to ff_hot (run: ``make size``), is also wider than the window that the two
-rules leave with the planned capacitors, so the gain network must widen that
-window by its choice of capacitors.
+The narrow, long sinks do not follow the core current. Their current moves
+by less than 2 to 1 over the corners while the core's moves by 4.8 to 1
+(run: ``make size``), which is what the gain network uses to keep the
+resistance of its pseudo-resistors nearly flat.
 
 At tt the cell leaves the zero-current state in ngspice even without MNK, so
 only the bias bench at ss_cold shows that the start-up circuit is needed

@@ -133,7 +133,7 @@ proc bias::size {spec table corners nmos pmos ref} {
         lappend notes [format "at %s: core %s (%.2f of %s), start-up hold %s, each pseudo-resistor output %s" $name \
             [divider::engineering [dict get $values i_core] A] [expr {[dict get $values i_core] / $current}] \
             [dict get $design name] [divider::engineering [dict get $values i_hold] A] \
-            [divider::engineering [dict get $values i_pr_inn] A]]
+            [divider::engineering [expr {abs([dict get $values i_pr_inn])}] A]]
     }
     return [dict create size $size current $current notes $notes]
 }

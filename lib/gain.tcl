@@ -37,15 +37,7 @@ proc gain::points {vdd steps} {
     if {![string is integer -strict $steps] || $steps < 2} {
         error "gain: the VCTRL sweep needs 2 or more steps, not '$steps'"
     }
-    return [lmap k [lseq 0 $steps] {format %.4f [expr {$k * $vdd / $steps}]}]
-}
-
-proc gain::lseq {first last} {
-    set values {}
-    for {set k $first} {$k <= $last} {incr k} {
-        lappend values $k
-    }
-    return $values
+    return [lmap k [netlist::range [expr {$steps + 1}]] {format %.4f [expr {$k * $vdd / $steps}]}]
 }
 
 proc gain::reactance {c} {
@@ -135,7 +127,7 @@ proc gain::cv_study {spec table size corners} {
         set corner [limits::corner $table $name]
         set points [points [dict get $corner vdd] [dict get $spec gain.vctrl_steps]]
         set expect vcm
-        foreach k [lseq 0 [expr {[llength $points] - 1}]] {
+        foreach k [netlist::range [llength $points]] {
             lappend expect c_hvp_$k c_svar_$k ig_lvp_$k ig_lvn_$k
         }
         lappend runs [list gain_cv_$name [cv_body $spec $size $points] $expect [list -corner $corner -title "C-V study"]]
@@ -267,7 +259,7 @@ proc gain::pr_size {spec table size corners caps} {
     set runs {}
     foreach name $corners {
         set corner [limits::corner $table $name]
-        set expect [lmap i [lseq 0 [expr {[llength $lengths] - 1}]] {string cat r_inn_ $i}]
+        set expect [lmap i [netlist::range [llength $lengths]] {string cat r_inn_ $i}]
         lappend runs [list gain_pr_$name [pr_body $spec $size $lengths [dict get $corner vdd]] $expect \
             [list -corner $corner -title "pseudo-resistors"]]
     }
@@ -285,7 +277,7 @@ proc gain::pr_size {spec table size corners caps} {
         dict set scales $name [list [expr {$cap / $cap_tt}] [expr {$r / $probe}]]
     }
     set inn {}
-    foreach i [lseq 0 [expr {[llength $lengths] - 1}]] {
+    foreach i [netlist::range [llength $lengths]] {
         set points {}
         foreach name $corners values $results {
             lappend points $name [dict get $values r_inn_$i] [lindex [dict get $scales $name] 0]
@@ -335,7 +327,7 @@ proc gain::bits {code width} {
     if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
         error "gain: code '$code' is not a code of $width bits"
     }
-    return [lmap i [lseq 0 [expr {$width - 1}]] {expr {($code >> $i) & 1}}]
+    return [lmap i [netlist::range $width] {expr {($code >> $i) & 1}}]
 }
 
 # The loop broken at INP with the real cells. INP follows VCM plus the test
@@ -347,7 +339,7 @@ proc gain::loop_body {size codes points corner} {
     lassign $band low high per_decade
     set vdd [dict get $corner vdd]
     set width [llength [dict get $size gain.bit_sides]]
-    set bits [lmap i [lseq 0 [expr {$width - 1}]] {string cat tg $i}]
+    set bits [lmap i [netlist::range $width] {string cat tg $i}]
     set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
         [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
@@ -406,7 +398,7 @@ proc gain::loop_study {label size table corners codes steps} {
             set part [lrange $codes $first [expr {$first + $group - 1}]]
             set expect {}
             foreach code $part {
-                foreach k [lseq 0 [expr {[llength $points] - 1}]] {
+                foreach k [netlist::range [llength $points]] {
                     lappend expect f_${code}_$k l_${code}_$k
                 }
             }
@@ -464,7 +456,7 @@ proc gain::bank_body {size codes points corner} {
     variable freq
     set vdd [dict get $corner vdd]
     set width [llength [dict get $size gain.bit_sides]]
-    set bits [lmap i [lseq 0 [expr {$width - 1}]] {string cat tg $i}]
+    set bits [lmap i [netlist::range $width] {string cat tg $i}]
     set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
         [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
@@ -500,13 +492,13 @@ proc gain::bank_body {size codes points corner} {
 }
 
 proc gain::bank_run {name size corner steps} {
-    set codes [lseq 0 [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]]
+    set codes [netlist::range [expr {1 << [llength [dict get $size gain.bit_sides]]}]]
     set points [points [dict get $corner vdd] $steps]
     set expect [concat [lmap code $codes {string cat c2_ $code}] \
-        [lmap k [lseq 0 [expr {[llength $points] - 1}]] {string cat leg_ $k}]]
+        [lmap k [netlist::range [llength $points]] {string cat leg_ $k}]]
     set values [ngspice::run $name [bank_body $size $codes $points $corner] $expect -corner $corner -title "bank"]
     set c2 [lmap code $codes {dict get $values c2_$code}]
-    set leg [lmap k [lseq 0 [expr {[llength $points] - 1}]] {dict get $values leg_$k}]
+    set leg [lmap k [netlist::range [llength $points]] {dict get $values leg_$k}]
     return [list $c2 $leg $points]
 }
 
@@ -520,7 +512,7 @@ proc gain::bank_run {name size corner steps} {
 proc gain::error_body {size code points corner} {
     set vdd [dict get $corner vdd]
     set width [llength [dict get $size gain.bit_sides]]
-    set bits [lmap i [lseq 0 [expr {$width - 1}]] {string cat tg $i}]
+    set bits [lmap i [netlist::range $width] {string cat tg $i}]
     set r "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
     set c "w=[dict get $size wien.c_side]u l=[dict get $size wien.c_side]u"
     set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
@@ -567,7 +559,7 @@ proc gain::errors {size table codes steps} {
         set corner [limits::corner $table $name]
         set points [points [dict get $corner vdd] $steps]
         set expect {}
-        foreach k [lseq 0 [expr {[llength $points] - 1}]] {
+        foreach k [netlist::range [llength $points]] {
             foreach figure $figures {
                 lappend expect ${figure}_$k
             }
@@ -642,7 +634,7 @@ proc gain::cell {spec size device caps bank pr} {
 
 # Sides of the fixed C2 and of each bit of a bank of fixed and step farads.
 proc gain::bank_sides {name fixed step bits corner} {
-    set sides [lmap i [lseq 0 [expr {$bits - 1}]] {
+    set sides [lmap i [netlist::range $bits] {
         passive::cmim_side ${name}_bit$i [expr {$step * (1 << $i)}] $corner
     }]
     return [dict create c2_side [passive::cmim_side ${name}_fixed $fixed $corner] bit_sides $sides]
@@ -702,7 +694,7 @@ proc gain::size {spec table size corners} {
         set pr    [pr_size $spec $table $size $corners [dict replace $caps c2 $c2]]
         set cell  [cell $spec $size $device $caps $bank $pr]
         set last  [expr {(1 << $scan_bits) - 1}]
-        set codes [lseq 0 $last]
+        set codes [netlist::range [expr {$last + 1}]]
         set scan  [loop_study gain_scan_$device $cell $table $corners $codes $steps]
         lassign [bank_run gain_scan_bank_$device $cell $design $steps] measured
 
@@ -803,7 +795,7 @@ proc gain::verify {spec table size corners} {
     set aim_high [dict get $spec gain.target_high]
     set width [llength [dict get $size gain.bit_sides]]
     set last  [expr {(1 << $width) - 1}]
-    set codes [lseq 0 $last]
+    set codes [netlist::range [expr {$last + 1}]]
     set spare [dict get $spec gain.spare]
 
     set study [loop_study gain_loop $size $table $corners $codes $steps]
@@ -926,13 +918,14 @@ proc gain::report {spec table size cv result command commit} {
         ""]
 
     lappend lines "1 Design" "--------" "" \
-        [format "The feedback leg is %d unit(s) of %s (W = %g um, L = %g um) in series with Cb," \
-            [dict get $size gain.var_units] [dict get $names $device] [dict get $size gain.var_w] [dict get $size gain.var_l]] \
+        [format "The feedback leg is %d unit%s of %s (W = %g um, L = %g um) in series with Cb," \
+            [dict get $size gain.var_units] [expr {[dict get $size gain.var_units] == 1 ? "" : "s"}] \
+            [dict get $names $device] [dict get $size gain.var_w] [dict get $size gain.var_l]] \
         [format "a cap_cmim of %s um square, from OUT to INN. C1 is not drawn, because it only narrows" [dict get $size load.cb_side]] \
         "the swing of the leg. C2 is a fixed cap_cmim plus the TRIM_GAIN bank from INN to VCM, with" \
-        "its switches at the VCM end. Pseudo-resistors bias INN from VCM and from OUT, and VX from" \
-        "VCTRL, each a long device whose gate is set by a short replica carrying a current of the" \
-        "bias cell." ""
+        "its switches at the VCM end. Two pseudo-resistors bias INN from VCM and from OUT, each a" \
+        "long device whose gate is set by a short replica on a sink of the bias cell, and an rhigh" \
+        "resistor biases VX from VCTRL." ""
 
     lappend lines "2 C-V study" "-----------" "" \
         "One unit of each thick-oxide candidate has its gate on the real VCM tap. The capacitance at" \

@@ -121,8 +121,7 @@ proc gain_closed {name size} {
 
 # The amplifier's open-loop gain at 25 kHz is about 35 at 90 degrees, so its
 # error in the magnitude of a gain of 3 is about 0.4%. The pseudo-resistor
-# from OUT to INN adds its own capacitance to the leg, which this formula
-# leaves out, so this case fails by about 2%.
+# from OUT to INN adds a few fF to the leg, which this formula leaves out.
 test gain-16 {OUT/INP at mid VCTRL is 1 + C2/(C1 + Cvar) within 1%, with Cvar from the C-V sweep} -body {
     set tt [limits::corner $gain_table tt]
     set code [dict get $gain_size gain.tt_code]
