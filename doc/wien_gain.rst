@@ -144,8 +144,8 @@ rows loop_gain_low and loop_gain_high stay open, and test gain-17 of
 At tt, mid VCTRL and the tt code, OUT/INP is 3.306, against 3.327 from
 1 + C2/(C1 + Cvar) with Cvar from the C-V sweep and 3.309 with the leg
 measured in the cell. The OUT to INN pseudo-resistor adds about 3 fF to the
-leg, which the C-V sweep leaves out (tests gain-16 and gain-16a, run once
-more by hand for the figures). A trial sizing with 500 um sinks needed a
+leg, which the C-V sweep leaves out (the bodies of tests gain-16 and gain-16a,
+run once with their values printed). A trial sizing with 500 um sinks needed a
 pseudo-resistor of 150 um there, and the formula with Cvar then missed by
 2.1%.
 
