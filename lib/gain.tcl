@@ -330,6 +330,32 @@ proc gain::bits {code width} {
     return [lmap i [netlist::range $width] {expr {($code >> $i) & 1}}]
 }
 
+# The cells with the amplifier closed through the gain network, the bits set
+# to a code, and the Wien network from OUT to node wien, which is INP when
+# the loop is closed.
+proc gain::closed {size code vdd wien} {
+    set width [llength [dict get $size gain.bit_sides]]
+    set bits [lmap i [netlist::range $width] {string cat tg $i}]
+    set r "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
+    set c "w=[dict get $size wien.c_side]u l=[dict get $size wien.c_side]u"
+    set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
+        [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
+        "vdd   vdd 0 {vdd}" \
+        "xref  vdd 0 tap1 vcm tap3 wien_ref" \
+        "xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
+        "xamp  vdd 0 inp inn out vbp wien_amp" \
+        "xgain vdd 0 out inn vcm vctrl [join $bits] pr_inn pr_fb wien_gain" \
+        "vctrl vctrl 0 0" \
+        "xrs   out ws 0 rhigh $r" \
+        "xcs   ws $wien cap_cmim $c" \
+        "xrp   $wien vcm 0 rhigh $r" \
+        "xcp   $wien vcm cap_cmim $c"]
+    foreach bit $bits value [bits $code $width] {
+        lappend lines "v$bit $bit 0 [expr {$value ? $vdd : 0}]"
+    }
+    return $lines
+}
+
 # The loop broken at INP with the real cells. INP follows VCM plus the test
 # signal, which is its closed-loop DC level because Rp carries no DC, and the
 # Wien output WB drives nothing. A break that closes the DC loop through an
@@ -340,24 +366,8 @@ proc gain::loop_body {size codes points corner} {
     set vdd [dict get $corner vdd]
     set width [llength [dict get $size gain.bit_sides]]
     set bits [lmap i [netlist::range $width] {string cat tg $i}]
-    set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
-        [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
-        "vdd   vdd 0 {vdd}" \
-        "xref  vdd 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
-        "xamp  vdd 0 inp inn out vbp wien_amp" \
-        "xgain vdd 0 out inn vcm vctrl [join $bits] pr_inn pr_fb wien_gain" \
-        "vctrl vctrl 0 0"]
-    foreach bit $bits {
-        lappend lines "v$bit $bit 0 0"
-    }
-    set r "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
-    set c "w=[dict get $size wien.c_side]u l=[dict get $size wien.c_side]u"
+    set lines [closed $size 0 $vdd wb]
     lappend lines \
-        "xrs   out ws 0 rhigh $r" \
-        "xcs   ws wb cap_cmim $c" \
-        "xrp   wb vcm 0 rhigh $r" \
-        "xcp   wb vcm cap_cmim $c" \
         "einp  inp vs vcm 0 1" \
         "vs    vs 0 dc 0 ac 1" \
         ".option gmin=1e-15" [format ".nodeset v(vbp)=%.3f v(inn)=%.3f v(out)=%.3f v(inp)=%.3f v(wb)=%.3f" \
@@ -511,25 +521,7 @@ proc gain::bank_run {name size corner steps} {
 # of its bias elements.
 proc gain::error_body {size code points corner} {
     set vdd [dict get $corner vdd]
-    set width [llength [dict get $size gain.bit_sides]]
-    set bits [lmap i [netlist::range $width] {string cat tg $i}]
-    set r "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
-    set c "w=[dict get $size wien.c_side]u l=[dict get $size wien.c_side]u"
-    set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
-        [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
-        "vdd   vdd 0 {vdd}" \
-        "xref  vdd 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
-        "xamp  vdd 0 inp inn out vbp wien_amp" \
-        "xgain vdd 0 out inn vcm vctrl [join $bits] pr_inn pr_fb wien_gain" \
-        "vctrl vctrl 0 0" \
-        "xrs   out ws 0 rhigh $r" \
-        "xcs   ws inp cap_cmim $c" \
-        "xrp   inp vcm 0 rhigh $r" \
-        "xcp   inp vcm cap_cmim $c"]
-    foreach bit $bits value [gain::bits $code $width] {
-        lappend lines "v$bit $bit 0 [expr {$value ? $vdd : 0}]"
-    }
+    set lines [closed $size $code $vdd inp]
     lappend lines ".option gmin=1e-15" [format ".nodeset v(vbp)=%.3f v(inn)=%.3f v(out)=%.3f v(inp)=%.3f" \
         [expr {$vdd - 0.35}] {*}[lrepeat 3 [expr {$vdd / 2}]]] ".control"
     set k 0
