@@ -166,3 +166,9 @@ foreach {index corner} {17 ss_cold 18 ss_cold_fast_rc} {
               ? "holds" : "code [dict get $pick code]: [dict get $pick least] to [dict get $pick greatest]"}
     } -result holds
 }
+
+test gain-19 {a loop table written by the study reads back through the pick rule's reader} -body {
+    set study [dict create tt [dict create 3 {{0.0 0.91 21000} {0.6 1.18 21100}} 4 {{0.0 0.93 21000} {0.6 1.2 21100}}]]
+    gain::write_table build/test_runs/gain_19/loop_tt.tsv $study tt
+    trim::read_loop build/test_runs/gain_19/loop_tt.tsv
+} -result {3 {{0.0 0.91} {0.6 1.18}} 4 {{0.0 0.93} {0.6 1.2}}}

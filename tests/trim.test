@@ -2,7 +2,6 @@
 # trim.test   checks of the TRIM_GAIN bank and its code choice
 # ----------------------------------------------------------------------------
 
-
 # Path of a committed loop table.
 proc trim_case {name} {
     return [file join tests cases trim $name]
