@@ -72,7 +72,7 @@ PR_FB         bias      sink of the replica of the OUT to INN pseudo-resistor
    is at least 36 times the reactance of its leg at every corner, and the
    rhigh of VX follows from the same rule at its least resistance and the
    least Cb.
-4. A scan of C2 with a 6-bit bank of 1.5% steps from 0.6 times the start
+4. A scan of C2 with a 6-bit bank of 1.8% steps from 0.6 times the start
    value runs the loop study at every code and corner. At each corner the
    margin rule picks the code, and the bank is sized to hold the picks of all
    six corners with two steps to spare at each end.

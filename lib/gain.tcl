@@ -12,7 +12,6 @@ namespace eval gain {
     variable freq     25e3
     variable band     {5e3 100e3 60}
     variable group    8
-    variable devices  {hvp svar}
     variable names    {hvp "sg13_hv_pmos in its own n-well" svar "sg13_hv_svaricap"}
 }
 
@@ -761,7 +760,7 @@ proc gain::size {spec table size corners} {
 # Verification
 # ============================================================================
 
-# Side scale of a cap_cmim for a capacitance scale, at the design corner.
+# The cell with C2 and every bit of the bank at half their capacitance.
 proc gain::halved {size corner} {
     set fixed [lindex [passive::cmim_run gain_half_fixed [dict get $size gain.c2_side] $corner] 0]
     set half [dict replace $size gain.c2_side [passive::cmim_side gain_half_c2 [expr {$fixed / 2}] $corner]]

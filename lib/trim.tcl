@@ -220,7 +220,7 @@ proc trim::window {loop low high} {
 # Bank
 # ============================================================================
 
-# Binary-weighted bank on C2 that covers the window of every corner with
+# Binary-weighted bank on C2 that covers the needed range of C2 with
 # spare steps at each end.
 proc trim::bank {c2 fraction limit need_low need_high spare bits} {
     variable slack
@@ -272,13 +272,6 @@ proc trim::bank {c2 fraction limit need_low need_high spare bits} {
         last      [expr {int(floor(($need_high - $fixed) / $step + $slack))}] \
         span_low  [expr {$fixed / $c2 - 1}] \
         span_high [expr {($fixed + $top * $step) / $c2 - 1}]]
-}
-
-proc trim::capacitance {fixed step code} {
-    positive $fixed "C2 at code 0"
-    positive $step "step"
-    set code [whole $code "code"]
-    return [expr {$fixed + $code * $step}]
 }
 
 proc trim::check_monotonic {values} {
