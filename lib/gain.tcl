@@ -816,16 +816,17 @@ proc gain::verify {spec table size corners} {
         }
         set code [dict get $pick code]
         dict set picks $name $code
-        if {[catch {trim::window $loop $aim_low $aim_high} holding]} {
-            set holding [list $code]
+        set window none
+        set c2_window none
+        if {![catch {trim::window $loop $aim_low $aim_high} holding]} {
+            set window "[lindex $holding 0] to [lindex $holding end]"
+            set c2_window [format "%.3f to %.3f" [expr {[lindex $measured [lindex $holding 0]] * 1e12}] \
+                [expr {[lindex $measured [lindex $holding end]] * 1e12}]]
         }
-        set first [lindex $holding 0]
-        set final [lindex $holding end]
         set f0 [lmap row [dict get $study $name $code] {lindex $row 2}]
         lappend rows [dict create corner $name code $code least [dict get $pick least] \
-            greatest [dict get $pick greatest] margin [dict get $pick margin] first $first last $final \
-            c2_first [lindex $measured $first] c2_last [lindex $measured $final] \
-            f0_low [tcl::mathfunc::min {*}$f0] f0_high [tcl::mathfunc::max {*}$f0]]
+            greatest [dict get $pick greatest] margin [dict get $pick margin] window $window \
+            c2_window $c2_window f0_low [tcl::mathfunc::min {*}$f0] f0_high [tcl::mathfunc::max {*}$f0]]
         if {[dict get $pick least] > $aim_low || [dict get $pick greatest] < $aim_high} {
             lappend short [format "at %s the picked code %d gives %.4f to %.4f, not %g and %g" \
                 $name $code [dict get $pick least] [dict get $pick greatest] $aim_low $aim_high]
@@ -957,9 +958,7 @@ proc gain::report {spec table size cv result command commit} {
     foreach row [dict get $result rows] {
         lappend rows [list [dict get $row corner] [dict get $row code] \
             [format %.3f [dict get $row least]] [format %.3f [dict get $row greatest]] \
-            [format %.3f [dict get $row margin]] \
-            "[dict get $row first] to [dict get $row last]" \
-            [format "%.3f to %.3f" [expr {[dict get $row c2_first] * 1e12}] [expr {[dict get $row c2_last] * 1e12}]] \
+            [format %.3f [dict get $row margin]] [dict get $row window] [dict get $row c2_window] \
             [format "%.1f to %.1f" [expr {[dict get $row f0_low] / 1e3}] [expr {[dict get $row f0_high] / 1e3}]]]
     }
     lappend lines {*}[bench::table {corner code "least L" "greatest L" margin window "C2 window (pF)" "f0 (kHz)"} $rows]
