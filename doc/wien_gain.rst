@@ -129,10 +129,20 @@ Cb 20 times, sinks of 500 um                      0.017 and 0.015
 three varactor units, Cb 15 times, sinks of       0.017 and 0.018
 500 um
 Cb 20 times, sinks of 800 um (kept)               0.0197 and 0.022
+Cb 20 times, sinks of 800 um, and 1600 um for     0.018 and 0.020: the loop
+the OUT to INN replica, so that device is 60 um   gain over VCTRL reaches 1.267
+                                                  to 1 at ss_cold, but its
+                                                  design-target window, about
+                                                  0.7% of C2 wide, falls between
+                                                  two codes of 1.8%
 sg13_hv_svaricap, Cb 20 times                     none: the operating point was
                                                   not found at three of 104
                                                   points of one run at tt
 ================================================  ===========================
+
+At ss_cold the design-target window is narrower than a step of the bank, so
+a finer bank would land a code in it only some of the time. The bank keeps
+its five bits of 1.8%, which also keep the halved C2 below 1.15.
 
 The svaricap tunes by about 1.8 to 1 (section 2 of the report), but the
 operating point of the closed amplifier with it failed in the loop study,
