@@ -682,7 +682,7 @@ proc gain::size {spec table size corners} {
         set fixed [expr {[dict get $spec gain.scan_low] * $c2}]
         set scan_bits [dict get $spec gain.scan_bits]
         set bank  [bank_sides gain_scan_$device $fixed $step $scan_bits $design]
-        set pr    [pr_size $spec $table $size $corners [dict replace $caps c2 $c2]]
+        set pr    [pr_size $spec $table $size $corners $caps]
         set cell  [cell $spec $size $device $caps $bank $pr]
         set last  [expr {(1 << $scan_bits) - 1}]
         set codes [netlist::range [expr {$last + 1}]]
