@@ -47,7 +47,8 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "xref vref 0 tap1 tap2 tap3 wien_ref" \
         "vpi pr_inn 0 {vdd/4}" \
         "vpf pr_fb 0 {vdd/4}" \
-        "xb vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
+        "vpn pr_inp 0 {vdd/4}" \
+        "xb vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
         {*}$extra \
         [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] \
         ".control" "op" \

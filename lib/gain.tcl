@@ -80,8 +80,11 @@ proc gain::c2_centre {cmin cmax low high} {
 # C-V study
 # ============================================================================
 
-# Capacitance of one unit of each varactor with its gate on the real VCM, and
-# the gate current of thin-oxide devices of the same area, at each VCTRL.
+# Capacitance of one unit of each varactor at each VCTRL, as in the cell:
+# the thick-oxide PMOS with its n-well on the real VCM and its gate at
+# VCTRL, the svaricap with its gates on VCM and its well at VCTRL (with its
+# well on VCM its model gives no number at ff and 85 C). Beside them, the
+# gate current of thin-oxide devices of the same area, gate on VCM.
 proc gain::cv_body {spec size points} {
     variable freq
     set var "w=[dict get $spec gain.var_w]u l=[dict get $spec gain.var_l]u ng=1"
@@ -92,7 +95,7 @@ proc gain::cv_body {spec size points} {
         "xref vdd 0 tap1 vcm tap3 wien_ref" \
         "vgp  vcm gp 0" \
         "vxp  xp 0 dc 0 ac 1" \
-        "xvp  xp gp xp xp sg13_hv_pmos $var" \
+        "xvp  gp xp gp gp sg13_hv_pmos $var" \
         "vgs  vcm gs 0" \
         "vxs  xs 0 dc 0 ac 1" \
         "xvs  gs xs gs 0 sg13_hv_svaricap $svar" \
@@ -225,15 +228,16 @@ proc gain::pr_pick {entries leg_c ratio margin} {
         $length [expr {$ratio * $margin}] $least $binding]
 }
 
-# Small-signal resistance of each candidate pseudo-resistor at one corner,
-# biased as in the cell: a PMOS on VCM with its replica on a bias sink.
+# Small-signal resistance of one device of each candidate length at one
+# corner, biased as in the cell: a PMOS on VCM with its replica on a bias
+# sink. A pseudo-resistor is two such devices in series.
 proc gain::pr_body {spec size lengths vdd} {
     set w [dict get $spec gain.pr_w]
     set replica "w=[dict get $spec gain.pr_replica_w]u l=[dict get $spec gain.pr_replica_l]u ng=1"
     set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
         "vdd  vdd 0 {vdd}" \
         "xref vdd 0 tap1 vcm tap3 wien_ref" \
-        "xb   vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
+        "xb   vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
         "xqa  pr_inn pr_inn vcm vcm sg13_lv_pmos $replica" \
         "xqf  pr_fb pr_fb vcm vcm sg13_lv_pmos $replica"]
     set index 0
@@ -279,7 +283,7 @@ proc gain::pr_size {spec table size corners caps} {
     foreach i [netlist::range [llength $lengths]] {
         set points {}
         foreach name $corners values $results {
-            lappend points $name [dict get $values r_inn_$i] [lindex [dict get $scales $name] 0]
+            lappend points $name [expr {2 * [dict get $values r_inn_$i]}] [lindex [dict get $scales $name] 0]
         }
         lappend inn [list [lindex $lengths $i] $points]
     }
@@ -303,9 +307,9 @@ proc gain::pr_size {spec table size corners caps} {
     set tau_vx [expr {$r_vx * $r_high * ($cb * $cap_high + [dict get $caps greatest])}]
 
     set notes [list \
-        [format "INN to VCM (across C2 of %.3g pF): L = %g um, at least %.1f times the reactance, at %s" \
+        [format "INN to VCM (across C2 of %.3g pF): two devices of L = %g um, at least %.1f times the reactance, at %s" \
             [expr {$c2 * 1e12}] $c2_l $c2_least $c2_binding] \
-        [format "OUT to INN (across the leg of up to %.3g pF): L = %g um, at least %.1f times, at %s" \
+        [format "OUT to INN (across the leg of up to %.3g pF): two devices of L = %g um, at least %.1f times, at %s" \
             [expr {$cleg * 1e12}] $fb_l $fb_least $fb_binding] \
         [format "VCTRL to VX: rhigh w = %g um, l = %s um, %.3g MOhm at %s and %.2f to %.2f of that over the corners, so at least %g times the reactance of Cb at its least, and a time constant of at most %.2f ms" \
             $vx_w $vx_l [expr {$r_vx / 1e6}] [dict get $design name] $r_low $r_high [expr {$ratio * $margin}] [expr {$tau_vx * 1e3}]]]
@@ -341,9 +345,9 @@ proc gain::closed {size code vdd wien} {
         [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
         "xref  vdd 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
+        "xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
         "xamp  vdd 0 inp inn out vbp wien_amp" \
-        "xgain vdd 0 out inn vcm vctrl [join $bits] pr_inn pr_fb wien_gain" \
+        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_inn pr_fb pr_inp wien_gain" \
         "vctrl vctrl 0 0" \
         "xrs   out ws 0 rhigh $r" \
         "xcs   ws $wien cap_cmim $c" \
@@ -470,11 +474,12 @@ proc gain::bank_body {size codes points corner} {
         [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
         "xref  vdd 0 tap1 vcm_ref tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb wien_bias" \
+        "xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
         "vcm   vcm 0 {vdd/2}" \
         "vout  out 0 {vdd/2}" \
+        "vinp  inp 0 {vdd/2}" \
         "vinn  inn 0 dc {vdd/2} ac 1" \
-        "xgain vdd 0 out inn vcm vctrl [join $bits] pr_inn pr_fb wien_gain" \
+        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_inn pr_fb pr_inp wien_gain" \
         "vctrl vctrl 0 0"]
     foreach bit $bits {
         lappend lines "v$bit $bit 0 0"
@@ -526,8 +531,10 @@ proc gain::error_body {size code points corner} {
     set k 0
     foreach v $points {
         lappend lines "alter vctrl dc = $v" "op" \
-            "let g_inn = @n.xgain.xr2.nsg13_lv_pmos\[gds\] + @n.xgain.xr1.nsg13_lv_pmos\[gds\]" \
-            "let i_inn = @n.xgain.xr2.nsg13_lv_pmos\[ids\] + @n.xgain.xr1.nsg13_lv_pmos\[ids\]" \
+            "let r_c2 = 1 / @n.xgain.xr2a.nsg13_lv_pmos\[gds\] + 1 / @n.xgain.xr2b.nsg13_lv_pmos\[gds\]" \
+            "let r_fb = 1 / @n.xgain.xr1a.nsg13_lv_pmos\[gds\] + 1 / @n.xgain.xr1b.nsg13_lv_pmos\[gds\]" \
+            "let g_inn = 1 / r_c2 + 1 / r_fb" \
+            "let i_inn = @n.xgain.xr2b.nsg13_lv_pmos\[ids\] + @n.xgain.xr1b.nsg13_lv_pmos\[ids\]" \
             "let inn_off_$k = v(inn) - v(vcm)" \
             "let out_off_$k = v(out) - v(vcm)" \
             "let vx_off_$k = v(xgain.vx) - v(vctrl)" \
@@ -646,7 +653,7 @@ proc gain::size {spec table size corners} {
     set notes  {}
 
     set study [cv_study $spec $table $size [dict get $spec gain.cv_corners]]
-    lappend notes "C-V study, one unit of each varactor with its gate on VCM, from VCTRL = 0 to VDD (fF)"
+    lappend notes "C-V study, one unit of each varactor connected as in the cell, from VCTRL = 0 to VDD (fF)"
     foreach name [dict keys $study] {
         set parts {}
         foreach device {hvp svar} {

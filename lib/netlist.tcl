@@ -64,7 +64,7 @@ proc netlist::wien_bias {size source} {
     set inv "w=[dict get $size bias.su_inv_w]u l=[dict get $size bias.su_inv_l]u ng=1"
 
     set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
-    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_FB" "" "* weak-inversion core, Rb in the source of the wide device"
+    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_FB PR_INP" "" "* weak-inversion core, Rb in the source of the wide device"
     lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
     lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
     lappend lines "XRB  NR  VSS VSS rhigh w=[dict get $size bias.rb_w]u l=[dict get $size bias.rb_l]u"
@@ -73,6 +73,7 @@ proc netlist::wien_bias {size source} {
     lappend lines "" "* pseudo-resistor bias outputs, sinks on VBN"
     lappend lines "XMOI PR_INN VBN VSS VSS sg13_lv_nmos $sink"
     lappend lines "XMOF PR_FB  VBN VSS VSS sg13_lv_nmos $sink"
+    lappend lines "XMOP PR_INP VBN VSS VSS sg13_lv_nmos $sink"
     lappend lines "" "* start-up: in the zero-current state the divider-biased MSL holds SU low,"
     lappend lines "* and the inverter turns MNK on to pull VBP down; once the core runs, MSP"
     lappend lines "* lifts SU and MNK turns off"
@@ -118,14 +119,16 @@ proc netlist::wien_gain {size source} {
     set bits   [lmap i [netlist::range $width] {string cat "TRIM_GAIN\[" $i "\]"}]
 
     set lines [banner wien_gain "capacitive gain network of wien_osc" $source]
-    lappend lines ".subckt wien_gain VDD VSS OUT INN VCM VCTRL [join $bits] PR_INN PR_FB" ""
-    lappend lines "* feedback leg: Cb from OUT to VX, the varactor from VX to INN"
+    lappend lines ".subckt wien_gain VDD VSS OUT INN INP VCM VCTRL [join $bits] PR_INN PR_FB PR_INP" ""
+    lappend lines "* feedback leg: Cb from OUT to VX, the varactor from VX to INN; the PMOS has"
+    lappend lines "* its gate on VX and its n-well on INN, so that the swing of VX below VSS"
+    lappend lines "* meets oxide and no well junction"
     lappend lines "XCB  OUT VX cap_cmim w=[dict get $size load.cb_side]u l=[dict get $size load.cb_side]u"
     set device [dict get $size gain.varactor]
     for {set i 1} {$i <= [dict get $size gain.var_units]} {incr i} {
         switch $device {
             hvp {
-                lappend lines "XV$i  VX INN VX VX sg13_hv_pmos w=[dict get $size gain.var_w]u l=[dict get $size gain.var_l]u ng=1"
+                lappend lines "XV$i  INN VX INN INN sg13_hv_pmos w=[dict get $size gain.var_w]u l=[dict get $size gain.var_l]u ng=1"
             }
             svar {
                 lappend lines "XV$i  INN VX INN VSS sg13_hv_svaricap w=[dict get $size gain.var_w]u l=[dict get $size gain.var_l]u Nx=[dict get $size gain.var_nx]"
@@ -151,14 +154,96 @@ proc netlist::wien_gain {size source} {
             "XIN$i TGB$i $bit VSS VSS sg13_lv_nmos $inv"
     }
 
-    lappend lines "" "* pseudo-resistors of INN, each a PMOS with its replica"
+    lappend lines "" "* pseudo-resistors of INN, each two PMOS in series whose gates follow the"
+    lappend lines "* replica at their own outer node; INP stands in for INN, which it follows"
+    lappend lines "* within the loop gain, so that each pair is symmetric and does not rectify"
+    lappend lines "* the swing"
     lappend lines "XQ2  PR_INN PR_INN VCM VCM sg13_lv_pmos $replica"
-    lappend lines "XR2  INN    PR_INN VCM VCM sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
     lappend lines "XQ1  PR_FB  PR_FB  OUT OUT sg13_lv_pmos $replica"
-    lappend lines "XR1  INN    PR_FB  OUT OUT sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
+    lappend lines "XQ3  PR_INP PR_INP INP INP sg13_lv_pmos $replica"
+    lappend lines "XR2A NC2    PR_INN VCM VCM sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
+    lappend lines "XR2B NC2    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
+    lappend lines "XR1A NFB    PR_FB  OUT OUT sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
+    lappend lines "XR1B NFB    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
     lappend lines "" "* VX from VCTRL through rhigh, which stays linear under the swing of OUT"
     lappend lines "XRV  VCTRL  VX VSS rhigh w=[dict get $size gain.vx_w]u l=[dict get $size gain.vx_l]u"
     lappend lines "" ".ends wien_gain" ""
+    return [join $lines "\n"]
+}
+
+proc netlist::wien_net {size source} {
+    set structure [wien::sized $size]
+    set unit "w=[dict get $size wien.unit_side]u l=[dict get $size wien.unit_side]u"
+    set r    "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
+    set inv  "w=[dict get $size bias.su_inv_w]u l=[dict get $size wien.switch_l]u ng=1"
+    set fine_bits [dict get $size wien.fine_bits]
+    set inputs {}
+    set tags {}
+    for {set i 0} {$i < $fine_bits} {incr i} {
+        lappend inputs "TRIM_FINE\[$i\]"
+        lappend tags F$i
+    }
+    for {set i 0} {$i < [dict get $size wien.coarse_bits]} {incr i} {
+        lappend inputs "TRIM_COARSE\[$i\]"
+        lappend tags C$i
+    }
+
+    set lines [banner wien_net "Wien network of wien_osc with its trim banks" $source]
+    lappend lines ".subckt wien_net VDD VSS OUT INP VCM [join $inputs]" ""
+    lappend lines "* series arm: Rs, then Cs with its switches at the INP end"
+    lappend lines "XRS  OUT WS VSS rhigh $r"
+    for {set k 1} {$k <= [dict get $structure fixed]} {incr k} {
+        lappend lines "XCS$k WS INP cap_cmim $unit"
+    }
+    foreach tag $tags n [wien::bit_units $structure] {
+        for {set k 1} {$k <= $n} {incr k} {
+            lappend lines "XCS${tag}_$k WS BS$tag cap_cmim $unit"
+        }
+    }
+    lappend lines "" "* shunt arm: Rp, and Cp with its switches at the VCM end"
+    lappend lines "XRP  INP VCM VSS rhigh $r"
+    for {set k 1} {$k <= [dict get $structure fixed]} {incr k} {
+        lappend lines "XCP$k INP VCM cap_cmim $unit"
+    }
+    foreach tag $tags n [wien::bit_units $structure] {
+        for {set k 1} {$k <= $n} {incr k} {
+            lappend lines "XCP${tag}_$k INP BP$tag cap_cmim $unit"
+        }
+    }
+    lappend lines "" "* transmission gates, and an inverter for each trim input"
+    foreach tag $tags input $inputs w [dict get $size wien.switch_w] {
+        set switch "w=${w}u l=[dict get $size wien.switch_l]u ng=1"
+        lappend lines \
+            "XSNS$tag BS$tag $input INP VSS sg13_lv_nmos $switch" \
+            "XSPS$tag BS$tag TB$tag INP VDD sg13_lv_pmos $switch" \
+            "XSNP$tag BP$tag $input VCM VSS sg13_lv_nmos $switch" \
+            "XSPP$tag BP$tag TB$tag VCM VDD sg13_lv_pmos $switch" \
+            "XIP$tag  TB$tag $input VDD VDD sg13_lv_pmos $inv" \
+            "XIN$tag  TB$tag $input VSS VSS sg13_lv_nmos $inv"
+    }
+    lappend lines "" ".ends wien_net" ""
+    return [join $lines "\n"]
+}
+
+# The top level, with the cells it instantiates, so that the file stands
+# alone as the schematic of the block.
+proc netlist::wien_osc {size source} {
+    set fine   [lmap i [range [dict get $size wien.fine_bits]] {string cat "TRIM_FINE\[" $i "\]"}]
+    set coarse [lmap i [range [dict get $size wien.coarse_bits]] {string cat "TRIM_COARSE\[" $i "\]"}]
+    set gain   [lmap i [range [llength [dict get $size gain.bit_sides]]] {string cat "TRIM_GAIN\[" $i "\]"}]
+    set lines [banner wien_osc "Wien-bridge oscillator, top level with its cells" $source]
+    foreach cell {wien_ref wien_bias wien_amp wien_gain wien_net} {
+        set text [netlist::$cell $size $source]
+        lappend lines [join [lrange [split $text "\n"] 5 end] "\n"]
+    }
+    lappend lines ".subckt wien_osc VDD VSS OUT VCTRL [join $fine] [join $coarse] [join $gain] TAP1" ""
+    lappend lines \
+        "XREF  VDD VSS TAP1 VCM TAP3 wien_ref" \
+        "XBIAS VDD VSS TAP1 VBP PR_INN PR_FB PR_INP wien_bias" \
+        "XAMP  VDD VSS INP INN OUT VBP wien_amp" \
+        "XGAIN VDD VSS OUT INN INP VCM VCTRL [join $gain] PR_INN PR_FB PR_INP wien_gain" \
+        "XNET  VDD VSS OUT INP VCM [join $fine] [join $coarse] wien_net" \
+        "" ".ends wien_osc" ""
     return [join $lines "\n"]
 }
 

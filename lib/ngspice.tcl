@@ -199,7 +199,7 @@ proc ngspice::ended {channel folder} {
 # Makes the run folder with its deck and the kit's .spiceinit.
 proc ngspice::prepare {name body arguments} {
     variable root
-    set options [dict merge {-corner {} -seed {} -title {alosize run}} $arguments]
+    set options [dict merge {-corner {} -seed {} -header {} -title {alosize run}} $arguments]
     if {![regexp {^[\w.-]+$} $name]} {
         error "ngspice: run name '$name' is not a plain word"
     }
@@ -213,7 +213,14 @@ proc ngspice::prepare {name body arguments} {
     }
     file copy -force $init [file join $folder .spiceinit]
 
-    set deck [deck $body [dict get $options -corner] [dict get $options -seed] [dict get $options -title]]
+    if {[dict get $options -header] ne ""} {
+        if {[dict size [dict get $options -corner]] || [dict get $options -seed] ne ""} {
+            error "ngspice: run $name has a header and a corner or seed"
+        }
+        set deck [deck $body {} {} [dict get $options -title] [dict get $options -header]]
+    } else {
+        set deck [deck $body [dict get $options -corner] [dict get $options -seed] [dict get $options -title]]
+    }
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $deck
     close $channel
@@ -239,15 +246,16 @@ proc ngspice::collect {folder expect status} {
     return [values $text $expect $folder]
 }
 
-# Inserts the corner header and one thread into the body.
-proc ngspice::deck {body corner seed title} {
+# Inserts the corner header, or a header given whole, and one thread into
+# the body.
+proc ngspice::deck {body corner seed title {given ""}} {
     if {[regexp -all -line {^\s*\.control\s*$} $body] != 1} {
         error "ngspice: the deck needs exactly one .control block"
     }
     if {$seed ne "" && [dict size $corner] == 0} {
         error "ngspice: a seed needs a corner"
     }
-    set header ""
+    set header $given
     if {[dict size $corner]} {
         set header [header $corner $seed]
     }

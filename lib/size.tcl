@@ -16,9 +16,11 @@ namespace eval size {
         gain.varactor gain.var_units gain.var_w gain.var_l gain.var_nx gain.c2_side gain.bit_sides
         gain.tt_code gain.switch_w gain.switch_l gain.pr_w gain.pr_replica_w gain.pr_replica_l
         gain.pr_c2_l gain.pr_fb_l gain.vx_w gain.vx_l
+        wien.unit_side wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits
+        wien.switch_w wien.switch_l
     }
     variable words {gain.varactor}
-    variable counts {gain.tt_code}
+    variable counts {gain.tt_code wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits}
 }
 
 # ============================================================================
@@ -92,6 +94,11 @@ proc size::run {spec table} {
     dict set size load.leg_side [passive::cmim_side size_load_leg $greatest [limits::corner $table $design]]
     lappend notes [format "amplifier load: Cb and a cap_cmim of %s um square for the varactor's greatest %.3g pF at %s" \
         [dict get $size load.leg_side] [expr {$greatest * 1e12}] [dict get $spec gain.design_corner]]
+
+    # Wien trim banks
+    lassign [wien::bank $spec $table $size $corners] bank bank_notes
+    set size [dict merge $size $bank]
+    lappend notes "" "Wien trim banks" {*}$bank_notes
 
     # current budget
     set limit [dict get [limits::spec $table supply_current] max]

@@ -29,6 +29,17 @@ namespace eval spec {
         wien.rhigh_w            double  1
         wien.paper_r            double  1
         wien.paper_c            double  1
+        wien.step_max           double  1
+        wien.range_min          double  1
+        wien.fine_bits          integer 1
+        wien.coarse_bits        integer 1
+        wien.spare              integer 1
+        wien.need_corners       word    *
+        wien.need_samples       integer 1
+        wien.need_scales        double  2
+        wien.switch_l           double  1
+        wien.switch_ref_w       double  1
+        wien.switch_ratio       double  1
         gain.design_corner      word    1
         gain.cv_corners         word    *
         gain.candidates         word    *

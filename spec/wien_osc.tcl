@@ -28,6 +28,17 @@ wien.r                   2e6
 wien.rhigh_w             0.5
 wien.paper_r             1e6
 wien.paper_c             5.99e-12
+wien.step_max            0.035
+wien.range_min           3.4
+wien.fine_bits           4
+wien.coarse_bits         3
+wien.spare               3
+wien.need_corners        {ss_cold ff_hot}
+wien.need_samples        8
+wien.need_scales         {0.55 1.5}
+wien.switch_l            0.13
+wien.switch_ref_w        1
+wien.switch_ratio        0.01
 
 # gain network
 gain.design_corner       tt
@@ -46,7 +57,7 @@ gain.thin_corner         ff_hot
 gain.cb_ratio            20
 gain.target_low          0.93
 gain.target_high         1.17
-gain.step                0.018
+gain.step                0.019
 gain.step_limit          0.02
 gain.spare               2
 gain.bits                5

@@ -1,0 +1,435 @@
+# ----------------------------------------------------------------------------
+# loop.tcl   loop bench of wien_osc and its trim picks
+# ----------------------------------------------------------------------------
+
+package provide alosize::loop 1.0
+package require alosize::ngspice
+package require alosize::trim
+package require alosize::wien
+
+namespace eval loop {
+    variable band     {4e3 200e3 60}
+    variable aim      1.05
+    variable floor    1.01
+    variable steps    12
+}
+
+# ============================================================================
+# Circuit
+# ============================================================================
+
+# The netlist with the amplifier's INP taken out to a port INP_AMP and the
+# Wien network's INP made a port, so that the probe can sit between them.
+proc loop::probed {text} {
+    set lines [split $text "\n"]
+    set inside 0
+    set header -1
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+wien_osc\s} $line]} {
+            set inside 1
+            set header $index
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*xamp\s} $line]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {$header < 0} {
+        error "loop: the netlist has no subcircuit wien_osc"
+    }
+    if {[llength $found] != 1} {
+        error "loop: wien_osc has [llength $found] amplifier instances XAMP, not one"
+    }
+    set index [lindex $found 0]
+    set words [regexp -all -inline {\S+} [lindex $lines $index]]
+    if {[string toupper [lindex $words 3]] ne "INP"} {
+        error "loop: the third node of XAMP is [lindex $words 3], not INP"
+    }
+    lset words 3 INP_AMP
+    lset lines $index [join $words " "]
+    lset lines $header "[lindex $lines $header] INP_AMP INP"
+    return [join $lines "\n"]
+}
+
+# Source names of the trim inputs, in the port order of wien_osc.
+proc loop::inputs {size} {
+    set names {}
+    foreach {prefix key} {f wien.fine_bits c wien.coarse_bits} {
+        for {set i 0} {$i < [dict get $size $key]} {incr i} {
+            lappend names $prefix$i
+        }
+    }
+    for {set i 0} {$i < [llength [dict get $size gain.bit_sides]]} {incr i} {
+        lappend names g$i
+    }
+    return $names
+}
+
+# The circuit of one sample, with the same netlist text in every run of
+# that sample, so that each run draws the same mismatch. The probe closes
+# the loop at DC. With levels, a list of 0 and 1 for the trim inputs, each
+# input is tied to VSS or VDD, and supply and vctrl give their sources.
+proc loop::circuit {size netlist vdd {levels {}} {supply ""} {vctrl 0}} {
+    set inputs [inputs $size]
+    if {$supply eq ""} {
+        set supply "dc $vdd"
+    }
+    set lines [list [probed $netlist] "" \
+        "vdd   vdd 0 $supply" \
+        "vctrl vctrl 0 dc $vctrl" \
+        "xdut  vdd 0 out vctrl [join $inputs] tap1 inp_amp inp_net wien_osc" \
+        "vz    inp_amp inp_net dc 0 ac 0" \
+        "iz    0 inp_amp dc 0 ac 0"]
+    if {[llength $levels] == 0} {
+        foreach name $inputs {
+            lappend lines "v$name $name 0 dc 0"
+        }
+    } elseif {[llength $levels] != [llength $inputs]} {
+        error "loop: [llength $levels] trim levels for [llength $inputs] inputs"
+    } else {
+        foreach name $inputs level $levels {
+            lappend lines "v$name $name [expr {$level ? "vdd" : "0"}] dc 0"
+        }
+    }
+    lappend lines ".option gmin=1e-15" \
+        [format ".nodeset v(xdut.vbp)=%.3f v(xdut.inn)=%.3f v(out)=%.3f v(inp_amp)=%.3f v(inp_net)=%.3f" \
+            [expr {$vdd - 0.35}] {*}[lrepeat 4 [expr {$vdd / 2}]]]
+    return [join $lines "\n"]
+}
+
+# Trim levels of a Wien code and a TRIM_GAIN code, in input order.
+proc loop::levels {size wien gain} {
+    set structure [wien::sized $size]
+    set width [expr {[dict get $structure fine_bits] + [dict get $structure coarse_bits]}]
+    return [concat [gain::bits $wien $width] [gain::bits $gain [llength [dict get $size gain.bit_sides]]]]
+}
+
+# Control lines that set the trim inputs to a Wien code and a TRIM_GAIN
+# code at a supply.
+proc loop::codes {size wien gain vdd} {
+    set values [levels $size $wien $gain]
+    set lines {}
+    foreach name [inputs $size] value $values {
+        lappend lines "alter v$name dc = [expr {$value ? $vdd : 0}]"
+    }
+    return $lines
+}
+
+# Control lines of one Tian probe point: a voltage and a current injection,
+# the loop gain L = -(Tv Ti - 1)/(Tv + Ti + 2) of the positive-feedback
+# loop, and its zero-phase frequency, gain there and phase at freq.
+proc loop::point {tag freq} {
+    variable band
+    lassign $band low high per_decade
+    return [list \
+        "alter vz acmag = 1" "alter iz acmag = 0" \
+        "ac dec $per_decade $low $high" \
+        "let tv = -v(inp_net) / v(inp_amp)" \
+        "set vplot = \$curplot" \
+        "alter vz acmag = 0" "alter iz acmag = 1" \
+        "ac dec $per_decade $low $high" \
+        "let ti = i(vz) / (1 - i(vz))" \
+        "let tvi = {\$vplot}.tv" \
+        "let lg = -(tvi * ti - 1) / (tvi + ti + 2)" \
+        "let ph = 180 * cph(lg) / pi" \
+        "let mag = abs(lg)" \
+        "meas ac m_f when ph=0 fall=1" \
+        "meas ac m_l find mag when ph=0 fall=1" \
+        "meas ac m_p find ph at=$freq" \
+        "echo \"f_$tag = \$&m_f\"" \
+        "echo \"l_$tag = \$&m_l\"" \
+        "echo \"p_$tag = \$&m_p\"" \
+        "destroy all"]
+}
+
+# ============================================================================
+# Searches
+# ============================================================================
+
+# Zero-phase frequency of Wien codes at the tt TRIM_GAIN code and mid
+# VCTRL.
+proc loop::wien_body {setup codes} {
+    set size [dict get $setup size]
+    set vdd  [dict get $setup vdd]
+    set lines [list [dict get $setup circuit] ".control" "alter vctrl dc = [expr {$vdd / 2}]"]
+    foreach code $codes {
+        lappend lines {*}[codes $size $code [dict get $size gain.tt_code] $vdd] {*}[point w$code [dict get $setup freq]]
+    }
+    lappend lines ".endc"
+    return [join $lines "\n"]
+}
+
+# The code whose zero-phase frequency lies nearest the aim; an aim outside
+# the frequencies of the two end codes fails.
+proc loop::nearest {rows aim} {
+    if {[llength $rows] < 2} {
+        error "loop: the Wien search needs two codes or more"
+    }
+    foreach row $rows {
+        lassign $row code f
+        if {![string is double -strict $f] || $f <= 0} {
+            error "loop: Wien code $code has no zero-phase frequency ($f)"
+        }
+    }
+    set first [lindex $rows 0 1]
+    set last  [lindex $rows end 1]
+    if {$aim > max($first, $last) || $aim < min($first, $last)} {
+        error [format "loop: %.3f kHz lies outside the Wien range, %.3f to %.3f kHz" \
+            [expr {$aim / 1e3}] [expr {min($first, $last) / 1e3}] [expr {max($first, $last) / 1e3}]]
+    }
+    set best ""
+    foreach row $rows {
+        lassign $row code f
+        set error [expr {abs($f - $aim)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $code $error $f]
+        }
+    }
+    return [list [lindex $best 0] [lindex $best 2]]
+}
+
+# Loop gain of TRIM_GAIN codes over the VCTRL points at a Wien code.
+proc loop::gain_body {setup wien codes points} {
+    set size [dict get $setup size]
+    set vdd  [dict get $setup vdd]
+    set lines [list [dict get $setup circuit] ".control"]
+    foreach code $codes {
+        lappend lines {*}[codes $size $wien $code $vdd]
+        set k 0
+        foreach v $points {
+            lappend lines "alter vctrl dc = $v" {*}[point g${code}_$k [dict get $setup freq]]
+            incr k
+        }
+    }
+    lappend lines ".endc"
+    return [join $lines "\n"]
+}
+
+# Loop gain over the VCTRL points at the picked codes, at each supply.
+proc loop::supply_body {setup wien gain supplies points} {
+    set size [dict get $setup size]
+    set lines [list [dict get $setup circuit] ".control"]
+    set s 0
+    foreach vdd $supplies {
+        lappend lines "alter vdd dc = $vdd" {*}[codes $size $wien $gain $vdd]
+        set k 0
+        foreach v $points {
+            lappend lines "alter vctrl dc = $v" {*}[point s${s}_$k [dict get $setup freq]]
+            incr k
+        }
+        incr s
+    }
+    lappend lines ".endc"
+    return [join $lines "\n"]
+}
+
+# The VCTRL point whose loop gain at the corner's supply lies nearest the
+# aim among those with at least the floor at every supply; rows are
+# {vctrl gain_here gain_at_each_supply...}. None fails.
+proc loop::pick_vctrl {rows aim floor} {
+    set best ""
+    foreach row $rows {
+        set gains [lrange $row 1 end]
+        if {[llength $gains] < 2} {
+            error "loop: VCTRL row '$row' has no gains at the supply ends"
+        }
+        foreach value $gains {
+            if {![string is double -strict $value]} {
+                error "loop: VCTRL row '$row' has a gain that is not a number"
+            }
+        }
+        if {[tcl::mathfunc::min {*}$gains] < $floor} {
+            continue
+        }
+        set error [expr {abs([lindex $row 1] - $aim)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list [lindex $row 0] $error]
+        }
+    }
+    if {$best eq ""} {
+        error "loop: no VCTRL gives a loop gain of $floor or more at every supply"
+    }
+    return [lindex $best 0]
+}
+
+# (low - least) - (greatest - high) of one code's rows {vctrl gain}.
+proc loop::balance {rows low high} {
+    lassign [trim::range $rows] least greatest
+    return [expr {($low - $least) - ($greatest - $high)}]
+}
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+# Setup of one corner or sample: the specification, the limits, the size
+# file, the header and netlist text, and the corner's supply. The supply
+# ends are the least and greatest of the specification's corners.
+proc loop::setup {spec table size header netlist vdd} {
+    set supplies [lmap name [limits::corners $table] {dict get [limits::corner $table $name] vdd}]
+    set ends [list [tcl::mathfunc::min {*}$supplies] [tcl::mathfunc::max {*}$supplies]]
+    return [dict create spec $spec size $size header $header vdd $vdd supplies $ends netlist $netlist \
+        circuit [circuit $size $netlist $vdd] freq [dict get $spec wien.freq] \
+        limit_low [dict get [limits::spec $table loop_gain_low] max] \
+        limit_high [dict get [limits::spec $table loop_gain_high] min]]
+}
+
+# Setup from what signoff gives a command bench: SIGNOFF_HEADER and
+# SIGNOFF_NETLIST files, SIGNOFF_VDD and the run folder SIGNOFF_DIR.
+proc loop::from_signoff {spec table size} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "loop: $name is not set"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $::env($name)]} {
+            error "loop: $name names no readable file ($::env($name))"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "loop: SIGNOFF_VDD '$vdd' is not a supply"
+    }
+    set ngspice::root $::env(SIGNOFF_DIR)
+    return [setup $spec $table $size [text $::env(SIGNOFF_HEADER)] [text $::env(SIGNOFF_NETLIST)] $vdd]
+}
+
+proc loop::text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc loop::run {setup name body expect} {
+    return [ngspice::run $name $body $expect -header [dict get $setup header] -title "loop bench"]
+}
+
+# Rows {code f0} of Wien codes.
+proc loop::wien_run {setup name codes} {
+    set values [run $setup $name [wien_body $setup $codes] [lmap code $codes {string cat f_w $code}]]
+    return [lmap code $codes {list $code [dict get $values f_w$code]}]
+}
+
+# Rows {vctrl gain} of TRIM_GAIN codes at a Wien code: a dict by code.
+proc loop::gain_run {setup name wien codes points} {
+    set expect {}
+    foreach code $codes {
+        foreach k [netlist::range [llength $points]] {
+            lappend expect l_g${code}_$k
+        }
+    }
+    set values [run $setup $name [gain_body $setup $wien $codes $points] $expect]
+    set table [dict create]
+    foreach code $codes {
+        set k 0
+        foreach v $points {
+            dict lappend table $code [list $v [dict get $values l_g${code}_$k]]
+            incr k
+        }
+    }
+    return $table
+}
+
+# The Wien code nearest the frequency, the margin-rule TRIM_GAIN code and
+# the VCTRL of the supply rule, with the loop figures at them.
+proc loop::picks {setup label} {
+    variable aim
+    variable floor
+    variable steps
+    set spec [dict get $setup spec]
+    set size [dict get $setup size]
+    set vdd  [dict get $setup vdd]
+    set freq [dict get $setup freq]
+    set low  [dict get $setup limit_low]
+    set high [dict get $setup limit_high]
+
+    # Wien code, first at every eighth count of units, then between the two
+    # that hold the aim; the frequency falls as the units rise
+    set order [wien::ordered [wien::sized $size]]
+    set coarse {}
+    for {set k 0} {$k < [llength $order]} {incr k 8} {
+        lappend coarse [lindex $order $k]
+    }
+    if {[lindex $coarse end] ne [lindex $order end]} {
+        lappend coarse [lindex $order end]
+    }
+    set wien_rows [wien_run $setup ${label}_wien $coarse]
+    nearest $wien_rows $freq
+    set k 0
+    while {[lindex $wien_rows [expr {$k + 1}] 1] > $freq} {
+        incr k
+    }
+    set first [lsearch -exact $order [lindex $wien_rows $k 0]]
+    set last  [lsearch -exact $order [lindex $wien_rows [expr {$k + 1}] 0]]
+    set between [lrange $order [expr {$first + 1}] [expr {$last - 1}]]
+    if {[llength $between]} {
+        set wien_rows [lsort -integer -index 2 [concat [lmap row $wien_rows {list {*}$row [lsearch -exact $order [lindex $row 0]]}] \
+            [lmap row [wien_run $setup ${label}_wien_fine $between] {list {*}$row [lsearch -exact $order [lindex $row 0]]}]]]
+        set wien_rows [lmap row $wien_rows {lrange $row 0 1}]
+    }
+    lassign [nearest $wien_rows $freq] wien f_wien
+
+    # TRIM_GAIN code by bisection: the loop gain rises with C2 at every
+    # VCTRL point, so the margin rule's code is one of the two about the
+    # change of sign of (low - least) - (greatest - high)
+    set points [gain::points $vdd [dict get $spec gain.vctrl_steps]]
+    set last [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]
+    set table [dict create]
+    set lower 0
+    set upper $last
+    foreach code [list $lower $upper] {
+        dict set table $code [dict get [gain_run $setup ${label}_gain_$code $wien [list $code] $points] $code]
+    }
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        dict set table $middle [dict get [gain_run $setup ${label}_gain_$middle $wien [list $middle] $points] $middle]
+        if {[balance [dict get $table $middle] $low $high] > 0} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set best [trim::best $table [lsort -integer [dict keys $table]] $low $high]
+
+    # VCTRL
+    set supplies [linsert [dict get $setup supplies] 0 $vdd]
+    set top [tcl::mathfunc::min {*}$supplies]
+    set grid [lmap k [netlist::range [expr {$steps + 1}]] {format %.4f [expr {$k * $top / $steps}]}]
+    set expect {}
+    foreach s [netlist::range [llength $supplies]] {
+        foreach k [netlist::range [llength $grid]] {
+            lappend expect l_s${s}_$k f_s${s}_$k p_s${s}_$k
+        }
+    }
+    set values [run $setup ${label}_vctrl [supply_body $setup $wien [dict get $best code] $supplies $grid] $expect]
+    set rows {}
+    set k 0
+    foreach v $grid {
+        lappend rows [list $v {*}[lmap s [netlist::range [llength $supplies]] {dict get $values l_s${s}_$k}]]
+        incr k
+    }
+    set vctrl [pick_vctrl $rows $aim $floor]
+    set k [lsearch -exact $grid $vctrl]
+    return [dict create wien $wien f_wien $f_wien gain [dict get $best code] \
+        gain_low [dict get $best least] gain_high [dict get $best greatest] margin [dict get $best margin] \
+        vctrl $vctrl f0 [dict get $values f_s0_$k] phase [dict get $values p_s0_$k] \
+        gain_here [dict get $values l_s0_$k] table $table wien_rows $wien_rows supply_rows $rows supplies $supplies]
+}
+
+# Figures of the loop bench as name = value lines.
+proc loop::figures {picks} {
+    return [list \
+        [format "gain_low = %.5f" [dict get $picks gain_low]] \
+        [format "gain_high = %.5f" [dict get $picks gain_high]] \
+        [format "f0_khz = %.4f" [expr {[dict get $picks f0] / 1e3}]] \
+        [format "phase_deg = %.3f" [dict get $picks phase]] \
+        [format "wien_code = %d" [dict get $picks wien]] \
+        [format "gain_code = %d" [dict get $picks gain]] \
+        [format "vctrl_v = %.4f" [dict get $picks vctrl]] \
+        [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]]]
+}

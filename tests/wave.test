@@ -1,0 +1,356 @@
+# ----------------------------------------------------------------------------
+# wave.test   checks of the osc bench waveform measurements
+# ----------------------------------------------------------------------------
+
+set wave_period 40e-6
+
+# Text in the layout of ngspice's wrdata, a time and value pair for each
+# vector on every line.
+proc wave_text {rows} {
+    set text ""
+    foreach row $rows {
+        foreach value [lrange $row 1 end] {
+            append text [format "% .8e % .8e " [lindex $row 0] $value]
+        }
+        append text "\n"
+    }
+    return $text
+}
+
+# Writes a waveform file under the run root and returns its path.
+proc wave_file {name text} {
+    set path [file join build test_runs wave $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Times and values of an expression in t and pi from 0 to stop, at a
+# spacing that does not divide the period.
+proc wave_samples {stop spacing expression} {
+    set pi     [expr {acos(-1)}]
+    set time   {}
+    set values {}
+    for {set index 0} {$index * $spacing <= $stop} {incr index} {
+        set t [expr {$index * $spacing}]
+        lappend time $t
+        lappend values [expr $expression]
+    }
+    return [list $time $values]
+}
+
+# Periods of 40 us from 0 with the given amplitudes, as wave::cycles
+# gives them.
+proc wave_cycles {amplitudes} {
+    set cycles {}
+    set index  0
+    foreach amplitude $amplitudes {
+        lappend cycles [list [expr {$index * 40e-6}] [expr {($index + 1) * 40e-6}] [expr {2 * $amplitude}] 0.6]
+        incr index
+    }
+    return $cycles
+}
+
+proc wave_us {seconds} {
+    return [format %.3f [expr {$seconds * 1e6}]]
+}
+
+# ============================================================================
+# Waveform file
+# ============================================================================
+
+test wave-1 {a file of two vectors reads back as the time and two columns} -body {
+    set path [wave_file two.txt [wave_text {{0 0.6 1e-3} {1e-6 0.61 1.1e-3} {2e-6 0.62 -1.2e-3}}]]
+    lmap column [wave::read $path 2] {lmap value $column {format %g $value}}
+} -result {{0 1e-06 2e-06} {0.6 0.61 0.62} {0.001 0.0011 -0.0012}}
+
+test wave-2 {a time written twice keeps its first line} -body {
+    set path [wave_file repeat.txt [wave_text {{0 0.6} {1e-6 0.61} {1e-6 0.7} {2e-6 0.62}}]]
+    lmap column [wave::read $path 1] {lmap value $column {format %g $value}}
+} -result {{0 1e-06 2e-06} {0.6 0.61 0.62}}
+
+test wave-3 {a time that goes back fails} -body {
+    wave::read [wave_file back.txt [wave_text {{0 0.6} {1e-6 0.61} {0.5e-6 0.62}}]] 1
+} -returnCodes error -match glob -result {wave: waveform file */back.txt line 3: time 5.00000000e-07 goes back from 1.00000000e-06}
+
+test wave-4 {a missing file fails} -body {
+    wave::read build/test_runs/wave/no_such.txt 1
+} -returnCodes error -result {wave: waveform file build/test_runs/wave/no_such.txt is missing or unreadable}
+
+test wave-5 {a garbled value fails} -body {
+    wave::read [wave_file garbled.txt " 0.00000000e+00  6.00000000e-01 \n 1.00000000e-06  6.1000000O-01 \n"] 1
+} -returnCodes error -match glob -result {wave: waveform file */garbled.txt line 2: field '6.1000000O-01' is not a number}
+
+test wave-6 {a value of nan fails} -body {
+    wave::read [wave_file nan.txt " 0.00000000e+00  6.00000000e-01 \n 1.00000000e-06  nan \n"] 1
+} -returnCodes error -match glob -result {wave: waveform file */nan.txt line 2: field 'nan' is not a number}
+
+test wave-7 {a header line of vector names, as wr_vecnames writes, fails} -body {
+    wave::read [wave_file header.txt " time v(out) time i(vdd) \n[wave_text {{0 0.6 1e-3} {1e-6 0.61 1e-3}}]"] 2
+} -returnCodes error -match glob -result {wave: waveform file */header.txt line 1: field 'time' is not a number}
+
+test wave-8 {one time column for two vectors, as wr_singlescale writes, fails on its field count} -body {
+    wave::read [wave_file single.txt " 0.00000000e+00  6.00000000e-01  1.00000000e-03 \n"] 2
+} -returnCodes error -match glob -result {wave: waveform file */single.txt line 1 has 3 fields, not 4}
+
+test wave-9 {pairs at different times on one line fail} -body {
+    wave::read [wave_file pairs.txt " 0.00000000e+00  6.00000000e-01  1.00000000e-09  1.00000000e-03 \n"] 2
+} -returnCodes error -match glob -result {wave: waveform file */pairs.txt line 1 pairs a value with time 1.00000000e-09, not 0.00000000e+00}
+
+test wave-10 {a file of one time point fails} -body {
+    wave::read [wave_file one.txt [wave_text {{0 0.6} {0 0.61}}]] 1
+} -returnCodes error -match glob -result {wave: waveform file */one.txt holds 1 time point, not two or more}
+
+# ============================================================================
+# Crossings and periods
+# ============================================================================
+
+test wave-11 {rising crossings are interpolated and falling ones are left out} -body {
+    wave::crossings {0 1 2 3 4 5 6} {-1 1 -1 -3 1 2 0} 0
+} -result {0.5 3.75}
+
+test wave-12 {a sample on the level counts once, at its own time} -body {
+    wave::crossings {0 1 2 3 4} {-1 0 1 -1 0} 0
+} -result {1.0 4.0}
+
+# The early sine rises through 0 at 4 us, the late one starts above 0 and
+# first rises at 36 us.
+test wave-13 {the first crossing is found whether it comes early or late in the first period} -body {
+    lmap delay {4e-6 36e-6} {
+        lassign [wave_samples 200e-6 0.37e-6 "sin(2 * \$pi * (\$t - $delay) / 40e-6)"] time values
+        set crossings [wave::crossings $time $values 0]
+        list [wave_us [lindex $crossings 0]] [llength $crossings]
+    }
+} -result {{4.000 5} {36.000 5}}
+
+test wave-14 {a waveform that never rises through the level fails} -body {
+    wave::crossings {0 1 2} {0.5 0.55 0.5} 0.6
+} -returnCodes error -result {wave: the waveform never rises through 0.6}
+
+test wave-15 {a period of an offset sine ends at its crossings with twice the amplitude and the offset as mean} -body {
+    lassign [wave_samples 200e-6 [expr {$wave_period / 97.3}] {0.6 + 0.3 * sin(2 * $pi * ($t - 10e-6) / 40e-6)}] \
+        time values
+    set cycles [wave::cycles $time $values 0.6]
+    lassign [lindex $cycles 1] start end spread mean
+    list [llength $cycles] [wave_us $start] [wave_us $end] [format %.3f $spread] [format %.5f $mean] \
+        [format %.3f [wave::amplitude [lindex $cycles 1]]]
+} -result {4 50.000 90.000 0.600 0.60000 0.300}
+
+test wave-16 {a single crossing holds no whole period and fails} -body {
+    wave::cycles {0 1 2 3} {-1 1 0.5 0.2} 0
+} -returnCodes error -result {wave: the waveform rises through 0 once, at 0.5 s, and holds no whole period}
+
+# ============================================================================
+# Settled amplitude
+# ============================================================================
+
+test wave-17 {the settled amplitude is the mean of the last periods whether they rise or fall} -body {
+    list [format %.6f [wave::settled [wave_cycles {0.2 0.5 0.97 0.99 1.0 1.02 1.04}] 5 0.04]] \
+        [format %.6f [wave::settled [wave_cycles {0.2 0.5 1.04 1.02 1.0 0.99 0.97}] 5 0.04]]
+} -result {1.004000 1.004000}
+
+test wave-18 {the spread of an amplitude that never settles is named alike whether it rises or falls} -body {
+    set rising  [catch {wave::settled [wave_cycles {0.2 0.5 0.97 0.99 1.0 1.02 1.04}] 5 0.01} up]
+    set falling [catch {wave::settled [wave_cycles {0.2 0.5 1.04 1.02 1.0 0.99 0.97}] 5 0.01} down]
+    list $rising $falling [expr {$up eq $down}] $up
+} -result {1 1 1 {wave: the amplitude never settles: the last 5 periods spread from 0.97 to 1.04, 3.586% about their mean 1.004, more than 1%}}
+
+test wave-19 {a spread just inside the tolerance settles} -body {
+    format %.6f [wave::settled [wave_cycles {0.5 0.9901 1.0 1.0099}] 3 0.01]
+} -result 1.000000
+
+test wave-20 {a spread just outside the tolerance never settles} -body {
+    wave::settled [wave_cycles {0.5 0.9899 1.0 1.0101}] 3 0.01
+} -returnCodes error -result {wave: the amplitude never settles: the last 3 periods spread from 0.9899 to 1.0101, 1.01% about their mean 1, more than 1%}
+
+test wave-21 {fewer periods than the count fails} -body {
+    wave::settled [wave_cycles {1.0 1.0}] 3 0.01
+} -returnCodes error -result {wave: 2 whole period(s), fewer than the 3 to settle over}
+
+# ============================================================================
+# Start-up time
+# ============================================================================
+
+# Periods end every 40 us and the ramp starts at 10 us.
+test wave-22 {t90 runs to the end of the first period at 0.901 of settled when all later ones stay above 0.9} -body {
+    wave_us [wave::t90 [wave_cycles {0.2 0.5 0.901 0.95 1.0 1.0}] 1.0 10e-6]
+} -result 110.000
+
+test wave-23 {a period at 0.899 of settled moves t90 to the end of the next one} -body {
+    wave_us [wave::t90 [wave_cycles {0.2 0.5 0.899 0.95 1.0 1.0}] 1.0 10e-6]
+} -result 150.000
+
+test wave-24 {a period that reaches 0.9 and falls back does not count, in either order} -body {
+    list [wave_us [wave::t90 [wave_cycles {0.5 0.95 0.85 0.92 1.0 1.0}] 1.0 10e-6]] \
+        [wave_us [wave::t90 [wave_cycles {0.5 0.85 0.95 0.92 1.0 1.0}] 1.0 10e-6]]
+} -result {150.000 110.000}
+
+test wave-25 {an amplitude that never reaches 0.9 of settled fails} -body {
+    wave::t90 [wave_cycles {0.2 0.5 0.8 0.85 0.89}] 1.0 0
+} -returnCodes error -result {wave: the amplitude 0.89 of the last period is below 90% of the settled 1}
+
+test wave-26 {a waveform that never settles gives an error, not a t90} -body {
+    lassign [wave_samples 2e-3 0.397e-6 {0.6 + 0.3 * $t / 2e-3 * sin(2 * $pi * $t / 40e-6)}] time values
+    set cycles [wave::cycles $time $values 0.6]
+    wave::t90 $cycles [wave::settled $cycles 10 0.01] 0
+} -returnCodes error -match glob -result {wave: the amplitude never settles: the last 10 periods spread from *}
+
+# The amplitude of a period is the envelope near its middle, so t90 ends
+# the period whose middle first passes tau ln 10 = 575.6 us after the
+# start at 50 us. That middle is 580 us, 0.9017 of settled, and the period
+# ends at 600 us, 24.4 us after tau ln 10.
+test wave-27 {t90 of the envelope A (1 - exp(-t/tau)) is within one period after tau ln 10} -body {
+    set tau 250e-6
+    lassign [wave_samples 4e-3 [expr {$wave_period / 100.3}] \
+        {0.6 + ($t < 50e-6 ? 0 : 0.3 * (1 - exp(-($t - 50e-6) / 250e-6))) * sin(2 * $pi * ($t - 50e-6) / 40e-6)}] \
+        time values
+    set cycles [wave::cycles $time $values 0.6]
+    set t90    [wave::t90 $cycles [wave::settled $cycles 10 0.005] 50e-6]
+    set lag    [expr {$t90 - $tau * log(10)}]
+    list [wave_us $t90] [expr {$lag > 0 && $lag < $wave_period}]
+} -result {600.000 1}
+
+# ============================================================================
+# Supply current
+# ============================================================================
+
+test wave-28 {a current of 1 mA DC and a 0.5 mA sine averages to the DC over whole periods} -body {
+    lassign [wave_samples 400e-6 [expr {$wave_period / 63.7}] {0.6 + 0.3 * sin(2 * $pi * $t / 40e-6)}] time output
+    lassign [wave_samples 400e-6 [expr {$wave_period / 63.7}] {1e-3 + 0.5e-3 * sin(2 * $pi * $t / 40e-6 + 1)}] - current
+    format %.5f [expr {1e3 * [wave::average $time $current [wave::crossings $time $output 0.6] 0 400e-6]}]
+} -result 1.00000
+
+test wave-29 {a half-wave current of 2 mA peak averages to 2 mA over pi} -body {
+    lassign [wave_samples 400e-6 [expr {$wave_period / 63.7}] {0.6 + 0.3 * sin(2 * $pi * $t / 40e-6)}] time output
+    lassign [wave_samples 400e-6 [expr {$wave_period / 63.7}] {max(0, 2e-3 * sin(2 * $pi * $t / 40e-6))}] - current
+    set average [wave::average $time $current [wave::crossings $time $output 0.6] 0 400e-6]
+    list [format %.4f [expr {1e3 * $average}]] [format %.4f [expr {2 / acos(-1)}]]
+} -result {0.6366 0.6366}
+
+# A current equal to the time averages to the middle of the periods it
+# is taken over, here from 50 to 130 us.
+test wave-30 {the average runs from the first to the last crossing in the window, in either order} -body {
+    set time    {0 200e-6}
+    set current {0 200e-6}
+    list [wave_us [wave::average $time $current {10e-6 50e-6 90e-6 130e-6 170e-6} 20e-6 140e-6]] \
+        [wave_us [wave::average $time $current {170e-6 130e-6 90e-6 50e-6 10e-6} 20e-6 140e-6]]
+} -result {90.000 90.000}
+
+test wave-31 {a window of exactly one period averages} -body {
+    lassign [wave_samples 200e-6 [expr {$wave_period / 63.7}] {0.6 + 0.3 * sin(2 * $pi * $t / 40e-6)}] time output
+    set crossings [wave::crossings $time $output 0.6]
+    format %.4f [wave::average $time $output $crossings [lindex $crossings 1] [lindex $crossings 2]]
+} -result 0.6000
+
+test wave-32 {a window of 0.99 period fails} -body {
+    lassign [wave_samples 200e-6 [expr {$wave_period / 63.7}] {0.6 + 0.3 * sin(2 * $pi * $t / 40e-6)}] time output
+    set crossings [wave::crossings $time $output 0.6]
+    set from      [lindex $crossings 1]
+    wave::average $time $output $crossings $from [expr {$from + 0.99 * $wave_period}]
+} -returnCodes error -match glob -result {wave: 1 crossing(s) from * to * s, fewer than one whole period}
+
+# ============================================================================
+# Distortion
+# ============================================================================
+
+# THD = sqrt(3^2 + 1^2) = 3.1623%, taken over 5 periods sampled 137.3
+# times a period.
+test wave-33 {a sine with 3% second and 1% third harmonic has a THD of 3.162%} -body {
+    lassign [wave_samples 400e-6 [expr {$wave_period / 137.3}] \
+        {sin(2 * $pi * $t / 40e-6) + 0.03 * sin(4 * $pi * $t / 40e-6 + 0.4) + 0.01 * sin(6 * $pi * $t / 40e-6 + 1.1)}] \
+        time values
+    set crossings [wave::crossings $time $values 0]
+    set result    [wave::thd $time $values [lindex $crossings 1] [lindex $crossings 6] 5 10]
+    list [expr {abs([dict get $result thd] - sqrt(10)) < 0.01}] [format %.2f [dict get $result thd]] \
+        [format %.3f [dict get $result amplitude]]
+} -result {1 3.16 1.000}
+
+test wave-34 {a pure sine has a THD below 0.01%} -body {
+    lassign [wave_samples 400e-6 [expr {$wave_period / 137.3}] {0.6 + 0.3 * sin(2 * $pi * $t / 40e-6)}] time values
+    set crossings [wave::crossings $time $values 0.6]
+    set result    [wave::thd $time $values [lindex $crossings 1] [lindex $crossings 6] 5 10]
+    list [expr {[dict get $result thd] < 0.01}] [format %.3f [dict get $result amplitude]]
+} -result {1 0.300}
+
+test wave-35 {a harmonic above half the grid fails} -body {
+    lassign [wave_samples 400e-6 [expr {$wave_period / 137.3}] {sin(2 * $pi * $t / 40e-6)}] time values
+    set crossings [wave::crossings $time $values 0]
+    wave::thd $time $values [lindex $crossings 0] [lindex $crossings end] 9 200
+} -returnCodes error -result {wave: harmonic 200 of 9 periods lies at or above half the 2048 points of the grid}
+
+# Three series sources make 1 V at 25 kHz with 2% second and 1% third
+# harmonic, so THD = sqrt(2^2 + 1^2) = 2.236%. ngspice takes its THD over
+# the last period, wave::thd over the last 5 whole periods between rising
+# crossings.
+test wave-36 {THD of an ngspice run agrees with ngspice's own fourier, a second computation} -body {
+    set body [join {
+        "v1 x a sin(0 1 25k)"
+        "v2 a b sin(0 0.02 50k)"
+        "v3 b 0 sin(0 0.01 75k)"
+        "r1 x 0 1k"
+        ".control"
+        "tran 0.1u 400u 0 0.1u"
+        "wrdata wave.txt v(x)"
+        "fourier 25e3 v(x)"
+        ".endc"
+    } "\n"]
+    ngspice::run wave_fourier $body {} -title "fourier check"
+    set folder [file join $ngspice::root wave_fourier]
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -all {THD:} $log] != 1 || ![regexp {THD:\s*(\S+)\s*%} $log -> spice]} {
+        error "the log of $folder holds no single THD line"
+    }
+    lassign [wave::read [file join $folder wave.txt] 1] time values
+    set crossings [wave::crossings $time $values 0]
+    set ours [dict get [wave::thd $time $values [lindex $crossings end-5] [lindex $crossings end] 5 10] thd]
+    list [expr {abs($ours - $spice) < 0.05}] [expr {abs($ours - sqrt(5)) < 0.05}] \
+        [expr {abs($spice - sqrt(5)) < 0.05}]
+} -result {1 1 1}
+
+# ============================================================================
+# Stop detection
+# ============================================================================
+
+# Ten periods of 0.3 before the step at 390 us, then the given ones.
+proc wave_after {amplitudes} {
+    return [wave_cycles [list {*}[lrepeat 10 0.3] {*}$amplitudes]]
+}
+
+test wave-37 {an oscillation that goes on after the step at 0.8 of its amplitude runs} -body {
+    wave::running [wave_after [lrepeat 15 0.24]] 390e-6 1010e-6 0.3 0.5 10
+} -result 1
+
+test wave-38 {an amplitude of 0.501 of the reference after the step runs} -body {
+    wave::running [wave_after [list {*}[lrepeat 12 0.24] 0.1503 0.1503]] 390e-6 1010e-6 0.3 0.5 10
+} -result 1
+
+test wave-39 {an amplitude of 0.499 of the reference after the step stops} -body {
+    wave::running [wave_after [list {*}[lrepeat 12 0.24] 0.1497 0.1497]] 390e-6 1010e-6 0.3 0.5 10
+} -returnCodes error -result {wave: the oscillation stops: the period from 0.00088 s has amplitude 0.1497, below 0.5 of the 0.3 settled before the step}
+
+# Both decays still cross 0.6 to the end. With tau = 1 ms the envelope
+# passes 0.5 of 0.3 at 1093 us, in the period from 1080 us.
+test wave-40 {a slow decay runs while above the fraction and stops once its last periods fall below it} -body {
+    set results {}
+    foreach tau {3e-3 1e-3} {
+        lassign [wave_samples 1.6e-3 [expr {$wave_period / 63.7}] \
+            "0.6 + 0.3 * (\$t < 400e-6 ? 1 : exp(-(\$t - 400e-6) / $tau)) * sin(2 * \$pi * \$t / 40e-6)"] time values
+        catch {wave::running [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] 0.3 0.5 10} result
+        lappend results $result
+    }
+    set results
+} -match glob -result {1 {wave: the oscillation stops: the period from 0.00108 s has amplitude 0.14*, below 0.5 of the 0.3 settled before the step}}
+
+test wave-41 {an oscillation that ends a few periods after the step stops} -body {
+    lassign [wave_samples 1e-3 [expr {$wave_period / 63.7}] \
+        {0.6 + ($t < 530e-6 ? 0.3 : 0) * sin(2 * $pi * $t / 40e-6)}] time values
+    wave::running [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] 0.3 0.5 2
+} -returnCodes error -match glob -result {wave: the oscillation stops: no rising crossing in the last 0.00047* s, 12 periods}
+
+test wave-42 {fewer whole periods after the step than the least fails} -body {
+    wave::running [wave_after {0.3 0.3}] 390e-6 490e-6 0.3 0.5 5
+} -returnCodes error -result {wave: the oscillation stops: 2 whole period(s) after the step at 390e-6 s, fewer than 5}
