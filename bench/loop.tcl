@@ -14,7 +14,11 @@ if {[catch {
     set table [limits::read [file join $top signoff wien_osc.limits.toml]]
     set size  [size::read [file join $top build size wien_osc.tcl]]
     set setup [loop::from_signoff $spec $table $size]
-    puts [join [loop::figures [loop::picks $setup loop]] "\n"]
+    set picks [loop::picks $setup loop 0]
+    puts [join [loop::figures $picks] "\n"]
+    if {![dict get $picks rule]} {
+        puts stderr "loop: no VCTRL holds the supply rule; f0_khz and phase_deg are at the VCTRL of greatest loop gain"
+    }
 } message]} {
     puts stderr $message
     exit 1

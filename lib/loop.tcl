@@ -336,8 +336,10 @@ proc loop::gain_run {setup name wien codes points} {
 }
 
 # The Wien code nearest the frequency, the margin-rule TRIM_GAIN code and
-# the VCTRL of the supply rule, with the loop figures at them.
-proc loop::picks {setup label} {
+# the VCTRL of the supply rule, with the loop figures at them. Where no
+# VCTRL holds the supply rule, a strict call fails; otherwise the VCTRL of
+# greatest loop gain stands in, and rule is 0.
+proc loop::picks {setup label {strict 1}} {
     variable aim
     variable floor
     variable steps
@@ -413,12 +415,20 @@ proc loop::picks {setup label} {
         lappend rows [list $v {*}[lmap s [netlist::range [llength $supplies]] {dict get $values l_s${s}_$k}]]
         incr k
     }
-    set vctrl [pick_vctrl $rows $aim $floor]
+    set rule 1
+    if {[catch {pick_vctrl $rows $aim $floor} vctrl]} {
+        if {$strict} {
+            error $vctrl
+        }
+        set rule 0
+        set vctrl [lindex [lsort -real -decreasing -index 1 $rows] 0 0]
+    }
     set k [lsearch -exact $grid $vctrl]
     return [dict create wien $wien f_wien $f_wien gain [dict get $best code] \
         gain_low [dict get $best least] gain_high [dict get $best greatest] margin [dict get $best margin] \
         vctrl $vctrl f0 [dict get $values f_s0_$k] phase [dict get $values p_s0_$k] \
-        gain_here [dict get $values l_s0_$k] table $table wien_rows $wien_rows supply_rows $rows supplies $supplies]
+        gain_here [dict get $values l_s0_$k] table $table wien_rows $wien_rows supply_rows $rows supplies $supplies \
+        rule $rule]
 }
 
 # Figures of the loop bench as name = value lines.
@@ -431,5 +441,6 @@ proc loop::figures {picks} {
         [format "wien_code = %d" [dict get $picks wien]] \
         [format "gain_code = %d" [dict get $picks gain]] \
         [format "vctrl_v = %.4f" [dict get $picks vctrl]] \
-        [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]]]
+        [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]] \
+        [format "supply_rule = %d" [dict get $picks rule]]]
 }

@@ -16,6 +16,8 @@ set sample {
     gain.c2_side 20 gain.bit_sides {3.5 4.9 6.9 9.8 13.9} gain.tt_code 12 gain.switch_w 0.3
     gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 10 gain.pr_c2_l 15
     gain.pr_fb_l 30 gain.vx_w 0.5 gain.vx_l 17000
+    wien.unit_side 5.39 wien.fixed_units 29 wien.coarse_units 10 wien.fine_bits 4 wien.coarse_bits 3
+    wien.switch_w {0.15 0.18 0.35 0.70 0.87 1.73 3.46} wien.switch_l 0.13
 }
 
 test size-1 {a size file reads back as written} -body {
@@ -91,6 +93,27 @@ test size-12 {the gain cell has a capacitor a bit, one switch pair and inverter 
     list [regexp -all {XCG0 INN BG0 cap_cmim w=3.5u} $text] [regexp -all {XCG4 INN BG4 cap_cmim w=13.9u} $text] \
         [regexp -all {XSN\d BG\d TRIM_GAIN\[\d\] VCM VSS sg13_lv_nmos} $text] \
         [regexp -all {XIP\d TGB\d TRIM_GAIN\[\d\] VDD VDD} $text] \
-        [regexp -all {XV\d  VX INN VX VX sg13_hv_pmos} $text] [regexp {XC2  INN VCM cap_cmim} $text] \
+        [regexp -all {XV\d  INN VX INN INN sg13_hv_pmos} $text] [regexp {XC2  INN VCM cap_cmim} $text] \
         [regexp {XCB  OUT VX cap_cmim} $text]
 } -result {1 1 5 5 2 1 1}
+
+# 29 fixed units, fine bits of 1, 2, 4, 8 units and coarse bits of 10, 20,
+# 40 units make 114 units in each arm.
+test size-13 {the Wien network has 114 units an arm, switches of Cs at INP and of Cp at VCM, an inverter an input} -body {
+    set text [netlist::wien_net [dict create {*}$sample] spec]
+    list [regexp -all -line {^XCS\S* WS \S+ cap_cmim w=5.39u l=5.39u$} $text] \
+        [regexp -all -line {^XCP\S* INP \S+ cap_cmim w=5.39u l=5.39u$} $text] \
+        [regexp -all -line {^XSNS\S+ BS\S+ TRIM_\S+ INP VSS sg13_lv_nmos} $text] \
+        [regexp -all -line {^XSNP\S+ BP\S+ TRIM_\S+ VCM VSS sg13_lv_nmos} $text] \
+        [regexp -all -line {^XIP\S+\s+TB\S+ TRIM_\S+ VDD VDD sg13_lv_pmos} $text] \
+        [regexp -line {^XSNSC2 BSC2 TRIM_COARSE\[2\] INP VSS sg13_lv_nmos w=3.46u} $text] \
+        [regexp -all -line {^XR[SP] } $text]
+} -result {114 114 7 7 7 1 2}
+
+test size-14 {the top level instantiates the five cells once each, with TRIM_GAIN on the gain cell} -body {
+    set text [netlist::wien_osc [dict create {*}$sample] spec]
+    list [regexp -all -line {^\.subckt wien_(ref|bias|amp|gain|net|osc) } $text] \
+        [regexp -line {^XNET  VDD VSS OUT INP VCM TRIM_FINE\[0\] .* TRIM_COARSE\[2\] wien_net$} $text] \
+        [regexp -line {^XGAIN VDD VSS OUT INN INP VCM VCTRL TRIM_GAIN\[0\] .* PR_INP wien_gain$} $text] \
+        [regexp -line {^XAMP  VDD VSS INP INN OUT VBP wien_amp$} $text]
+} -result {6 1 1 1}
