@@ -7,7 +7,7 @@ export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners characterise gain ramp test signoff clean
+.PHONY: all size netlist layout gds extract corners characterise gain mc ramp test signoff clean
 
 all: extract
 
@@ -46,6 +46,10 @@ characterise: netlist
 
 gain: netlist
 	./alosize gain --report doc/reports/wien_gain.rst --commit $$(git rev-parse --short HEAD)
+
+SAMPLES ?= 40
+mc: netlist
+	./alosize mc --samples $(SAMPLES) --report doc/reports/wien_mc.rst --commit $$(git rev-parse --short HEAD)
 
 ramp: gds netlist
 	signoff sim $(CONFIG) ramp

@@ -12,6 +12,7 @@ namespace eval loop {
     variable aim      1.05
     variable floor    1.01
     variable steps    12
+    variable taps     {}
 }
 
 # ============================================================================
@@ -154,7 +155,10 @@ proc loop::point {tag freq} {
 proc loop::wien_body {setup codes} {
     set size [dict get $setup size]
     set vdd  [dict get $setup vdd]
-    set lines [list [dict get $setup circuit] ".control" "alter vctrl dc = [expr {$vdd / 2}]"]
+    set lines [list [dict get $setup circuit] ".control" "alter vctrl dc = [expr {$vdd / 2}]" \
+        {*}[codes $size [lindex $codes 0] [dict get $size gain.tt_code] $vdd] "op" \
+        "let tap1_v = v(tap1)" "let tap2_v = v(xdut.vcm)" "let tap3_v = v(xdut.tap3)" \
+        "echo \"tap1_v = \$&tap1_v\"" "echo \"tap2_v = \$&tap2_v\"" "echo \"tap3_v = \$&tap3_v\""]
     foreach code $codes {
         lappend lines {*}[codes $size $code [dict get $size gain.tt_code] $vdd] {*}[point w$code [dict get $setup freq]]
     }
@@ -261,6 +265,21 @@ proc loop::balance {rows low high} {
     return [expr {($low - $least) - ($greatest - $high)}]
 }
 
+# Zero-phase frequency at a count of units, linear in 1/f between the two
+# measured rows {code f0} about it.
+proc loop::at_units {structure rows units} {
+    set points [lsort -real -index 0 [lmap row $rows {list [wien::units $structure [lindex $row 0]] [lindex $row 1]}]]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a n1 f1
+        lassign $b n2 f2
+        if {$units >= $n1 && $units <= $n2} {
+            set inverse [expr {1.0 / $f1 + (1.0 / $f2 - 1.0 / $f1) * ($units - $n1) / double($n2 - $n1)}]
+            return [expr {1.0 / $inverse}]
+        }
+    }
+    error "loop: $units units lie outside the measured codes"
+}
+
 # ============================================================================
 # Bench
 # ============================================================================
@@ -309,9 +328,11 @@ proc loop::run {setup name body expect} {
     return [ngspice::run $name $body $expect -header [dict get $setup header] -title "loop bench"]
 }
 
-# Rows {code f0} of Wien codes.
+# Rows {code f0} of Wien codes; the taps of the first run go to taps.
 proc loop::wien_run {setup name codes} {
-    set values [run $setup $name [wien_body $setup $codes] [lmap code $codes {string cat f_w $code}]]
+    variable taps
+    set values [run $setup $name [wien_body $setup $codes] [concat {tap1_v tap2_v tap3_v} [lmap code $codes {string cat f_w $code}]]]
+    set taps [lmap key {tap1_v tap2_v tap3_v} {dict get $values $key}]
     return [lmap code $codes {list $code [dict get $values f_w$code]}]
 }
 
@@ -361,6 +382,9 @@ proc loop::picks {setup label {strict 1}} {
         lappend coarse [lindex $order end]
     }
     set wien_rows [wien_run $setup ${label}_wien $coarse]
+    variable taps
+    set tap_values $taps
+    set coarse_rows $wien_rows
     nearest $wien_rows $freq
     set k 0
     while {[lindex $wien_rows [expr {$k + 1}] 1] > $freq} {
@@ -428,7 +452,7 @@ proc loop::picks {setup label {strict 1}} {
         gain_low [dict get $best least] gain_high [dict get $best greatest] margin [dict get $best margin] \
         vctrl $vctrl f0 [dict get $values f_s0_$k] phase [dict get $values p_s0_$k] \
         gain_here [dict get $values l_s0_$k] table $table wien_rows $wien_rows supply_rows $rows supplies $supplies \
-        rule $rule]
+        rule $rule taps $tap_values coarse_rows $coarse_rows]
 }
 
 # Figures of the loop bench as name = value lines.
@@ -443,4 +467,56 @@ proc loop::figures {picks} {
         [format "vctrl_v = %.4f" [dict get $picks vctrl]] \
         [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]] \
         [format "supply_rule = %d" [dict get $picks rule]]]
+}
+
+# ============================================================================
+# Second computation
+# ============================================================================
+
+# The loop broken by hand: the amplifier's INP driven at its closed-loop DC
+# level plus the test signal, and the Wien network loaded by a copy of the
+# amplifier whose INN, OUT and VBP follow the real ones, so that its INP
+# presents the real input's admittance. The gain is V(INP_NET)/V(INP_AMP).
+proc loop::hand_body {setup wien gain vctrl inp_dc} {
+    set size [dict get $setup size]
+    set vdd  [dict get $setup vdd]
+    set text [probed [dict get $setup netlist]]
+    set text [regsub -line -nocase {^(\s*\.subckt\s+wien_osc\s.*)$} $text {\1 INN VBP}]
+    set inputs [inputs $size]
+    set lines [list $text "" \
+        "vdd   vdd 0 dc $vdd" \
+        "vctrl vctrl 0 dc $vctrl" \
+        "xdut  vdd 0 out vctrl [join $inputs] tap1 inp_amp inp_net inn_p vbp_p wien_osc" \
+        "vinp  inp_amp 0 dc $inp_dc ac 1" \
+        "xampr vdd 0 inp_net innr outr vbpr wien_amp" \
+        "einn  innr 0 inn_p 0 1" \
+        "eout  outr 0 out 0 1" \
+        "evbp  vbpr 0 vbp_p 0 1"]
+    foreach name $inputs level [levels $size $wien $gain] {
+        lappend lines "v$name $name 0 dc [expr {$level ? $vdd : 0}]"
+    }
+    variable band
+    lassign $band low high per_decade
+    lappend lines ".option gmin=1e-15" \
+        [format ".nodeset v(vbp_p)=%.3f v(inn_p)=%.3f v(out)=%.3f v(inp_net)=%.3f" \
+            [expr {$vdd - 0.35}] {*}[lrepeat 3 [expr {$vdd / 2}]]] \
+        ".control" "ac dec $per_decade $low $high" \
+        "let lg = v(inp_net) / v(inp_amp)" "let ph = 180 * cph(lg) / pi" "let mag = abs(lg)" \
+        "meas ac m_f when ph=0 fall=1" "meas ac m_l find mag when ph=0 fall=1" \
+        {echo "f_hand = $&m_f"} {echo "l_hand = $&m_l"} ".endc"
+    return [join $lines "\n"]
+}
+
+# The Tian probe and the loop broken by hand at one point: {l_tian f_tian
+# l_hand f_hand}.
+proc loop::compare {setup label wien gain vctrl} {
+    set size [dict get $setup size]
+    set vdd  [dict get $setup vdd]
+    set body [join [list [dict get $setup circuit] ".control" \
+        {*}[codes $size $wien $gain $vdd] "alter vctrl dc = $vctrl" "op" \
+        "let inp_dc = v(inp_amp)" {echo "inp_dc = $&inp_dc"} \
+        {*}[point t [dict get $setup freq]] ".endc"] "\n"]
+    set tian [run $setup ${label}_tian $body {inp_dc l_t f_t}]
+    set hand [run $setup ${label}_hand [hand_body $setup $wien $gain $vctrl [dict get $tian inp_dc]] {l_hand f_hand}]
+    return [list [dict get $tian l_t] [dict get $tian f_t] [dict get $hand l_hand] [dict get $hand f_hand]]
 }

@@ -12,7 +12,7 @@ namespace eval osc {
     variable step_time 12e-3
     variable after     4e-3
     variable max_step  0.25e-6
-    variable settle    {25 0.03}
+    variable settle    {25 0.05}
     variable current   2e-3
     variable periods   16
     variable harmonics 10

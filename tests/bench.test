@@ -112,7 +112,7 @@ test bench-17 {a bench without its .param line fails} -body {
 } -returnCodes error -result {bench: build/test_runs/bench_loads_unset/ac_amp.sp has no .param line}
 
 test bench-18 {a bench missing one load parameter fails} -body {
-    set text [string map {" cb_side=102.220" ""} [bench_text bench/ac_amp.sp]]
+    set text [regsub { cb_side=\S+} [bench_text bench/ac_amp.sp] ""]
     bench::check_loads [bench_copy bench_loads_short ac_amp.sp $text] $bench_size
 } -returnCodes error -result {bench: build/test_runs/bench_loads_short/ac_amp.sp sets no cb_side}
 

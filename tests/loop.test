@@ -162,3 +162,114 @@ test loop-23 {an empty supply range fails} -body {
 test loop-24 {the supply PWL agrees with the hand-written text} -body {
     osc::supply 1.2 1.32 12e-3
 } -result {dc 1.2 pwl(0 0 1e-05 1.2 0.012 1.2 0.01201 1.32)}
+
+# ============================================================================
+# Runs on the schematic
+# ============================================================================
+
+# Setup of the committed schematic at tt, or at one of its samples.
+proc loop_setup {{seed ""}} {
+    set spec  [spec::read spec/wien_osc.tcl]
+    set table [limits::read signoff/wien_osc.limits.toml]
+    set size  [size::read build/size/wien_osc.tcl]
+    set corner [limits::corner $table tt]
+    return [loop::setup $spec $table $size [ngspice::header $corner $seed] [loop::text netlist/wien_osc.spice] 1.2]
+}
+
+# The Tian probe leaves the loop closed at DC; the second computation
+# breaks it by hand, drives INP at its closed-loop level and loads the
+# Wien network with a copy of the amplifier. The copy is exact at tt, so
+# the two must agree closely; a swapped sense or a missing load would not.
+test loop-25 {the Tian probe and the loop broken by hand with the matched load agree at tt} -body {
+    lassign [loop::compare [loop_setup] loop_25 49 11 0.6] l_tian f_tian l_hand f_hand
+    list [expr {abs($l_tian / $l_hand - 1) < 0.003}] [expr {abs($f_tian / $f_hand - 1) < 0.002}] \
+        [expr {$l_tian > 0.9 && $l_tian < 1.3}]
+} -result {1 1 1}
+
+# One op of a sample under two control blocks that differ, and of another
+# seed: the runs of one sample must draw the same mismatch.
+proc loop_offset {setup name vctrl} {
+    set body [join [list [dict get $setup circuit] ".control" \
+        "alter vctrl dc = 0.3" "op" "alter vctrl dc = $vctrl" "op" \
+        {let d = v(out) - v(xdut.vcm)} {echo "d = $&d"} ".endc"] "\n"]
+    return [dict get [loop::run $setup $name $body d] d]
+}
+
+test loop-26 {two runs of one sample draw the same mismatch, and another seed does not} -body {
+    set first  [loop_offset [loop_setup 4] loop_26_a 0.6]
+    set again  [loop_offset [loop_setup 4] loop_26_b 0.6]
+    set other  [loop_offset [loop_setup 5] loop_26_c 0.6]
+    list [expr {$first == $again}] [expr {abs($first - $other) > 1e-6}]
+} -result {1 1}
+
+# ============================================================================
+# Untrimmed frequency
+# ============================================================================
+
+# 1/f at 10 units: 1/20k + (1/10k - 1/20k) x 10/20 = 75 us, so 13.333 kHz.
+test loop-27 {the frequency between two measured codes is linear in 1/f} -body {
+    set structure [wien::structure 0.035 3.4 4 3]
+    format %.1f [loop::at_units $structure {{0 20000} {36 10000}} 10]
+} -result 13333.3
+
+test loop-28 {units outside the measured codes fail} -body {
+    loop::at_units [wien::structure 0.035 3.4 4 3] {{0 20000} {36 10000}} 30
+} -returnCodes error -result {loop: 30 units lie outside the measured codes}
+
+test loop-29 {a sample's figures read back, and a garbled or missing one fails} -body {
+    set result [dict create]
+    foreach name $mc::figures {
+        dict set result $name 1.5
+    }
+    set text [mc::text $result]
+    list [dict get [mc::parse $text 3] idd_ua] \
+        [catch {mc::parse [string map {"idd_ua = 1.5" "idd_ua = 1.5x"} $text] 3} message] $message \
+        [catch {mc::parse [string map {"t90_ms = 1.5" ""} $text] 3} message] $message
+} -result {1.5 1 {mc: sample 3 gives no number for idd_ua} 1 {mc: sample 3 gives no number for t90_ms}}
+
+# ============================================================================
+# Osc bench figures
+# ============================================================================
+
+# A wrdata file of the osc bench: OUT - VCM with an envelope 0.5 (1 -
+# exp(-t / 1 ms)), after the step at 12 ms either held or decaying with
+# 0.2 ms; INN - VCM a third of it; the supply current 0.5 uA plus a ripple
+# at twice the frequency; VCM 0.6 V.
+proc loop_osc_file {name dies} {
+    set pi [expr {acos(-1)}]
+    set text ""
+    for {set k 0} {$k <= 16000} {incr k} {
+        set t [expr {$k * 1e-6}]
+        set a [expr {0.5 * (1 - exp(-$t / 1e-3))}]
+        if {$dies && $t > 12e-3} {
+            set a [expr {$a * exp(-($t - 12e-3) / 0.2e-3)}]
+        }
+        set out [expr {$a * sin(2 * $pi * 25e3 * $t)}]
+        set idd [expr {0.5e-6 + 0.1e-6 * sin(4 * $pi * 25e3 * $t)}]
+        foreach value [list $out [expr {$out / 3}] $idd 0.6] {
+            append text [format "% .8e % .8e " $t $value]
+        }
+        append text "\n"
+    }
+    set path [file join build test_runs loop $name.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The envelope reaches 90% at 1 ms ln(10) = 2.303 ms; t90 takes the end of
+# the first whole period at 90% or more, from half a period to one and a
+# half periods (20 to 60 us) later.
+test loop-30 {the osc figures of a waveform that keeps running after the step} -body {
+    set result [osc::measure [loop_osc_file loop_30 0] 12e-3 16e-3]
+    set lag [expr {[dict get $result t90] - 1e-3 * log(10)}]
+    list [expr {$lag > 0 && $lag < 60e-6}] [format %.4f [expr {[dict get $result idd] * 1e6}]] \
+        [format %.3f [dict get $result amplitude]] [expr {[dict get $result thd] < 0.1}] \
+        [expr {abs([dict get $result out_dc]) < 1e-5}]
+} -result {1 0.5000 0.500 1 1}
+
+test loop-31 {a waveform that dies after the step fails the osc bench} -body {
+    osc::measure [loop_osc_file loop_31 1] 12e-3 16e-3
+} -returnCodes error -match glob -result {wave: the oscillation stops: *}
