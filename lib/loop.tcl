@@ -520,3 +520,20 @@ proc loop::compare {setup label wien gain vctrl} {
     set hand [run $setup ${label}_hand [hand_body $setup $wien $gain $vctrl [dict get $tian inp_dc]] {l_hand f_hand}]
     return [list [dict get $tian l_t] [dict get $tian f_t] [dict get $hand l_hand] [dict get $hand f_hand]]
 }
+
+# The netlist with VCM held by an ideal source at a value, for the study of
+# the real tap against an ideal one.
+proc loop::held {text value} {
+    set lines [split $text "\n"]
+    set inside 0
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+wien_osc\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            return [join [linsert $lines $index "VHOLD VCM VSS dc $value"] "\n"]
+        }
+        incr index
+    }
+    error "loop: the netlist has no subcircuit wien_osc"
+}
