@@ -37,7 +37,8 @@ not built yet is marked as open, and its row stands in signoff/pending.
        network's formula is far off (test gain-16b). The loop study with C2
        and its bank halved gives a greatest
        loop gain of 1.014 or below at every corner (run: ``make gain``). The
-       c2_halved fault on the loop bench is open.
+       c2_halved fault is a [[fault]] entry that must fail loop_gain_high
+       (section 6).
    * - R2
      - A 1.4 to 1 swing of C1 + Cvar reaches only 0.905 to 1.133 of loop gain
        at tt with an ideal amplifier, and the thick-oxide device hardly tunes
@@ -61,8 +62,8 @@ not built yet is marked as open, and its row stands in signoff/pending.
        corners (run: ``make size``). The ramp bench measures TAP2 20 us after
        a 10 us supply ramp against a settled copy. On the extracted netlist
        it starts between 26 mV below (ff_hot) and 14 mV above (ss_cold) its
-       settled value (run: ``make ramp``). The loop bench on the real tap and
-       on an ideal VCM is open.
+       settled value (run: ``make ramp``). The loop bench runs on the real tap,
+       and on an ideal VCM at tt and ff_hot in ``make review`` (section 6).
    * - R4
      - Stepping the trim code on a quarter-step miss, choosing VCTRL after the
        code, and overlapping coarse steps turn a +1.0% result into -2.4%.
@@ -77,8 +78,11 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - medium
      - A 3-bit coarse bank and a range of at least 3.4 to 1, set from the
        simulated need at both extremes with mismatch.
-     - Open. The trim bench with the code forced to each end comes with the
-       trim banks.
+     - Built for the banks (design note of the Wien network, section 1). The
+       range is 3.93 to 1, sized from the need at the six corners and the
+       mismatch samples of ss_cold and ff_hot with three units to spare.
+       ``make review`` gives f0 at the two end codes at ss_cold and ff_hot
+       (section 6). The trim bench comes with the calibrator.
    * - R6
      - An off transistor as the INN bias element is about 500 times more
        resistive at ss_cold, so the 20 mV budget is broken by more than 1 V
@@ -92,8 +96,8 @@ not built yet is marked as open, and its row stands in signoff/pending.
        INN stays within 0.26 mV of VCM, the current through the INN
        pseudo-resistors times their resistance is at most 0.34 mV, and the
        time constants are at most 0.51 ms for INN and 0.64 ms for VX (run:
-       ``make gain``). The 20 ms transient at ss_cold comes with the osc
-       bench.
+       ``make gain``). The 20 ms transient at ss_cold is in ``make review``
+       (section 6).
    * - R7
      - The thick-oxide NMOS varactor tunes only from 113 to 125 fF per
        100 um2 at ss_cold, so both loop-gain rows fail there.
@@ -280,3 +284,59 @@ made it.
        formula against an .ac run, the measured bank step and monotonic
        order, and the design target at ss_cold and ss_cold_fast_rc.
 
+
+6 Oscillator
+------------
+
+The whole oscillator was first run on the schematic in this step. Two faults
+of the built cells showed up in its transients and were mended (design note
+of the Wien network and top level, section 3). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R12
+     - Each INN pseudo-resistor was one PMOS with its gate on a replica at
+       one terminal. Under 0.2 V of swing it conducted exponentially one way
+       and at a saturated current the other, so the mean of OUT moved about
+       0.43 V above INN and the output clipped at VDD.
+     - high
+     - Each element is two PMOS in series, each with its gate on a replica
+       at its own outer node, the INN side's replica at INP.
+     - The osc bench at the six corners (signoff in CI), with INN within
+       5 mV of VCM over whole periods.
+   * - R13
+     - The varactor's n-well sat on VX, which follows OUT and fell below VSS
+       near the rails, so the well junction conducted, the mean of VX left
+       VCTRL and the amplitude wandered.
+     - high
+     - The PMOS varactor has its gate on VX and its well on INN.
+     - The osc bench at the six corners; the C-V study in the new
+       orientation (``make size``).
+
+The runs that the design review asks for are listed below. Each figure names
+the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``signoff run`` in CI at commit 98861d1, loop bench
+     - The schematic items of the loop-gain rows hold at the six corners, at
+       40 samples at tt and at 8 samples each at ss_cold and ff_hot. The
+       greatest gain_low is 0.9249 (ss_cold), 0.025 under 0.95, and the least
+       gain_high 1.1745 (ss_cold sample 2), 0.0245 over 1.15, so the design
+       target of 0.93 and 1.17 holds in every run (cases R2, R7, R9, R10, S1).
+   * - ``signoff run`` in CI at commit 98861d1, osc bench
+     - At the six corners t90 is 4.08 to 7.50 ms (ff_hot_slow_rc), under the
+       10 ms limit, and the supply current 0.242 to 1.179 uA (ff_hot), under
+       1.5 uA. At every corner the oscillation goes on after the step to the
+       other end of the supply range (case S2).

@@ -12,8 +12,9 @@ wien_gain sets the closed-loop gain of the amplifier to 1 + C2/(C1 + Cvar)
 after eq. (5) in section III.B of A Sub-uW 22-kHz CMOS Oscillator for Ultra
 Low Power Radio. The feedback leg from OUT to INN is the varactor in series
 with the block capacitor Cb. The varactor is two units of sg13_hv_pmos, each
-10 x 10 um in its own n-well, with the gate on INN and source, drain and
-well on VX. Cb is a cap_cmim from OUT to VX. C1 is not drawn, because a
+10 x 10 um in its own n-well, with the gate on VX and source, drain and
+well on INN, so that VX, which follows OUT and falls below VSS near the
+rails, meets only oxide. Cb is a cap_cmim from OUT to VX. C1 is not drawn, because a
 fixed capacitor in the leg only narrows its swing. C2 is a fixed cap_cmim
 from INN to VCM in parallel with the TRIM_GAIN bank.
 
@@ -25,14 +26,18 @@ because the series resistor in the kit's cap_cmim model gives every unit a
 node on INN, and with 31 of them the operating point of the closed amplifier
 is not found.
 
-INN is biased by two pseudo-resistors, a long sg13_lv_pmos from INN to VCM
-and a longer one from INN to OUT, so the two form a divider whose DC gain
-is close to the capacitive one. Each has its gate on a short replica of the
-same width, diode-connected from VCM or from OUT and sunk by an NMOS output of
-the bias cell, so its resistance near zero drain voltage is about Ut over a
-fixed fraction of the bias current. The sinks are 0.15 x 800 um, a length
+INN is biased by two pseudo-resistors, one from INN to VCM and a longer one
+from INN to OUT, so the two form a divider whose DC gain is close to the
+capacitive one. Each is two sg13_lv_pmos in series. The device at the outer
+node has its gate on a short replica of the same width, diode-connected from
+VCM or from OUT, and the device at INN has its gate on a replica
+diode-connected from INP, which follows INN within the loop gain. Each
+replica is sunk by an NMOS output of the bias cell, so the resistance near
+zero voltage is about 2 Ut over a fixed fraction of the bias current, and
+the current saturates at the same value in both directions, so the swing is
+not rectified. The sinks are 0.15 x 800 um, a length
 chosen by trial sizings (section 4). The resistance of the INN to VCM device
-then ranges from 344 to 566 MOhm over the six corners (run: ``make size``).
+then ranges from 344 to 568 MOhm over the six corners (run: ``make size``).
 
 VX takes its DC level from VCTRL through an rhigh resistor of 24.8 MOhm at
 tt. A complementary pseudo-resistor was tried there first. Its resistance
@@ -50,11 +55,14 @@ VDD, VSS      supply    supply and ground
 OUT           input     amplifier output, far side of Cb and of the OUT
                         pseudo-resistor
 INN           output    amplifier inverting input
+INP           input     amplifier non-inverting input, reference of the
+                        INN-side replica
 VCM           input     0.6 V divider tap, return of C2 and the bank
 VCTRL         input     varactor control, 0 V to VDD
 TRIM_GAIN[k]  input     bit k of the C2 bank, 1 switches the bit in
 PR_INN        bias      sink of the replica of the INN to VCM pseudo-resistor
 PR_FB         bias      sink of the replica of the OUT to INN pseudo-resistor
+PR_INP        bias      sink of the replica at INP
 ============  ========  ====================================================
 
 2 Sizing
@@ -163,7 +171,8 @@ The loop study runs on the Wien network at its sized values without trim,
 so its zero-phase frequency lies between 13.6 and 37 kHz, and the
 amplifier's lag at the trimmed 25 kHz differs from the one seen here.
 
-The pseudo-resistors are linear only for drain voltages of a few Ut. INN
-swings by about a third of OUT, and the OUT to INN device sees about two
-thirds of it, so under oscillation they rectify and move the DC level of OUT.
-Only the osc bench can show by how much.
+The pseudo-resistors are linear only for a few Ut. INN swings by about a
+third of OUT, and the OUT to INN element sees about two thirds of it. The
+single-device elements of the first sizing rectified that swing, and the
+symmetric pairs replaced them (the design note of the Wien network and top
+level, section 3).

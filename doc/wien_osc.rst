@@ -1,0 +1,122 @@
+.. ----------------------------------------------------------------------------
+.. wien_osc.rst   design note of the Wien network and the top level
+.. ----------------------------------------------------------------------------
+
+Wien network and top level of wien_osc
+======================================
+
+1 Wien network
+--------------
+
+The cell wien_net holds the series arm (Rs, then Cs) from OUT to INP and the
+shunt arm (Rp parallel with Cp) from INP to VCM. Rs and Rp are each one rhigh
+of 2 MOhm at tt. Cs and Cp are built alike from one cap_cmim unit: a fixed
+array, a 4-bit binary-weighted fine bank and a 3-bit binary-weighted coarse
+bank. Every switched group of units connects through a transmission gate,
+at the INP end in Cs and at the VCM end in Cp, and every trim input drives
+its own inverter for the PMOS gate. Cs and Cp take the same code.
+
+The structure follows from three rules. The fixed array is the least count
+of units that makes one unit less than 3.5% of the smallest total, which
+gives 29 units (3.45%). The coarse step is the least count of units that
+reaches a range of 3.4 to 1 and holds the simulated need with three units to
+spare at each end, and it must stay under the fine bank's span of 15 units,
+so that the two banks overlap and every count of units from 0 to the top can
+be set. The unit places the least and greatest need at the same ratio from
+the two ends of the range.
+
+The need is the capacitance of Cs and Cp that puts the loop's zero-phase
+frequency at 25 kHz, with the tt TRIM_GAIN code and mid VCTRL. It is found
+from the frequency at two sizes of the capacitors (1/f0 is linear in C) at
+the six corners and at the eight mismatch samples of ss_cold and of ff_hot.
+The table below lists the sized bank (run: ``make size``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - need at tt, least and greatest over corners and samples
+     - 2.67 pF, 1.45 pF (ss_cold sample 8) to 4.84 pF (ff_hot sample 6)
+   * - fixed array
+     - 29 units
+   * - fine bits
+     - 1, 2, 4 and 8 units
+   * - coarse bits
+     - 10, 20 and 40 units
+   * - range
+     - 29 to 114 units, 3.93 to 1
+   * - unit
+     - 44.5 fF, cap_cmim 5.39 um square
+   * - switch widths, fine then coarse bits (L = 0.13 um)
+     - 0.15, 0.18, 0.35, 0.70, 0.87, 1.73 and 3.46 um
+
+The need spans 3.33 to 1, more than the 3.0 to 3.14 that the plan estimated,
+because the amplifier's lag at ss_cold grows as the trim raises f0 towards
+25 kHz, and because the mismatch samples at ss_cold spread f0 by
+about 8%. The spread comes from the bias current and so from the
+gain-bandwidth, not from the passives.
+
+Each switch's on-resistance is under 1% of the reactance of its group of
+units at 25 kHz. It was simulated for a 1 um gate at VCM of every corner,
+and the width of each bit scales from the worst of those runs (ss_cold,
+where VCM is 0.52 V on 1.08 V).
+
+The codes overlap, so a code is not monotonic in capacitance. The benches
+order the codes by their count of units and take for each count the code
+with the highest coarse setting that the fine bank can complete
+(``wien::ordered``).
+
+2 Top level
+-----------
+
+netlist/wien_osc.spice holds the subcircuit wien_osc and the five cells it
+instantiates, so that the file stands alone as the schematic of the block.
+Its ports are those of the plan's port table, with each bus from its least
+significant bit.
+
+3 Changes to the gain network
+-----------------------------
+
+The first transients of the whole oscillator at tt (runs of the osc bench on
+hand-edited copies of the netlist, not kept) showed two faults in the gain
+network of the previous step, and both were mended in the cells.
+
+The pseudo-resistors of INN rectified the swing. Each was one long PMOS
+whose gate follows a replica at one of its two terminals, so it conducted
+exponentially in one direction and at a fixed saturated current in the
+other. With 0.2 V of swing across the OUT to INN element the mean of OUT
+settled about 0.43 V above INN and the output clipped at VDD. Each
+pseudo-resistor is now two PMOS in series, each with its gate on a replica
+at its own outer node, so that the current saturates at the same value in
+both directions. The device on the INN side takes its replica at INP, which
+follows INN within the loop gain and has a DC path through Rp, so the
+replica's current does not reach INN. The bias cell has a third sink for
+it (PR_INP), and each device of a pair is half the length of the single
+device it replaces.
+
+The n-well of the varactor sat on VX. VX follows OUT through Cb, so with the
+output near the rails VX fell about 0.2 V below VSS and the well's junction
+to the substrate conducted. The mean of VX left VCTRL, and the amplitude
+wandered with the time constant of the VX rhigh. The PMOS varactor now has
+its gate on VX and its n-well, source and drain on INN. The C-V study is
+run in that orientation. The svaricap, not a candidate, keeps its
+orientation, because its model gives no number at ff and 85 C with its well
+on VCM.
+
+With these changes the thick-oxide PMOS holds the design target of 0.93 and
+1.17 at all six corners in the loop study (run: ``make size``), and the
+listed miss gain-17 of the previous step passes. The TRIM_GAIN step is now
+1.9% of C2 at the tt code, because the picks need slightly more range.
+
+4 Oscillation
+-------------
+
+The output swing is limited by the rails, as in the reference paper on the
+sub-uW 22 kHz oscillator (section IV). The distortion is therefore 10 to 20%
+at a loop gain of 1.05, against the stretch row's 2%. The pseudo-resistors
+are saturated over most of each period at this swing, so the DC level of OUT
+follows the waveform's clipping slowly, and the amplitude wanders by a few
+percent over several milliseconds after the start before it settles. The osc
+bench judges the settled amplitude over the last 25 periods before the supply
+step and fails when they spread by more than 5%.

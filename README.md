@@ -9,7 +9,9 @@ The first block is wien_osc, a 1.2 V, 25 kHz Wien-bridge oscillator for sub-micr
 The divider cell wien_ref is sized, netlisted, laid out and characterised over the kit's sections.
 The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted and characterised on the schematic at the six corners, and are not laid out yet.
 The gain network wien_gain (thick-oxide varactor, C2 with its TRIM_GAIN bank, pseudo-resistors) is sized from a C-V study and a loop study at the six corners, netlisted and studied on the schematic, and is not laid out yet.
-The other cells of wien_osc are not built yet, and every row, cell, view and fault still open is listed in signoff/pending.
+The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, and netlisted.
+The top level wien_osc is netlisted with its cells and measured on the schematic by the loop and osc benches, which signoff runs at the six corners and, for the loop bench, in the Monte Carlo rows.
+No cell but wien_ref is laid out, the calibrator is not built, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
 
@@ -45,13 +47,17 @@ The steps can also be run one at a time, as listed below.
 | target | command | output |
 |---|---|---|
 | size | `./alosize size` | build/size/wien_osc.tcl, every device value with its derivation, and the gm/ID tables in build/gmid/CORNER/ |
-| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice and wien_gain.spice, equal to the committed ones in netlist/ |
+| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice, wien_gain.spice, wien_net.spice and wien_osc.spice (the top level with its cells), equal to the committed ones in netlist/ |
 | layout | `./alosize layout` | build/mag/wien_ref.mag, drawn by Magic from layout/wien_ref.tcl |
 | gds | `./alosize gds` | build/gds/wien_ref.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
 | extract | `./alosize extract` | build/extracted/wien_ref.spice, by `signoff extract` |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | characterise | `./alosize characterise` | doc/reports/amp_bias.rst (with `make characterise`), the amp and bias benches and the current budget at the six corners |
 | gain | `./alosize gain` | doc/reports/wien_gain.rst (with `make gain`), the C-V study and the loop study of every TRIM_GAIN code at the six corners, the bank, the halved C2 and the DC errors |
+| loop | `./alosize loop --corner NAME [--seed N]` | the loop bench's figures at one corner or mismatch sample |
+| osc | `./alosize osc --corner NAME [--seed N]` | the loop bench's picks, then the osc bench's figures |
+| mc | `make mc [SAMPLES=N]` | doc/reports/wien_mc.rst, 40 fixed-seed samples at tt on the schematic (taps, untrimmed f0, loop-gain range, start-up time, supply current) |
+| review | `make review` | doc/reports/wien_review.rst, the runs of the design review and the crossings, once and outside CI |
 | ramp | `signoff sim signoff/wien_osc.toml ramp` | TAP2 just after a supply ramp, on the extracted netlist |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
 
@@ -68,6 +74,21 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 | ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
 | amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the gain network's Cb and greatest varactor capacitance as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
 | bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_fb_pa, vbp_v, start_mv |
+| loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the bench's picks | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl, supply_rule |
+| osc | osc.tcl | transient from a supply ramp at the loop bench's picks, with a supply step | t90_ms, idd_ua, amp_v, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v |
+
+The loop and osc benches are Tcl scripts that signoff runs as command benches at each corner and mismatch sample.
+They write their own decks from SIGNOFF_HEADER and SIGNOFF_NETLIST, and every deck of one sample has the same netlist text, so that each draws the same mismatch (test loop-26).
+Until the calibrator exists, each bench picks its operating point by a simple rule, which the calibration table will replace.
+The Wien code is the one whose zero-phase frequency lies nearest 25 kHz, found at every eighth count of units and then between the two that hold 25 kHz, at the tt TRIM_GAIN code and mid VCTRL.
+The TRIM_GAIN code is the margin rule's (the largest smaller margin to 0.95 and 1.15 over the VCTRL sweep), found by bisection, because the loop gain rises with C2 at every VCTRL point.
+VCTRL is the point of a 12-step grid from 0 to 1.08 V whose loop gain at the corner's supply lies nearest 1.05 among those with 1.01 or more at 1.08 V and at 1.32 V.
+The loop bench prints gain_low and gain_high as the least and greatest loop gain over VCTRL from 0 to VDD at the picked codes, f0_khz at the picked VCTRL, and phase_deg as the loop phase at 25 kHz there.
+Its probe is Tian's: a 0 V source between the amplifier's INP and the Wien network, and a current source into INP, each driven in its own .ac run, so the DC point is that of the closed loop.
+Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones (1.1059 against 1.1055).
+The osc bench ramps the supply from 0 in 10 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms.
+It fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles), and when any whole period from 1 ms after the step is below half that amplitude or the crossings stop (the oscillation stops).
+t90_ms is the end of the first period from which every period holds 90% of the settled amplitude, idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 
 The amp bench closes the loop at DC only and takes its input from the DC level of the real VCM, so the load currents that return to VCM do not reach the input.
 Its load parameters are the sized values of the Wien network and the gain network, and `./alosize characterise` refuses to run when they differ from the size file.
@@ -82,10 +103,10 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches) |
+| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches, loop and osc benches, waveform measurements, Monte Carlo) |
 | spec/ | design targets; the limits live only in signoff/wien_osc.limits.toml |
 | netlist/ | generated subcircuits, committed with a header naming the generator |
-| bench/ | ngspice decks of the benches |
+| bench/ | ngspice decks of the benches, and the Tcl scripts of the loop and osc benches |
 | layout/ | Magic Tcl of the cells and the KLayout Python fix-up |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and reports |
