@@ -54,7 +54,10 @@ proc osc::body {setup picks step_at stop} {
     set levels [loop::levels $size [dict get $picks wien] [dict get $picks gain]]
     set circuit [loop::circuit $size [dict get $setup netlist] $vdd $levels \
         [supply $vdd $other $step_at] [dict get $picks vctrl]]
-    return [join [list $circuit ".control" \
+    return [join [list $circuit \
+        "* Gear integration: with the trapezoidal rule the supply ramp of some" \
+        "* corners ends in a time step too small at the divider taps" \
+        ".option method=gear" ".control" \
         "tran $max_step $stop 0 $max_step" \
         "let osc = v(out) - v(xdut.vcm)" \
         "let inn = v(xdut.inn) - v(xdut.vcm)" \
