@@ -340,3 +340,27 @@ the run that made it.
        10 ms limit, and the supply current 0.242 to 1.179 uA (ff_hot), under
        1.5 uA. At every corner the oscillation goes on after the step to the
        other end of the supply range (case S2).
+   * - ``./alosize review`` on the code of commit 82c880c (its report was
+       written to the build folder and is not committed)
+     - With VCM held by an ideal source the least and greatest loop gain move
+       from 0.9187 and 1.1874 to 0.9173 and 1.1946 at tt, and from 0.8030 and
+       1.2934 to 0.7965 and 1.3110 at ff_hot (case R3). The end codes of the
+       Wien range give 28.01 and 8.94 kHz at ss_cold and 78.4 and 23.5 kHz at
+       ff_hot, so 25 kHz lies inside at both (case R5). The osc bench at
+       ss_cold to 20 ms gives t90 of 6.58 ms and INN 0.85 mV from VCM over
+       whole periods, but OUT 184 mV below VCM, because the output clips
+       harder at VSS (case R6 holds for INN and for the DC operating point of
+       ``make gain``, not for the mean of OUT while it oscillates). The
+       oscillation goes on after the supply step at tt and ss_cold (case S2).
+       The loop bench at six crossing corners (ss at -40 C and 1.32 V, ss at
+       85 C and 1.08 V, ff at -40 C and 1.32 V, ff at 85 C and 1.08 V with
+       slow passives, sf and fs at tt) holds both loop-gain rows; ss at 85 C
+       and 1.08 V gives 0.9313 and 1.1591, inside the rows but outside the
+       design target.
+   * - ``make mc`` at commit 82c880c (doc/reports/wien_mc.rst)
+     - Of 40 samples at tt, 38 ran. The loop gain spans 0.9147 to 0.9224 and
+       1.1804 to 1.1904, the supply current 0.416 to 0.608 uA, and t90 5.19
+       to 10.60 ms, so one sample starts in more than the 10 ms of the
+       start-up row, which has no Monte Carlo row. Samples 13 and 26 never
+       settle: their amplitude spreads by 5.4% and 6.2% over the last 25
+       periods before the step.
