@@ -10,10 +10,7 @@ foreach file {limits spec ngspice divider gmid passive netlist wien trim gain si
 }
 
 if {[catch {
-    set spec  [spec::read [file join $top spec wien_osc.tcl]]
-    set table [limits::read [file join $top signoff wien_osc.limits.toml]]
-    set size  [size::read [file join $top build size wien_osc.tcl]]
-    set setup [loop::from_signoff $spec $table $size]
+    set setup [loop::signoff_setup $top]
     set picks [loop::picks $setup loop 0]
     puts [join [loop::figures $picks] "\n"]
     if {![dict get $picks rule]} {

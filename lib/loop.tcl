@@ -23,23 +23,12 @@ namespace eval loop {
 # Wien network's INP made a port, so that the probe can sit between them.
 proc loop::probed {text} {
     set lines [split $text "\n"]
-    set inside 0
-    set header -1
+    lassign [span $lines] header ends
     set found {}
-    set index 0
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.subckt\s+wien_osc\s} $line]} {
-            set inside 1
-            set header $index
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 0
-        } elseif {$inside && [regexp -nocase {^\s*xamp\s} $line]} {
+    for {set index $header} {$index < $ends} {incr index} {
+        if {[regexp -nocase {^\s*xamp\s} [lindex $lines $index]]} {
             lappend found $index
         }
-        incr index
-    }
-    if {$header < 0} {
-        error "loop: the netlist has no subcircuit wien_osc"
     }
     if {[llength $found] != 1} {
         error "loop: wien_osc has [llength $found] amplifier instances XAMP, not one"
@@ -53,6 +42,21 @@ proc loop::probed {text} {
     lset lines $index [join $words " "]
     lset lines $header "[lindex $lines $header] INP_AMP INP"
     return [join $lines "\n"]
+}
+
+# Line indices of the .subckt and .ends lines of wien_osc.
+proc loop::span {lines} {
+    set header -1
+    set index 0
+    foreach line $lines {
+        if {$header < 0 && [regexp -nocase {^\s*\.subckt\s+wien_osc\s} $line]} {
+            set header $index
+        } elseif {$header >= 0 && [regexp -nocase {^\s*\.ends} $line]} {
+            return [list $header $index]
+        }
+        incr index
+    }
+    error "loop: the netlist has no subcircuit wien_osc"
 }
 
 # Source names of the trim inputs, in the port order of wien_osc.
@@ -317,6 +321,14 @@ proc loop::from_signoff {spec table size} {
     return [setup $spec $table $size [text $::env(SIGNOFF_HEADER)] [text $::env(SIGNOFF_NETLIST)] $vdd]
 }
 
+# Setup of a signoff command bench from the project's own files.
+proc loop::signoff_setup {top} {
+    set spec  [spec::read [file join $top spec wien_osc.tcl]]
+    set table [limits::read [file join $top signoff wien_osc.limits.toml]]
+    set size  [size::read [file join $top build size wien_osc.tcl]]
+    return [from_signoff $spec $table $size]
+}
+
 proc loop::text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -525,15 +537,6 @@ proc loop::compare {setup label wien gain vctrl} {
 # the real tap against an ideal one.
 proc loop::held {text value} {
     set lines [split $text "\n"]
-    set inside 0
-    set index 0
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.subckt\s+wien_osc\s} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            return [join [linsert $lines $index "VHOLD VCM VSS dc $value"] "\n"]
-        }
-        incr index
-    }
-    error "loop: the netlist has no subcircuit wien_osc"
+    set ends [lindex [span $lines] 1]
+    return [join [linsert $lines $ends "VHOLD VCM VSS dc $value"] "\n"]
 }
