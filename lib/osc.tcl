@@ -8,7 +8,7 @@ package require alosize::loop
 package require alosize::wave
 
 namespace eval osc {
-    variable ramp      10e-6
+    variable ramp      100e-6
     variable step_time 12e-3
     variable after     4e-3
     variable max_step  0.25e-6
@@ -35,7 +35,9 @@ proc osc::other {vdd supplies} {
 }
 
 # PWL of the supply: a ramp from 0, the corner's supply until the step,
-# then the other end.
+# then the other end. The ramp takes 100 us, because at the end of a 10 us
+# ramp the time step falls too small at the divider taps at some corners,
+# with the trapezoidal rule and with Gear's.
 proc osc::supply {vdd other step_at} {
     variable ramp
     return [format "dc %g pwl(0 0 %g %g %g %g %g %g)" $vdd $ramp $vdd $step_at $vdd \
@@ -54,10 +56,7 @@ proc osc::body {setup picks step_at stop} {
     set levels [loop::levels $size [dict get $picks wien] [dict get $picks gain]]
     set circuit [loop::circuit $size [dict get $setup netlist] $vdd $levels \
         [supply $vdd $other $step_at] [dict get $picks vctrl]]
-    return [join [list $circuit \
-        "* Gear integration: with the trapezoidal rule the supply ramp of some" \
-        "* corners ends in a time step too small at the divider taps" \
-        ".option method=gear" ".control" \
+    return [join [list $circuit ".control" \
         "tran $max_step $stop 0 $max_step" \
         "let osc = v(out) - v(xdut.vcm)" \
         "let inn = v(xdut.inn) - v(xdut.vcm)" \

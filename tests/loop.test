@@ -161,7 +161,7 @@ test loop-23 {an empty supply range fails} -body {
 # then 1.32 V 10 us later, at 12.01 ms.
 test loop-24 {the supply PWL agrees with the hand-written text} -body {
     osc::supply 1.2 1.32 12e-3
-} -result {dc 1.2 pwl(0 0 1e-05 1.2 0.012 1.2 0.01201 1.32)}
+} -result {dc 1.2 pwl(0 0 0.0001 1.2 0.012 1.2 0.0121 1.32)}
 
 # ============================================================================
 # Runs on the schematic

@@ -86,7 +86,7 @@ VCTRL is the point of a 12-step grid from 0 to 1.08 V whose loop gain at the cor
 The loop bench prints gain_low and gain_high as the least and greatest loop gain over VCTRL from 0 to VDD at the picked codes, f0_khz at the picked VCTRL, and phase_deg as the loop phase at 25 kHz there.
 Its probe is Tian's: a 0 V source between the amplifier's INP and the Wien network, and a current source into INP, each driven in its own .ac run, so the DC point is that of the closed loop.
 Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones (1.1059 against 1.1055).
-The osc bench ramps the supply from 0 in 10 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms.
+The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms.
 It fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles), and when any whole period from 1 ms after the step is below half that amplitude or the crossings stop (the oscillation stops).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude, idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 
