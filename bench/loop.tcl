@@ -5,17 +5,14 @@
 
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top lib]
-foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop} {
+foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop wave osc freq calib} {
     source [file join $top lib $file.tcl]
 }
 
 if {[catch {
     set setup [loop::signoff_setup $top]
-    set picks [loop::picks $setup loop 0]
-    puts [join [loop::figures $picks] "\n"]
-    if {![dict get $picks rule]} {
-        puts stderr "loop: no VCTRL holds the supply rule; f0_khz and phase_deg are at the VCTRL of greatest loop gain"
-    }
+    lassign [calib::signoff_row $setup $top] row
+    puts [join [loop::figures [loop::at_row $setup loop $row]] "\n"]
 } message]} {
     puts stderr $message
     exit 1

@@ -5,14 +5,19 @@
 
 set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top lib]
-foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop wave osc} {
+foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop wave osc freq calib} {
     source [file join $top lib $file.tcl]
 }
 
 if {[catch {
     set setup [loop::signoff_setup $top]
-    set picks [loop::picks $setup osc]
-    puts [join [osc::figures [osc::run $setup $picks osc]] "\n"]
+    lassign [calib::signoff_row $setup $top] row
+    set result [osc::run $setup [calib::point $row] osc]
+    puts [join [osc::figures $result] "\n"]
+    set found [osc::judge $result]
+    if {[llength $found]} {
+        error [join $found "\n"]
+    }
 } message]} {
     puts stderr $message
     exit 1

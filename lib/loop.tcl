@@ -199,6 +199,12 @@ proc loop::nearest {rows aim} {
     return [list [lindex $best 0] [lindex $best 2]]
 }
 
+# The message of loop::nearest for rows whose range does not hold the aim.
+proc loop::nearest_message {rows aim} {
+    catch {nearest $rows $aim} message
+    return $message
+}
+
 # Loop gain of TRIM_GAIN codes over the VCTRL points at a Wien code.
 proc loop::gain_body {setup wien codes points} {
     set size [dict get $setup size]
@@ -368,23 +374,13 @@ proc loop::gain_run {setup name wien codes points} {
     return $table
 }
 
-# The Wien code nearest the frequency, the margin-rule TRIM_GAIN code and
-# the VCTRL of the supply rule, with the loop figures at them. Where no
-# VCTRL holds the supply rule, a strict call fails; otherwise the VCTRL of
-# greatest loop gain stands in, and rule is 0.
-proc loop::picks {setup label {strict 1}} {
-    variable aim
-    variable floor
-    variable steps
-    set spec [dict get $setup spec]
+# The Wien code whose zero-phase frequency lies nearest the aim, at the tt
+# TRIM_GAIN code and mid VCTRL: first at every eighth count of units, then
+# between the two that hold the aim. The frequency falls as the units rise.
+proc loop::wien_search {setup label} {
+    variable taps
     set size [dict get $setup size]
-    set vdd  [dict get $setup vdd]
     set freq [dict get $setup freq]
-    set low  [dict get $setup limit_low]
-    set high [dict get $setup limit_high]
-
-    # Wien code, first at every eighth count of units, then between the two
-    # that hold the aim; the frequency falls as the units rise
     set order [wien::ordered [wien::sized $size]]
     set coarse {}
     for {set k 0} {$k < [llength $order]} {incr k 8} {
@@ -394,10 +390,15 @@ proc loop::picks {setup label {strict 1}} {
         lappend coarse [lindex $order end]
     }
     set wien_rows [wien_run $setup ${label}_wien $coarse]
-    variable taps
     set tap_values $taps
     set coarse_rows $wien_rows
-    nearest $wien_rows $freq
+    set first_f [lindex $wien_rows 0 1]
+    set last_f  [lindex $wien_rows end 1]
+    if {$freq > $first_f || $freq < $last_f} {
+        set end [expr {$freq > $first_f ? 0 : "end"}]
+        return [dict create wien [lindex $wien_rows $end 0] f_wien [lindex $wien_rows $end 1] wien_rows $wien_rows \
+            coarse_rows $coarse_rows taps $tap_values outside [nearest_message $wien_rows $freq]]
+    }
     set k 0
     while {[lindex $wien_rows [expr {$k + 1}] 1] > $freq} {
         incr k
@@ -411,15 +412,22 @@ proc loop::picks {setup label {strict 1}} {
         set wien_rows [lmap row $wien_rows {lrange $row 0 1}]
     }
     lassign [nearest $wien_rows $freq] wien f_wien
+    return [dict create wien $wien f_wien $f_wien wien_rows $wien_rows coarse_rows $coarse_rows taps $tap_values outside ""]
+}
 
-    # TRIM_GAIN code by bisection: the loop gain rises with C2 at every
-    # VCTRL point, so the margin rule's code is one of the two about the
-    # change of sign of (low - least) - (greatest - high)
-    set points [gain::points $vdd [dict get $spec gain.vctrl_steps]]
-    set last [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]
-    set table [dict create]
+# The margin-rule TRIM_GAIN code at a Wien code, by bisection: the loop
+# gain rises with C2 at every VCTRL point, so the code is one of the two
+# about the change of sign of (low - least) - (greatest - high). Returns
+# the best of trim::best with the rows of every code run.
+proc loop::gain_search {setup label wien} {
+    set spec [dict get $setup spec]
+    set size [dict get $setup size]
+    set low  [dict get $setup limit_low]
+    set high [dict get $setup limit_high]
+    set points [gain::points [dict get $setup vdd] [dict get $spec gain.vctrl_steps]]
+    set upper [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]
     set lower 0
-    set upper $last
+    set table [dict create]
     foreach code [list $lower $upper] {
         dict set table $code [dict get [gain_run $setup ${label}_gain_$code $wien [list $code] $points] $code]
     }
@@ -432,25 +440,61 @@ proc loop::picks {setup label {strict 1}} {
             set upper $middle
         }
     }
-    set best [trim::best $table [lsort -integer [dict keys $table]] $low $high]
+    return [dict replace [trim::best $table [lsort -integer [dict keys $table]] $low $high] table $table]
+}
 
-    # VCTRL
-    set supplies [linsert [dict get $setup supplies] 0 $vdd]
-    set top [tcl::mathfunc::min {*}$supplies]
-    set grid [lmap k [netlist::range [expr {$steps + 1}]] {format %.4f [expr {$k * $top / $steps}]}]
+# The supplies of the VCTRL rule, the corner's first, and the grid from 0
+# to the least of them.
+proc loop::supplies {setup} {
+    return [linsert [dict get $setup supplies] 0 [dict get $setup vdd]]
+}
+
+proc loop::grid {setup} {
+    variable steps
+    set top [tcl::mathfunc::min {*}[supplies $setup]]
+    return [lmap k [netlist::range [expr {$steps + 1}]] {format %.4f [expr {$k * $top / $steps}]}]
+}
+
+# Loop gain at VCTRL points at the codes, at the corner's supply and at the
+# ends of the range: rows {vctrl gain_here gain_at_each_end...}, and the
+# zero-phase frequency and the phase at the aim of each point at the
+# corner's supply, as lists in the order of the points.
+proc loop::supply_rows {setup label wien gain points} {
+    set supplies [supplies $setup]
     set expect {}
     foreach s [netlist::range [llength $supplies]] {
-        foreach k [netlist::range [llength $grid]] {
+        foreach k [netlist::range [llength $points]] {
             lappend expect l_s${s}_$k f_s${s}_$k p_s${s}_$k
         }
     }
-    set values [run $setup ${label}_vctrl [supply_body $setup $wien [dict get $best code] $supplies $grid] $expect]
+    set values [run $setup $label [supply_body $setup $wien $gain $supplies $points] $expect]
     set rows {}
     set k 0
-    foreach v $grid {
+    foreach v $points {
         lappend rows [list $v {*}[lmap s [netlist::range [llength $supplies]] {dict get $values l_s${s}_$k}]]
         incr k
     }
+    set keys [netlist::range [llength $points]]
+    return [list $rows [lmap k $keys {dict get $values f_s0_$k}] [lmap k $keys {dict get $values p_s0_$k}]]
+}
+
+# The Wien code nearest the frequency, the margin-rule TRIM_GAIN code and
+# the VCTRL of the supply rule, with the loop figures at them, by AC runs
+# alone. The design review's runs at corners that the calibration table
+# does not hold use them. Where no VCTRL holds the supply rule, a strict
+# call fails; otherwise the VCTRL of greatest loop gain stands in, and rule
+# is 0.
+proc loop::picks {setup label {strict 1}} {
+    variable aim
+    variable floor
+    set found [wien_search $setup $label]
+    if {[dict get $found outside] ne ""} {
+        error [dict get $found outside]
+    }
+    set wien [dict get $found wien]
+    set best [gain_search $setup $label $wien]
+    set grid [grid $setup]
+    lassign [supply_rows $setup ${label}_vctrl $wien [dict get $best code] $grid] rows freqs phases
     set rule 1
     if {[catch {pick_vctrl $rows $aim $floor} vctrl]} {
         if {$strict} {
@@ -460,11 +504,32 @@ proc loop::picks {setup label {strict 1}} {
         set vctrl [lindex [lsort -real -decreasing -index 1 $rows] 0 0]
     }
     set k [lsearch -exact $grid $vctrl]
-    return [dict create wien $wien f_wien $f_wien gain [dict get $best code] \
+    return [dict merge $found [dict create gain [dict get $best code] \
         gain_low [dict get $best least] gain_high [dict get $best greatest] margin [dict get $best margin] \
-        vctrl $vctrl f0 [dict get $values f_s0_$k] phase [dict get $values p_s0_$k] \
-        gain_here [dict get $values l_s0_$k] table $table wien_rows $wien_rows supply_rows $rows supplies $supplies \
-        rule $rule taps $tap_values coarse_rows $coarse_rows]
+        vctrl $vctrl f0 [lindex $freqs $k] phase [lindex $phases $k] gain_here [lindex $rows $k 1] \
+        table [dict get $best table] supply_rows $rows supplies [supplies $setup] rule $rule]]
+}
+
+# The loop bench at a row of the calibration table: the least and greatest
+# loop gain over VCTRL from 0 to the corner's supply at the row's codes,
+# and the zero-phase frequency, the phase at the aim and the loop gain at
+# the row's VCTRL, from one run.
+proc loop::at_row {setup label row} {
+    set spec  [dict get $setup spec]
+    set wien  [dict get $row wien_code]
+    set gain  [dict get $row gain_code]
+    set vctrl [dict get $row vctrl_v]
+    set points [gain::points [dict get $setup vdd] [dict get $spec gain.vctrl_steps]]
+    set body [gain_body $setup $wien [list $gain] [concat $points [list $vctrl]]]
+    set count [llength $points]
+    set expect [lmap k [netlist::range [expr {$count + 1}]] {string cat l_g${gain}_$k}]
+    lappend expect f_g${gain}_$count p_g${gain}_$count
+    set values [run $setup $label $body $expect]
+    set rows [lmap k [netlist::range $count] v $points {list $v [dict get $values l_g${gain}_$k]}]
+    lassign [trim::range $rows] least greatest
+    return [dict create wien $wien gain $gain vctrl $vctrl gain_low $least gain_high $greatest \
+        f0 [dict get $values f_g${gain}_$count] phase [dict get $values p_g${gain}_$count] \
+        gain_here [dict get $values l_g${gain}_$count]]
 }
 
 # Figures of the loop bench as name = value lines.
@@ -477,8 +542,7 @@ proc loop::figures {picks} {
         [format "wien_code = %d" [dict get $picks wien]] \
         [format "gain_code = %d" [dict get $picks gain]] \
         [format "vctrl_v = %.4f" [dict get $picks vctrl]] \
-        [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]] \
-        [format "supply_rule = %d" [dict get $picks rule]]]
+        [format "gain_at_vctrl = %.5f" [dict get $picks gain_here]]]
 }
 
 # ============================================================================

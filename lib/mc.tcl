@@ -5,29 +5,37 @@
 package provide alosize::mc 1.0
 package require alosize::loop
 package require alosize::osc
+package require alosize::freq
+package require alosize::calib
 package require math::statistics
 
 namespace eval mc {
-    variable figures {tap1_v tap2_v tap3_v f0_untrimmed_khz wien_code gain_code gain_low gain_high vctrl_v t90_ms idd_ua}
+    variable figures {wien_code gain_code vctrl_v freq_khz gain_low gain_high t90_ms idd_ua thd_pct step_ratio}
 }
 
 # ============================================================================
 # One sample
 # ============================================================================
 
-# Figures of one sample: the taps, the zero-phase frequency at the Wien code
-# of the nominal corner (untrimmed), the picks and loop-gain range of the
-# loop bench, and the osc bench at those picks.
-proc mc::sample {setup label reference} {
-    set picks [loop::picks $setup $label]
-    set structure [wien::sized [dict get $setup size]]
-    set f0 [loop::at_units $structure [dict get $picks coarse_rows] [wien::units $structure $reference]]
-    set osc [osc::run $setup $picks ${label}_osc]
-    lassign [dict get $picks taps] tap1 tap2 tap3
-    return [dict create tap1_v $tap1 tap2_v $tap2 tap3_v $tap3 f0_untrimmed_khz [expr {$f0 / 1e3}] \
-        wien_code [dict get $picks wien] gain_code [dict get $picks gain] \
-        gain_low [dict get $picks gain_low] gain_high [dict get $picks gain_high] vctrl_v [dict get $picks vctrl] \
-        t90_ms [expr {[dict get $osc t90] * 1e3}] idd_ua [expr {[dict get $osc idd] * 1e6}]]
+# Figures of one sample at its row of the calibration table: the loop
+# bench's loop-gain range, the trim bench's frequency, and the osc bench's
+# start-up, current, distortion and supply step. An osc run whose figures
+# do not stand fails the sample.
+proc mc::sample {setup label row table} {
+    set point [calib::point $row]
+    set loop [loop::at_row $setup $label $row]
+    set stop [freq::length [calib::floor $table] [dict get $setup freq]]
+    set trim [freq::run $setup $point ${label}_trim [dict get $setup vdd] $stop]
+    set osc [osc::run $setup $point ${label}_osc]
+    set found [osc::judge $osc]
+    if {[llength $found]} {
+        error [join $found "; "]
+    }
+    return [dict create wien_code [dict get $row wien_code] gain_code [dict get $row gain_code] \
+        vctrl_v [dict get $row vctrl_v] freq_khz [expr {[dict get $trim freq] / 1e3}] \
+        gain_low [dict get $loop gain_low] gain_high [dict get $loop gain_high] \
+        t90_ms [expr {[dict get $osc t90] * 1e3}] idd_ua [expr {[dict get $osc idd] * 1e6}] \
+        thd_pct [dict get $osc thd] step_ratio [dict get $osc step_ratio]]
 }
 
 # Lines "name = value" of one sample's figures, and their reading back.
@@ -101,16 +109,16 @@ proc mc::ended {channel seed} {
 # Report
 # ============================================================================
 
-proc mc::report {results command commit corner reference} {
+proc mc::report {results command commit corner} {
     variable figures
     set failed [dict filter $results script {seed result} {expr {[lindex $result 0] eq "error"}}]
     set good [dict filter $results script {seed result} {expr {[lindex $result 0] ne "error"}}]
     set lines [list "Monte Carlo samples of wien_osc" [string repeat = 31] "" \
         "This report was written by \`$command\` at commit $commit. Each of [dict size $results] samples ran at $corner" \
-        "with the kit's mismatch sections and its own fixed seed, on the schematic netlist/wien_osc.spice." \
-        "The untrimmed f0 is the zero-phase frequency at Wien code $reference (the code of the nominal $corner" \
-        "corner), the TRIM_GAIN code is the margin rule's at the Wien code nearest 25 kHz, and the supply" \
-        "current and start-up time come from the osc bench at those codes." ""]
+        "with the kit's mismatch sections and its own fixed seed, on the schematic netlist/wien_osc.spice," \
+        "at its row of the calibration table calib/wien_osc.csv. The frequency comes from the trim bench's" \
+        "short form, the loop-gain range from the loop bench over VCTRL at the row's codes, and the start-up" \
+        "time, supply current, distortion and supply-step ratio from the osc bench." ""]
     lappend lines "1 Summary" "---------" "" "The least, mean, greatest and standard deviation of each figure are listed below." ""
     set rule "============================  ==========  ==========  ==========  =========="
     lappend lines $rule [format "%-28s  %-10s  %-10s  %-10s  %s" figure least mean greatest sigma] $rule
@@ -125,17 +133,17 @@ proc mc::report {results command commit corner reference} {
     }
     lappend lines $rule ""
     lappend lines "2 Samples" "---------" "" "Each sample's figures are listed below." ""
-    set head "seed  tap1 V  VCM V   f0 kHz  Wien  gain  least L  greatest L  VCTRL V  t90 ms  IDD uA"
+    set head "seed  Wien  gain  VCTRL V  f kHz    least L  greatest L  t90 ms  IDD uA  THD %   step"
     lappend lines "::" "" "    $head"
     dict for {seed result} $results {
         if {[lindex $result 0] eq "error"} {
             lappend lines "    [format %-4s $seed]  failed: [lindex $result 1]"
             continue
         }
-        lappend lines [format "    %-4s  %.4f  %.4f  %6.2f  %4d  %4d  %.4f   %.4f      %.3f    %6.3f  %.4f" $seed \
-            [dict get $result tap1_v] [dict get $result tap2_v] [dict get $result f0_untrimmed_khz] \
-            [dict get $result wien_code] [dict get $result gain_code] [dict get $result gain_low] \
-            [dict get $result gain_high] [dict get $result vctrl_v] [dict get $result t90_ms] [dict get $result idd_ua]]
+        lappend lines [format "    %-4s  %4d  %4d  %.4f   %.4f  %.4f   %.4f      %6.3f  %.4f  %6.3f  %.3f" $seed \
+            [dict get $result wien_code] [dict get $result gain_code] [dict get $result vctrl_v] \
+            [dict get $result freq_khz] [dict get $result gain_low] [dict get $result gain_high] \
+            [dict get $result t90_ms] [dict get $result idd_ua] [dict get $result thd_pct] [dict get $result step_ratio]]
     }
     lappend lines ""
     if {[dict size $failed]} {

@@ -11,12 +11,12 @@ namespace eval osc {
     variable ramp      100e-6
     variable step_time 12e-3
     variable after     4e-3
-    variable max_step  0.25e-6
+    variable max_step  1e-6
     variable settle    {25 0.05}
     variable current   2e-3
     variable periods   16
     variable harmonics 10
-    variable hold      {1e-3 0.5 40}
+    variable delay     1e-3
 }
 
 # ============================================================================
@@ -71,48 +71,79 @@ proc osc::body {setup picks step_at stop} {
 # ============================================================================
 
 # Figures of one waveform file: time, OUT - VCM, INN - VCM, supply current
-# and VCM, with the step at step_at and the end at stop.
+# and VCM, with the step at step_at and the end at stop; a step at stop or
+# later gives no step figures. Each figure is measured on its own, and one
+# that can't be measured is left out, with the reason in failures. The
+# amplitude's spread is judged only by osc::judge, after the figures.
 proc osc::measure {path step_at stop} {
     variable settle
     variable current
     variable periods
     variable harmonics
-    variable hold
+    variable delay
     lassign [wave::read $path 4] time out inn idd vcm
+    set result [dict create failures {}]
+    set cycles [wave::cycles $time $out 0]
+    set before [lmap cycle $cycles {expr {[lindex $cycle 1] <= $step_at ? $cycle : [continue]}}]
 
-    # start-up and settled amplitude before the step
-    set before [lmap cycle [wave::cycles $time $out 0] {
-        expr {[lindex $cycle 1] <= $step_at ? $cycle : [continue]}
-    }]
-    set amplitude [wave::settled $before {*}$settle]
-    set t90 [wave::t90 $before $amplitude 0]
+    # settled amplitude and frequency before the step
+    lassign $settle count tolerance
+    lassign [wave::spread $before $count] amplitude spread
+    dict set result amplitude $amplitude
+    dict set result spread $spread
+    dict set result freq [wave::frequency $before $count]
+    if {[catch {wave::t90 $before $amplitude 0} t90]} {
+        dict lappend result failures $t90
+    } else {
+        dict set result t90 $t90
+    }
 
     # current, distortion and DC levels over whole periods before the step
     set crossings [wave::crossings $time $out 0]
-    set idd_mean [wave::average $time $idd $crossings [expr {$step_at - $current}] $step_at]
     set ends [lmap t $crossings {expr {$t <= $step_at ? $t : [continue]}}]
-    if {[llength $ends] <= $periods} {
-        error "osc: [llength $ends] crossings before the step, too few for $periods periods"
+    if {[catch {wave::average $time $idd $crossings [expr {$step_at - $current}] $step_at} idd_mean]} {
+        dict lappend result failures $idd_mean
+    } else {
+        dict set result idd $idd_mean
     }
-    set start [lindex $ends end-$periods]
-    set end   [lindex $ends end]
-    set thd [wave::thd $time $out $start $end $periods $harmonics]
-    set out_dc [expr {[wave::integral $time $out $start $end] / ($end - $start)}]
-    set inn_dc [expr {[wave::integral $time $inn $start $end] / ($end - $start)}]
+    if {[llength $ends] <= $periods} {
+        dict lappend result failures "osc: [llength $ends] crossings before the step, too few for $periods periods"
+    } else {
+        set start [lindex $ends end-$periods]
+        set end   [lindex $ends end]
+        dict set result thd [dict get [wave::thd $time $out $start $end $periods $harmonics] thd]
+        dict set result out_dc [expr {[wave::integral $time $out $start $end] / ($end - $start)}]
+        dict set result inn_dc [expr {[wave::integral $time $inn $start $end] / ($end - $start)}]
+    }
 
     # oscillation after the step
-    lassign $hold delay fraction least
-    set after [lmap cycle [wave::cycles $time $out 0] {
-        expr {[lindex $cycle 0] >= $step_at + $delay ? $cycle : [continue]}
-    }]
-    wave::running $after [expr {$step_at + $delay}] $stop $amplitude $fraction $least
-    set stepped [math::statistics::mean [lmap cycle [lrange $after end-9 end] {wave::amplitude $cycle}]]
-
-    return [dict create t90 $t90 idd $idd_mean amplitude $amplitude thd [dict get $thd thd] \
-        out_dc $out_dc inn_dc $inn_dc stepped $stepped]
+    if {$step_at < $stop} {
+        set after [expr {$step_at + $delay}]
+        dict set result step_ratio [wave::step_ratio $time $out $cycles $after $stop $amplitude \
+            [expr {1.0 / [dict get $result freq]}]]
+        set later [lmap cycle $cycles {expr {[lindex $cycle 0] >= $after ? $cycle : [continue]}}]
+        if {[llength $later] >= 10} {
+            dict set result stepped [math::statistics::mean [lmap cycle [lrange $later end-9 end] {wave::amplitude $cycle}]]
+        }
+    }
+    return $result
 }
 
-# The bench at the picks of the loop bench: the transient, then the figures.
+# Reasons for which the figures of a run do not stand: the amplitude before
+# the step spreads by more than the tolerance (it never settles), or a
+# figure could not be measured.
+proc osc::judge {result} {
+    variable settle
+    lassign $settle count tolerance
+    set found [dict get $result failures]
+    if {[dict get $result spread] > $tolerance} {
+        lappend found [format "osc: the amplitude never settles: the last %d periods before the step spread by %.4g%% about their mean %.6g V, more than %.4g%%" \
+            $count [expr {100 * [dict get $result spread]}] [dict get $result amplitude] [expr {100 * $tolerance}]]
+    }
+    return $found
+}
+
+# The bench at a point {wien gain vctrl}: the transient, then the figures.
 proc osc::run {setup picks label {step_at ""} {stop ""}} {
     variable after
     variable step_time
@@ -128,13 +159,24 @@ proc osc::run {setup picks label {step_at ""} {stop ""}} {
     return [measure $path $step_at [dict get $values stop_s]]
 }
 
+# Figures as name = value lines, each that was measured.
 proc osc::figures {result} {
-    return [list \
-        [format "t90_ms = %.4f" [expr {[dict get $result t90] * 1e3}]] \
-        [format "idd_ua = %.5f" [expr {[dict get $result idd] * 1e6}]] \
-        [format "amp_v = %.5f" [dict get $result amplitude]] \
-        [format "thd_pct = %.4f" [dict get $result thd]] \
-        [format "out_dc_mv = %.3f" [expr {[dict get $result out_dc] * 1e3}]] \
-        [format "inn_dc_mv = %.3f" [expr {[dict get $result inn_dc] * 1e3}]] \
-        [format "amp_step_v = %.5f" [dict get $result stepped]]]
+    set lines {}
+    foreach {key name scale format} {
+        t90        t90_ms      1e3 %.4f
+        idd        idd_ua      1e6 %.5f
+        amplitude  amp_v       1   %.5f
+        spread     spread_pct  1e2 %.3f
+        freq       freq_khz    1e-3 %.4f
+        thd        thd_pct     1   %.4f
+        out_dc     out_dc_mv   1e3 %.3f
+        inn_dc     inn_dc_mv   1e3 %.3f
+        stepped    amp_step_v  1   %.5f
+        step_ratio step_ratio  1   %.5f
+    } {
+        if {[dict exists $result $key]} {
+            lappend lines [format "%s = $format" $name [expr {[dict get $result $key] * $scale}]]
+        }
+    }
+    return $lines
 }

@@ -214,11 +214,10 @@ proc wave::amplitude {cycle} {
 # Amplitude
 # ============================================================================
 
-# Mean amplitude of the last count periods, each of which must lie within
-# the relative tolerance of that mean.
-proc wave::settled {cycles count tolerance} {
+# Mean amplitude of the last count periods and their greatest relative
+# departure from it.
+proc wave::spread {cycles count} {
     set count [whole $count "period count" 1]
-    positive $tolerance tolerance
     if {[llength $cycles] < $count} {
         error "wave: [llength $cycles] whole period(s), fewer than the $count to settle over"
     }
@@ -226,13 +225,32 @@ proc wave::settled {cycles count tolerance} {
     set mean       [math::statistics::mean $amplitudes]
     set least      [math::statistics::min $amplitudes]
     set greatest   [math::statistics::max $amplitudes]
-    set spread     [expr {max($greatest - $mean, $mean - $least) / $mean}]
+    return [list $mean [expr {max($greatest - $mean, $mean - $least) / $mean}] $least $greatest]
+}
+
+# Mean amplitude of the last count periods, each of which must lie within
+# the relative tolerance of that mean.
+proc wave::settled {cycles count tolerance} {
+    positive $tolerance tolerance
+    lassign [spread $cycles $count] mean spread least greatest
     if {$spread > $tolerance} {
         error [format "wave: the amplitude never settles: the last %d periods spread from %.6g to %.6g,\
             %.4g%% about their mean %.6g, more than %.4g%%" \
             $count $least $greatest [expr {100 * $spread}] $mean [expr {100 * $tolerance}]]
     }
     return $mean
+}
+
+# Mean frequency of the last count periods, from the first rising crossing
+# of the first to the last of the last.
+proc wave::frequency {cycles count} {
+    set count [whole $count "period count" 1]
+    if {[llength $cycles] < $count} {
+        error "wave: [llength $cycles] whole period(s), fewer than the $count to time"
+    }
+    set first [lindex $cycles end-[expr {$count - 1}] 0]
+    set last  [lindex $cycles end 1]
+    return [expr {$count / ($last - $first)}]
 }
 
 # Time from start to the end of the first period of the unbroken run, up
@@ -350,49 +368,39 @@ proc wave::thd {time values start end periods harmonics} {
 # Stop detection
 # ============================================================================
 
-# Returns 1 when the oscillation goes on after the supply step at after,
-# and otherwise fails with the reason. The whole periods that start after
-# the step must number least or more, each with an amplitude of at least
-# fraction of reference (the amplitude settled before the step), and the
-# last of them must end less than two mean periods before stop, the end of
-# the waveform. A running oscillator leaves less than one period after its
-# last crossing.
-proc wave::running {cycles after stop reference fraction least} {
+# Least amplitude after a supply step, over the reference amplitude settled
+# before it. It counts every whole period that starts at after or later,
+# and the stretch from the end of the last of them, or from after, to
+# stop, the end of the waveform, where that stretch lasts two periods or
+# more, so that an oscillation that stops gives the amplitude of what is
+# left. The period is the one before the step.
+proc wave::step_ratio {time values cycles after stop reference period} {
+    series $time $values
     number $after "step time"
     number $stop "waveform end"
     positive $reference "reference amplitude"
-    positive $fraction fraction
-    set least [whole $least "period count" 1]
-
-    # periods after the step
-    set later [lmap cycle $cycles {
-        expr {[lindex $cycle 0] >= $after ? $cycle : [continue]}
-    }]
-    if {[llength $later] < $least} {
-        error "wave: the oscillation stops: [llength $later] whole period(s) after the step at $after s,\
-            fewer than $least"
+    positive $period period
+    if {$stop <= $after} {
+        error "wave: the waveform end $stop s is not after the step at $after s"
     }
-
-    # amplitude
-    set bound [expr {$fraction * $reference}]
-    foreach cycle $later {
-        set amplitude [amplitude $cycle]
-        if {$amplitude < $bound} {
-            error [format "wave: the oscillation stops: the period from %.6g s has amplitude %.6g,\
-                below %g of the %.6g settled before the step" \
-                [lindex $cycle 0] $amplitude $fraction $reference]
+    set amplitudes [lmap cycle $cycles {
+        expr {[lindex $cycle 0] >= $after ? [amplitude $cycle] : [continue]}
+    }]
+    set from $after
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] >= $after} {
+            set from [lindex $cycle 1]
         }
     }
-
-    # end of the waveform
-    set period [expr {([lindex $later end 1] - [lindex $later 0 0]) / double([llength $later])}]
-    set gap    [expr {$stop - [lindex $later end 1]}]
-    if {$gap < 0} {
-        error "wave: the waveform end $stop s comes before the last period ends, at [lindex $later end 1] s"
+    if {$stop - $from >= 2 * $period} {
+        set first [expr {[lsearch -sorted -bisect -real $time $from] + 1}]
+        set last  [lsearch -sorted -bisect -real $time $stop]
+        set inside [list [at $time $values $from] {*}[lrange $values $first $last]]
+        lappend amplitudes [expr {([math::statistics::max $inside] - [math::statistics::min $inside]) / 2.0}]
     }
-    if {$gap >= 2 * $period} {
-        error [format "wave: the oscillation stops: no rising crossing in the last %.6g s, %.3g periods" \
-            $gap [expr {$gap / $period}]]
+    if {[llength $amplitudes] == 0} {
+        error [format "wave: from the step at %.6g s to the end at %.6g s there is no whole period and less than two periods of %.6g s" \
+            $after $stop $period]
     }
-    return 1
+    return [expr {[tcl::mathfunc::min {*}$amplitudes] / $reference}]
 }
