@@ -7,7 +7,7 @@ export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners characterise gain mc review ramp test signoff clean
+.PHONY: all size netlist layout gds extract corners characterise gain calibrate mc review ramp test signoff clean
 
 all: extract
 
@@ -46,6 +46,9 @@ characterise: netlist
 
 gain: netlist
 	./alosize gain --report doc/reports/wien_gain.rst --commit $$(git rev-parse --short HEAD)
+
+calibrate: gds netlist
+	./alosize calibrate --commit $$(git rev-parse --short HEAD)
 
 review: netlist
 	./alosize review --report doc/reports/wien_review.rst --commit $$(git rev-parse --short HEAD)

@@ -21,6 +21,18 @@ namespace eval calib {
 }
 
 # ============================================================================
+# Values
+# ============================================================================
+
+# A check of lib/trim.tcl, its message in this file's name.
+proc calib::checked {command args} {
+    if {[catch {trim::$command {*}$args} result]} {
+        error [regsub {^trim:} $result calib:]
+    }
+    return $result
+}
+
+# ============================================================================
 # Netlist hash
 # ============================================================================
 
@@ -68,16 +80,16 @@ proc calib::parse_row {fields where} {
         error "calib: $where: corner '[dict get $row corner]' is not a name"
     }
     if {[dict get $row seed] ne ""} {
-        dict set row seed [trim::whole [dict get $row seed] "$where: seed"]
+        dict set row seed [checked whole [dict get $row seed] "$where: seed"]
         if {[dict get $row seed] < 1} {
             error "calib: $where: seed 0 is not a sample"
         }
     }
     foreach name {wien_code gain_code} {
-        dict set row $name [trim::whole [dict get $row $name] "$where: $name"]
+        dict set row $name [checked whole [dict get $row $name] "$where: $name"]
     }
     foreach name {vctrl_v freq_khz thd_pct t90_ms gain_least} {
-        trim::number [dict get $row $name] "$where: $name"
+        checked number [dict get $row $name] "$where: $name"
     }
     foreach name {freq_khz thd_pct t90_ms gain_least} {
         if {[dict get $row $name] <= 0} {
@@ -210,7 +222,7 @@ proc calib::candidates {rows floor} {
             error "calib: VCTRL row '$row' has no gains at the supply ends"
         }
         foreach value [concat [lindex $row 0] $gains] {
-            trim::number $value "VCTRL row value"
+            checked number $value "VCTRL row value"
         }
         if {[tcl::mathfunc::min {*}$gains] >= $floor} {
             lappend kept $row
@@ -239,7 +251,7 @@ proc calib::choose_vctrl {measured start_max} {
             if {![dict exists $point $name]} {
                 error "calib: measured VCTRL point '$point' has no $name"
             }
-            trim::number [dict get $point $name] "measured $name"
+            checked number [dict get $point $name] "measured $name"
         }
         if {[dict get $point t90] <= $start_max
                 && ($best eq "" || [dict get $point thd] < [dict get $best thd])} {
@@ -270,7 +282,7 @@ proc calib::wien_search {order start aim count measure step_of} {
     if {$index < 0} {
         error "calib: Wien code $start is not in the order of codes"
     }
-    set count [trim::whole $count "count of Wien runs"]
+    set count [checked whole $count "count of Wien runs"]
     if {$count < 1} {
         error "calib: the Wien search needs a count of one run or more"
     }
@@ -365,7 +377,7 @@ proc calib::sample {model order structure aim floor} {
         }
 
         # VCTRL: the candidates of least loop gain by transient from a
-        # supply ramp
+        # supply ramp, three of them, or more until one starts in time
         set rows [{*}[dict get $model supply] $wien $gain]
         dict incr counts supply
         set candidates [candidates $rows $floor]
@@ -376,7 +388,13 @@ proc calib::sample {model order structure aim floor} {
                 $round $wien $gain $floor [lindex $candidates 0 0]]
         }
         set measured {}
-        foreach row [lrange $candidates 0 [expr {$vctrl_runs - 1}]] {
+        set tried 0
+        foreach row $candidates {
+            if {$tried >= $vctrl_runs
+                    && [lsearch -exact [lmap point $measured {expr {[dict get $point t90] <= $start_max}}] 1] >= 0} {
+                break
+            }
+            incr tried
             set result [{*}[dict get $model osc] $wien $gain [lindex $row 0]]
             dict incr counts osc
             set gains [join [lmap g [lrange $row 1 end] {format %.4f $g}] /]

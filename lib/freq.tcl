@@ -4,6 +4,7 @@
 
 package provide alosize::freq 1.0
 package require alosize::ngspice
+package require alosize::trim
 package require alosize::loop
 package require alosize::wave
 
@@ -15,6 +16,18 @@ namespace eval freq {
     variable settle   5e-3
     variable periods  100
     variable least    1.005
+}
+
+# ============================================================================
+# Values
+# ============================================================================
+
+# A check of lib/trim.tcl, its message in this file's name.
+proc freq::checked {command args} {
+    if {[catch {trim::$command {*}$args} result]} {
+        error [regsub {^trim:} $result freq:]
+    }
+    return $result
 }
 
 # ============================================================================
@@ -31,8 +44,8 @@ proc freq::length {gain aim} {
     variable settle
     variable periods
     variable least
-    trim::number $gain "least loop gain"
-    trim::positive $aim "frequency"
+    checked number $gain "least loop gain"
+    checked positive $aim "frequency"
     if {$gain < $least} {
         error [format "freq: a least loop gain of %.4f, below %.3f, grows too slowly to time" $gain $least]
     }
@@ -95,7 +108,7 @@ proc freq::drift {values nominal} {
         error "freq: the drift needs two frequencies or more"
     }
     foreach value [concat $values [list $nominal]] {
-        trim::positive $value "frequency"
+        checked positive $value "frequency"
     }
-    return [expr {100 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $nominal}]
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $nominal}]
 }

@@ -436,6 +436,44 @@ proc gain::loop_study {label size table corners codes steps} {
     return $study
 }
 
+# The loop study of the codes that a bisection for the margin rule visits
+# at each corner, the ends first: the loop gain rises with C2 at every
+# VCTRL point, so the pick is one of the two codes about the change of
+# sign of (low - least) - (greatest - high).
+proc gain::bisect_study {label size table corners last steps low high} {
+    set study [loop_study ${label}_ends $size $table $corners [list 0 $last] $steps]
+    set bounds [dict create]
+    foreach name $corners {
+        dict set bounds $name [list 0 $last]
+    }
+    set round 0
+    while {1} {
+        set runs {}
+        set open {}
+        foreach name $corners {
+            lassign [dict get $bounds $name] lower upper
+            if {$upper - $lower > 1} {
+                lappend open $name [expr {($lower + $upper) / 2}]
+            }
+        }
+        if {[llength $open] == 0} {
+            return $study
+        }
+        incr round
+        foreach {name middle} $open {
+            set part [loop_study ${label}_${round}_$name $size $table [list $name] [list $middle] $steps]
+            dict set study $name $middle [dict get $part $name $middle]
+            lassign [dict get $bounds $name] lower upper
+            lassign [trim::range [lmap row [dict get $study $name $middle] {lrange $row 0 1}]] least greatest
+            if {($low - $least) - ($greatest - $high) > 0} {
+                dict set bounds $name [list $middle $upper]
+            } else {
+                dict set bounds $name [list $lower $middle]
+            }
+        }
+    }
+}
+
 # Loop table of one corner as trim reads it: code -> list of {vctrl gain}.
 proc gain::loop_table {study corner} {
     set loop [dict create]
@@ -784,7 +822,7 @@ proc gain::halved {size corner} {
 # Loop study of the final cell at every corner and code, the bank measured
 # code by code, the margin-rule pick of each corner, the ends of the bank at
 # two corners, the halved C2, and the DC errors at each pick.
-proc gain::verify {spec table size corners} {
+proc gain::verify {spec table size corners {bisect 0}} {
     set design [limits::corner $table [dict get $spec gain.design_corner]]
     set steps  [dict get $spec gain.vctrl_steps]
     set low    [dict get [limits::spec $table loop_gain_low] max]
@@ -796,7 +834,11 @@ proc gain::verify {spec table size corners} {
     set codes [netlist::range [expr {$last + 1}]]
     set spare [dict get $spec gain.spare]
 
-    set study [loop_study gain_loop $size $table $corners $codes $steps]
+    if {$bisect} {
+        set study [bisect_study gain_loop $size $table $corners $last $steps $low $high]
+    } else {
+        set study [loop_study gain_loop $size $table $corners $codes $steps]
+    }
     lassign [bank_run gain_bank_tt $size $design $steps] measured leg points
     trim::check_monotonic $measured
     set tt_code [dict get $size gain.tt_code]
@@ -817,7 +859,7 @@ proc gain::verify {spec table size corners} {
     set picks [dict create]
     foreach name $corners {
         set loop [loop_table $study $name]
-        set pick [trim::best $loop $codes $low $high]
+        set pick [trim::best $loop [dict keys $loop] $low $high]
         if {[dict get $pick margin] < 0} {
             lappend failures [trim::shortfall $pick $low $high]
         }
@@ -892,7 +934,8 @@ proc gain::verify {spec table size corners} {
         }
     }
     return [dict create rows $rows ends $ends halved $halved_rows errors $errors measured $measured \
-        leg $leg points $points step_max $step_max failures $failures short $short study $study taus $taus]
+        leg $leg points $points step_max $step_max failures $failures short $short study $study taus $taus \
+        bisected $bisect]
 }
 
 # ============================================================================
@@ -961,6 +1004,10 @@ proc gain::report {spec table size cv result command commit} {
         "The code of each corner is picked by the margin rule against the specification's 0.95 and" \
         [format "1.15, and the window lists the codes that hold the design target of %g and %g." \
             [dict get $spec gain.target_low] [dict get $spec gain.target_high]] ""
+    if {[dict get $result bisected]} {
+        lappend lines "In this short form only the codes that a bisection for the margin rule visits were run at" \
+            "each corner, so the window lists those of them that hold the design target." ""
+    }
     set rows {}
     foreach row [dict get $result rows] {
         lappend rows [list [dict get $row corner] [dict get $row code] \

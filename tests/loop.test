@@ -267,9 +267,42 @@ test loop-30 {the osc figures of a waveform that keeps running after the step} -
     set lag [expr {[dict get $result t90] - 1e-3 * log(10)}]
     list [expr {$lag > 0 && $lag < 60e-6}] [format %.4f [expr {[dict get $result idd] * 1e6}]] \
         [format %.3f [dict get $result amplitude]] [expr {[dict get $result thd] < 0.1}] \
-        [expr {abs([dict get $result out_dc]) < 1e-5}]
-} -result {1 0.5000 0.500 1 1}
+        [expr {abs([dict get $result out_dc]) < 1e-5}] [expr {abs([dict get $result step_ratio] - 1) < 1e-3}] \
+        [osc::judge $result]
+} -result {1 0.5000 0.500 1 1 1 {}}
 
-test loop-31 {a waveform that dies after the step fails the osc bench} -body {
-    osc::measure [loop_osc_file loop_31 1] 12e-3 16e-3
-} -returnCodes error -match glob -result {wave: the oscillation stops: *}
+# From 13 ms, 1 ms after the step, the envelope falls from e^-5 = 0.0067 of
+# the settled amplitude to e^-20 at 16 ms, and every period still crosses
+# zero. The least period is the last whole one, ending at 15.96 or 16 ms as
+# the sample at 16 ms rounds to either side of zero, and holds (e^-19.65 +
+# e^-19.75) / 2 = 2.8e-9 or (e^-19.85 + e^-19.95) / 2 = 2.3e-9 of it. The
+# tail after it is shorter than a period and not counted.
+test loop-31 {a waveform that dies after the step gives a step ratio far below 0.5 and no reason to void the run} -body {
+    set result [osc::measure [loop_osc_file loop_31 1] 12e-3 16e-3]
+    set ratio  [dict get $result step_ratio]
+    list [expr {$ratio < 0.05}] [expr {$ratio > 2e-9 && $ratio < 3e-9}] [format %.3f [dict get $result amplitude]] \
+        [osc::judge $result]
+} -result {1 1 0.500 {}}
+
+# With the step at 2.02 ms the last 25 periods before it run from 1 to 2
+# ms. A hand calculation from the envelope at each period's peak and
+# trough gives amplitudes from 0.3197 to 0.4310 about a mean of 0.38373, a
+# spread of 16.69%. A period from t holds 0.5 - 0.4901 exp(-t / 1 ms),
+# which reaches 0.9 of the mean, 0.34536, from t = 1.154 ms; the first
+# period from then on runs from 1.16 to 1.2 ms.
+test loop-32 {an amplitude that never settles before the step still gives its figures, and one reason} -body {
+    set result [osc::measure [loop_osc_file loop_32 0] 2.02e-3 16e-3]
+    list [format %.4f [expr {[dict get $result t90] * 1e3}]] [format %.4f [expr {[dict get $result idd] * 1e6}]] \
+        [lmap key {freq thd out_dc inn_dc step_ratio} {dict exists $result $key}] [osc::judge $result]
+} -result {1.2000 0.5000 {1 1 1 1 1} {{osc: the amplitude never settles: the last 25 periods before the step spread by 16.69% about their mean 0.38373 V, more than 5%}}}
+
+test loop-33 {a missing or garbled waveform file fails the osc bench} -body {
+    set path [file join build test_runs loop loop_33.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel " 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00  5.00000000e-07  0.00000000e+00  6.00000000e-01 "
+    puts $channel " 1.00000000e-06  1.56O43449e-05  1.00000000e-06  5.21478163e-06  1.00000000e-06  5.06279052e-07  1.00000000e-06  6.00000000e-01 "
+    close $channel
+    list [catch {osc::measure build/test_runs/loop/no_such.txt 12e-3 16e-3} message] $message \
+        [catch {osc::measure $path 12e-3 16e-3} message] $message
+} -result {1 {wave: waveform file build/test_runs/loop/no_such.txt is missing or unreadable} 1 {wave: waveform file build/test_runs/loop/loop_33.txt line 2: field '1.56O43449e-05' is not a number}}

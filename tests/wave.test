@@ -169,6 +169,36 @@ test wave-21 {fewer periods than the count fails} -body {
     wave::settled [wave_cycles {1.0 1.0}] 3 0.01
 } -returnCodes error -result {wave: 2 whole period(s), fewer than the 3 to settle over}
 
+# The last four of 0.94, 1.0, 1.01 and 1.03 average 0.995, and 0.94 lies
+# further from it, so the spread is 0.055 / 0.995 = 0.05528. The last four
+# of 0.97, 0.99, 1.0 and 1.06 average 1.005, and 1.06 lies further, so the
+# spread is 0.055 / 1.005 = 0.05473.
+test wave-45 {the spread is the greatest departure from the mean on either side, whether rising or falling} -body {
+    lmap amplitudes {{0.5 0.94 1.0 1.01 1.03} {0.5 1.03 1.01 1.0 0.94} {0.5 0.97 0.99 1.0 1.06} {0.5 1.06 1.0 0.99 0.97}} {
+        lassign [wave::spread [wave_cycles $amplitudes] 4] mean spread least greatest
+        list [format %.4f $mean] [format %.5f $spread] $least $greatest
+    }
+} -result {{0.9950 0.05528 0.94 1.03} {0.9950 0.05528 0.94 1.03} {1.0050 0.05473 0.97 1.06} {1.0050 0.05473 0.97 1.06}}
+
+test wave-46 {fewer periods than the count, or a count of 0, fails} -body {
+    list [catch {wave::spread [wave_cycles {1.0 1.0}] 3} message] $message \
+        [catch {wave::spread [wave_cycles {1.0 1.0}] 0} message] $message
+} -result {1 {wave: 2 whole period(s), fewer than the 3 to settle over} 1 {wave: period count '0' is not a whole number of 1 or more}}
+
+# ============================================================================
+# Frequency
+# ============================================================================
+
+test wave-47 {a sine of 40 us period sampled off the period gives 25 kHz over its last 40 periods} -body {
+    lassign [wave_samples 2.01e-3 [expr {$wave_period / 63.7}] {sin(2 * $pi * ($t - 3e-6) / 40e-6)}] time values
+    set cycles [wave::cycles $time $values 0]
+    list [llength $cycles] [expr {abs([wave::frequency $cycles 40] / 25e3 - 1) < 1e-6}]
+} -result {50 1}
+
+test wave-48 {fewer whole periods than the count fails} -body {
+    wave::frequency [wave_cycles {0.3 0.3}] 3
+} -returnCodes error -result {wave: 2 whole period(s), fewer than the 3 to time}
+
 # ============================================================================
 # Start-up time
 # ============================================================================
@@ -320,37 +350,65 @@ proc wave_after {amplitudes} {
     return [wave_cycles [list {*}[lrepeat 10 0.3] {*}$amplitudes]]
 }
 
-test wave-37 {an oscillation that goes on after the step at 0.8 of its amplitude runs} -body {
-    wave::running [wave_after [lrepeat 15 0.24]] 390e-6 1010e-6 0.3 0.5 10
-} -result 1
+# Step ratio of the periods of wave_after, on a flat waveform that ends 10
+# us after the last of them.
+proc wave_ratio {amplitudes} {
+    set cycles [wave_after $amplitudes]
+    set stop   [expr {[lindex $cycles end 1] + 10e-6}]
+    return [wave::step_ratio [list 0 $stop] {0.6 0.6} $cycles 390e-6 $stop 0.3 $::wave_period]
+}
 
-test wave-38 {an amplitude of 0.501 of the reference after the step runs} -body {
-    wave::running [wave_after [list {*}[lrepeat 12 0.24] 0.1503 0.1503]] 390e-6 1010e-6 0.3 0.5 10
-} -result 1
+test wave-37 {an oscillation that goes on after the step at 0.8 of its amplitude gives 0.8} -body {
+    lassign [wave_samples 1.01e-3 [expr {$wave_period / 1000.3}] \
+        {0.6 + ($t < 400e-6 ? 0.3 : 0.24) * sin(2 * $pi * $t / 40e-6)}] time values
+    format %.4f [wave::step_ratio $time $values [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] \
+        0.3 $wave_period]
+} -result 0.8000
 
-test wave-39 {an amplitude of 0.499 of the reference after the step stops} -body {
-    wave::running [wave_after [list {*}[lrepeat 12 0.24] 0.1497 0.1497]] 390e-6 1010e-6 0.3 0.5 10
-} -returnCodes error -result {wave: the oscillation stops: the period from 0.00088 s has amplitude 0.1497, below 0.5 of the 0.3 settled before the step}
+test wave-38 {amplitudes of 0.501 and 0.499 of the reference after the step give those ratios} -body {
+    list [format %.4f [wave_ratio [list {*}[lrepeat 12 0.24] 0.1503 0.1503]]] \
+        [format %.4f [wave_ratio [list {*}[lrepeat 12 0.24] 0.1497 0.1497]]]
+} -result {0.5010 0.4990}
 
-# Both decays still cross 0.6 to the end. With tau = 1 ms the envelope
-# passes 0.5 of 0.3 at 1093 us, in the period from 1080 us.
-test wave-40 {a slow decay runs while above the fraction and stops once its last periods fall below it} -body {
-    set results {}
-    foreach tau {3e-3 1e-3} {
-        lassign [wave_samples 1.6e-3 [expr {$wave_period / 63.7}] \
-            "0.6 + 0.3 * (\$t < 400e-6 ? 1 : exp(-(\$t - 400e-6) / $tau)) * sin(2 * \$pi * \$t / 40e-6)"] time values
-        catch {wave::running [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] 0.3 0.5 10} result
-        lappend results $result
+test wave-39 {unequal amplitudes after the step give the least, in either order} -body {
+    list [format %.4f [wave_ratio {0.27 0.24 0.21}]] [format %.4f [wave_ratio {0.21 0.24 0.27}]]
+} -result {0.7000 0.7000}
+
+# A hand calculation from the envelope 0.3 exp(-(t - 400 us) / 3 ms): the
+# least period is the last whole one, 1560 to 1600 us, whose peak at 1570
+# us and trough at 1590 us give (exp(-0.39) + exp(-0.39667)) / 2 = 0.6748
+# of the reference. The 10 us after it are less than two periods.
+test wave-40 {a slow decay gives the amplitude of its least period over the reference} -body {
+    lassign [wave_samples 1.61e-3 [expr {$wave_period / 1000.3}] \
+        {0.6 + 0.3 * ($t < 400e-6 ? 1 : exp(-($t - 400e-6) / 3e-3)) * sin(2 * $pi * $t / 40e-6)}] time values
+    format %.4f [wave::step_ratio $time $values [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] \
+        0.3 $wave_period]
+} -result 0.6748
+
+# The oscillation that stops at 520 us leaves 480 us of flat tail. The
+# running one ends 5 us after its last crossing, a stretch that would give
+# sin(45 deg) / 2 = 0.354 of the reference if it were counted.
+test wave-41 {an oscillation that stops gives its flat tail, a running one's last part period is not counted} -body {
+    lmap {stop envelope} {1e-3 {$t < 520e-6 ? 0.3 : 0} 1.005e-3 0.3} {
+        lassign [wave_samples $stop [expr {$wave_period / 1000.3}] \
+            "0.6 + ($envelope) * sin(2 * \$pi * \$t / 40e-6)"] time values
+        format %.4f [wave::step_ratio $time $values [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] \
+            0.3 $wave_period]
     }
-    set results
-} -match glob -result {1 {wave: the oscillation stops: the period from 0.00108 s has amplitude 0.14*, below 0.5 of the 0.3 settled before the step}}
+} -result {0.0000 1.0000}
 
-test wave-41 {an oscillation that ends a few periods after the step stops} -body {
-    lassign [wave_samples 1e-3 [expr {$wave_period / 63.7}] \
-        {0.6 + ($t < 530e-6 ? 0.3 : 0) * sin(2 * $pi * $t / 40e-6)}] time values
-    wave::running [wave::cycles $time $values 0.6] 390e-6 [lindex $time end] 0.3 0.5 2
-} -returnCodes error -match glob -result {wave: the oscillation stops: no rising crossing in the last 0.00047* s, 12 periods}
+test wave-42 {a window after the step with no whole period and less than two periods fails} -body {
+    wave::step_ratio {0 460e-6} {0.6 0.6} [wave_after {}] 390e-6 460e-6 0.3 $wave_period
+} -returnCodes error -result {wave: from the step at 0.00039 s to the end at 0.00046 s there is no whole period and less than two periods of 4e-05 s}
 
-test wave-42 {fewer whole periods after the step than the least fails} -body {
-    wave::running [wave_after {0.3 0.3}] 390e-6 490e-6 0.3 0.5 5
-} -returnCodes error -result {wave: the oscillation stops: 2 whole period(s) after the step at 390e-6 s, fewer than 5}
+test wave-43 {a waveform that ends before the step fails} -body {
+    wave::step_ratio {0 380e-6} {0.6 0.6} [wave_after {}] 390e-6 380e-6 0.3 $wave_period
+} -returnCodes error -result {wave: the waveform end 380e-6 s is not after the step at 390e-6 s}
+
+test wave-44 {a missing or garbled number fails} -body {
+    lmap {after reference period} {{} 0.3 40e-6 390e-6 0.3O 40e-6 390e-6 0.3 nan} {
+        catch {wave::step_ratio {0 1010e-6} {0.6 0.6} [wave_after [lrepeat 15 0.3]] $after 1010e-6 \
+            $reference $period} message
+        set message
+    }
+} -result {{wave: step time '' is not a number} {wave: reference amplitude '0.3O' is not a positive number} {wave: period 'nan' is not a positive number}}

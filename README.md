@@ -10,8 +10,9 @@ The divider cell wien_ref is sized, netlisted, laid out and characterised over t
 The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted and characterised on the schematic at the six corners, and are not laid out yet.
 The gain network wien_gain (thick-oxide varactor, C2 with its TRIM_GAIN bank, pseudo-resistors) is sized from a C-V study and a loop study at the six corners, netlisted and studied on the schematic, and is not laid out yet.
 The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, and netlisted.
-The top level wien_osc is netlisted with its cells and measured on the schematic by the loop and osc benches, which signoff runs at the six corners and, for the loop bench, in the Monte Carlo rows.
-No cell but wien_ref is laid out, the calibrator is not built, and every row, cell, view and fault still open is listed in signoff/pending.
+The top level wien_osc is netlisted with its cells.
+The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
+No cell but wien_ref is laid out, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
 
@@ -54,9 +55,11 @@ The steps can also be run one at a time, as listed below.
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | characterise | `./alosize characterise` | doc/reports/amp_bias.rst (with `make characterise`), the amp and bias benches and the current budget at the six corners |
 | gain | `./alosize gain` | doc/reports/wien_gain.rst (with `make gain`), the C-V study and the loop study of every TRIM_GAIN code at the six corners, the bank, the halved C2 and the DC errors |
-| loop | `./alosize loop --corner NAME [--seed N]` | the loop bench's figures at one corner or mismatch sample |
-| osc | `./alosize osc --corner NAME [--seed N]` | the loop bench's picks, then the osc bench's figures |
-| mc | `make mc [SAMPLES=N]` | doc/reports/wien_mc.rst, 40 fixed-seed samples at tt on the schematic (taps, untrimmed f0, loop-gain range, start-up time, supply current) |
+| calibrate | `make calibrate` | calib/wien_osc.csv, the calibrator under `signoff sim` at the six corners, 40 samples at tt and 8 each at ss_cold and ff_hot |
+| loop | `./alosize loop --corner NAME [--seed N]` | the loop bench's figures at the table row of one corner or mismatch sample |
+| osc | `./alosize osc --corner NAME [--seed N]` | the osc bench's figures at the table row |
+| trim | `./alosize trim --corner NAME [--seed N] [--stop S]` | the trim bench's frequency at the table row, for the short form or a length S |
+| mc | `make mc [SAMPLES=N]` | doc/reports/wien_mc.rst, 40 fixed-seed samples at tt on the schematic at their table rows (trimmed frequency, loop-gain range, start-up time, supply current, distortion, supply step) |
 | review | `make review` | doc/reports/wien_review.rst, the runs of the design review and the crossings, once and outside CI |
 | ramp | `signoff sim signoff/wien_osc.toml ramp` | TAP2 just after a supply ramp, on the extracted netlist |
 | signoff | `signoff run signoff/wien_osc.toml` | build/signoff/wien_osc/report.json |
@@ -74,21 +77,32 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 | ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
 | amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the gain network's Cb and greatest varactor capacitance as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
 | bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_fb_pa, vbp_v, start_mv |
-| loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the bench's picks | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl, supply_rule |
-| osc | osc.tcl | transient from a supply ramp at the loop bench's picks, with a supply step | t90_ms, idd_ua, amp_v, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v |
+| loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the table row | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl |
+| trim | trim.tcl | transient from the operating point, kicked, at the table row | freq_khz, amp_v, spread_pct, table_khz |
+| osc | osc.tcl | transient from a supply ramp at the table row, with a supply step | t90_ms, idd_ua, amp_v, spread_pct, freq_khz, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v, step_ratio |
+| drift | drift.tcl | the trim bench's transient at 1.08, 1.2 and 1.32 V at the table row | freq_low_khz, freq_nom_khz, freq_high_khz, drift_pct |
+| calibrate | calibrate.tcl | the searches of the calibrator (section 5), under `signoff sim` only | wien_code, gain_code, vctrl_v, freq_khz, thd_pct, t90_ms, gain_least, runs_KIND |
 
-The loop and osc benches are Tcl scripts that signoff runs as command benches at each corner and mismatch sample.
+The loop, trim, osc, drift and calibrate benches are Tcl scripts that signoff runs as command benches at each corner and mismatch sample.
 They write their own decks from SIGNOFF_HEADER and SIGNOFF_NETLIST, and every deck of one sample has the same netlist text, so that each draws the same mismatch (test loop-26).
-Until the calibrator exists, each bench picks its operating point by a simple rule, which the calibration table will replace.
-The Wien code is the one whose zero-phase frequency lies nearest 25 kHz, found at every eighth count of units and then between the two that hold 25 kHz, at the tt TRIM_GAIN code and mid VCTRL.
-The TRIM_GAIN code is the margin rule's (the largest smaller margin to 0.95 and 1.15 over the VCTRL sweep), found by bisection, because the loop gain rises with C2 at every VCTRL point.
-VCTRL is the point of a 12-step grid from 0 to 1.08 V whose loop gain at the corner's supply lies nearest 1.05 among those with 1.01 or more at 1.08 V and at 1.32 V.
-The loop bench prints gain_low and gain_high as the least and greatest loop gain over VCTRL from 0 to VDD at the picked codes, f0_khz at the picked VCTRL, and phase_deg as the loop phase at 25 kHz there.
+Each bench but calibrate reads the row of its corner and seed from calib/wien_osc.csv and searches nothing.
+A missing row, a garbled table, or a table made on another netlist fails the run with a message that names `make calibrate`.
+The netlist is identified by the SHA-256 of its text with comment and blank lines dropped and white space folded, because signoff's copy of the netlist names the bench in a comment.
+
+The loop bench prints gain_low and gain_high as the least and greatest loop gain over VCTRL from 0 to VDD in 12 steps at the row's codes, f0_khz and gain_at_vctrl at the row's VCTRL, and phase_deg as the loop phase at 25 kHz there.
 Its probe is Tian's: a 0 V source between the amplifier's INP and the Wien network, and a current source into INP, each driven in its own .ac run, so the DC point is that of the closed loop.
 Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones (1.1059 against 1.1055).
-The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms.
-It fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles), and when any whole period from 1 ms after the step is below half that amplitude or the crossings stop (the oscillation stops).
-t90_ms is the end of the first period from which every period holds 90% of the settled amplitude, idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
+
+The trim bench starts from the operating point, kicks INP with a current pulse of 10 nA for 10 us, and prints freq_khz, the mean frequency of the last 100 whole periods of OUT - VCM.
+Its length is the growth from the kick's amplitude (0.16 V) to 0.65 V at a loop gain of 1.01, the floor of the VCTRL rule and so a lower bound of every row's least loop gain, then 5 ms of settling, then the 100 periods (9.59 ms in all).
+The calibrator uses the same length, so the bench repeats its transient exactly, and a table whose least calibrated loop gain lies under 1.01 is refused.
+The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
+The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
+
+The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms, with a time step of at most 1 us.
+t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
+step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
+The bench prints every figure it measured and then fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles).
 
 The amp bench closes the loop at DC only and takes its input from the DC level of the real VCM, so the load currents that return to VCM do not reach the input.
 Its load parameters are the sized values of the Wien network and the gain network, and `./alosize characterise` refuses to run when they differ from the size file.
@@ -97,7 +111,37 @@ The loop study of the gain network is not a deck in bench/: `./alosize gain` wri
 It breaks the loop at INP, which follows VCM plus the test signal, and reads the loop gain V(WB)/V(INP) at the zero-phase frequency for VCTRL from 0 to VDD in 12 steps.
 Its decks set `.option gmin=1e-15`, because with the default the operating point of the closed amplifier is not found at ss_cold, and a run whose operating point needed source stepping that failed is an error.
 
-## 5 Files
+## 5 Calibration
+
+`make calibrate` runs the command bench calibrate under `signoff sim` three times: at the six corners, at 40 samples of tt, and at 8 samples each of ss_cold and ff_hot.
+signoff draws each sample from the same header and seed as in `signoff run`, so each row is calibrated on exactly the mismatch that sign-off simulates.
+Each run writes its row to build/calib/rows/, and `./alosize calibrate` then writes calib/wien_osc.csv with tcllib's csv.
+The calibrator takes the following steps for each corner and sample, each search bounded by a count of runs.
+
+1. The Wien code whose zero-phase frequency lies nearest 25 kHz, at the tt TRIM_GAIN code and mid VCTRL, by the loop probe in AC runs (every eighth count of units, then between the two that hold 25 kHz).
+2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection.
+3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V. The three of least loop gain at the corner's supply, where the distortion is least, are run from a supply ramp to 12 ms. Of those whose amplitude settles, the one of least THD that reaches t90 within 8 ms is kept, or else the one of shortest start-up, and the row is marked late.
+4. The Wien code by transient. The frequency of the kept start-up run moves the estimate by as many units as its error calls for, then the trim bench's transient is run at the estimate and at its neighbours in order of capacitance (wien::ordered). The code of least measured error is kept, and the search steps further only while that error exceeds half the local step (one unit over all the units of Cs at first, then the step measured between the last two codes), with at most 6 transients.
+5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the transients are run again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and a VCTRL that misses it is picked again. At most 3 rounds are run.
+
+The columns of the table are listed below.
+
+| column | contents |
+|---|---|
+| corner, seed | the corner of the specification, and the seed of a mismatch sample (empty for the corner itself) |
+| wien_code, gain_code | the 7-bit Wien code (TRIM_FINE in the low bits) and the 5-bit TRIM_GAIN code |
+| vctrl_v | VCTRL |
+| freq_khz | the frequency of the last transient at the final codes and VCTRL, which the trim bench repeats |
+| thd_pct, t90_ms | the distortion and start-up time of the start-up run of the kept VCTRL |
+| gain_least | the least loop gain at the final codes and VCTRL over the corner's supply, 1.08 V and 1.32 V |
+| status | ok; late (no candidate starts within 8 ms); freq (the best code lies outside +/-2%); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
+
+A row of status freq or open is written with its best entry, and `make calibrate` fails after the table is written.
+The header names the command, the commit and the SHA-256 of the netlist.
+The hash is that of the schematic until wien_osc has a layout, and then that of the extraction, and any change to the netlist needs a fresh `make calibrate`.
+A fault that changes the netlist runs tests/faults/restamp.tcl in its build, which writes the faulted netlist's hash into the copy's table and changes nothing else, so that the benches simulate the faulted circuit at the committed codes.
+
+## 6 Files
 
 The repository is laid out as below.
 
