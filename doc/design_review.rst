@@ -70,8 +70,13 @@ not built yet is marked as open, and its row stands in signoff/pending.
      - high
      - VCTRL first, then the neighbouring codes by transient in order of
        capacitance, keeping the least measured error.
-     - Open. Calibrator tests on a synthetic f(code) and the
-       freq_trimmed_mc_extremes row come with the calibrator.
+     - Built in the calibrator (README, section 5). Tests calib-33 to
+       calib-41 of ``make test`` run its Wien search on a synthetic f(code):
+       a +1.0% miss against a step of about 3.4% keeps its code, the search
+       moves between adjacent counts of units and never by code number
+       across the overlapping coarse steps, and two codes of +1.0% and
+       -1.2% give the first from either start. The trim bench holds
+       freq_trimmed_mc_extremes at the samples of ss_cold (section 7).
    * - R5
      - The lag of the amplifier changes f by 17% at ss_cold and 7% at ff_hot,
        so a 6-bit bank reaches only 2.995 to 1 against 3.0 to 3.14 needed.
@@ -82,7 +87,8 @@ not built yet is marked as open, and its row stands in signoff/pending.
        range is 3.93 to 1, sized from the need at the six corners and the
        mismatch samples of ss_cold and ff_hot with three units to spare.
        ``make review`` gives f0 at the two end codes at ss_cold and ff_hot
-       (section 6). The trim bench comes with the calibrator.
+       (section 6). The calibrated codes of every corner and sample are in
+       calib/wien_osc.csv (section 7).
    * - R6
      - An off transistor as the INN bias element is about 500 times more
        resistive at ss_cold, so the 20 mV budget is broken by more than 1 V
@@ -160,8 +166,12 @@ row in signoff/pending.
      - The calibrator may choose only a VCTRL whose loop gain, at the fixed
        code, stays at 1.01 or above from 1.08 V to 1.32 V, and the osc bench
        must fail when oscillation stops at either supply.
-     - Not built yet. Listed in the rows of the calibrator and of the osc
-       bench.
+     - Built. The calibrator keeps only VCTRL points with a loop gain of
+       1.01 or more at the corner's supply, 1.08 V and 1.32 V, and checks
+       the final codes and VCTRL once more (tests calib-23 to calib-26 and
+       calib-44 to calib-45). The osc bench steps the supply to the other
+       end of the range and prints step_ratio, which the row supply_step
+       holds at 0.5 or more (section 7).
    * - R11
      - With a 300 nA second stage at tt, the total at ff_hot is 1.10 uA and
        doubling the tail mirror ratio gives only 1.43 uA, so the fault
@@ -364,3 +374,73 @@ the run that made it.
        start-up row, which has no Monte Carlo row. Samples 13 and 26 never
        settle: their amplitude spreads by 5.4% and 6.2% over the last 25
        periods before the step.
+
+7 Calibration
+-------------
+
+A third review read the calibrator, the table-driven benches, the row
+supply_step and the CI budget against the specification and the measured
+figures of the schematic, worked the cases below by hand calculation, and
+found five faults. The fix of each is built, and its cover is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R14
+     - The VCTRL of least THD sits at the 1.01 floor at 1.32 V. When
+       TRIM_GAIN moves one step down at the final Wien code (about 0.013
+       of loop gain) and VCTRL is kept, 1.32 V is left at 0.996 to 1.008,
+       and the clock stops after the supply step.
+     - high
+     - Whenever TRIM_GAIN moves, VCTRL is picked again, and the 1.01 rule is
+       checked on the final codes and VCTRL before the row is written.
+     - Test calib-44 moves TRIM_GAIN one step down with VCTRL at the floor,
+       and the calibrator picks VCTRL again with a least loop gain of 1.016;
+       test calib-45 picks it again when only the final check misses. The
+       row supply_step holds step_ratio at every corner (runs below).
+   * - R15
+     - A sample whose start-up is set by settling, not by growth, starts
+       after 8 ms at every VCTRL, so the calibrator would write no row and
+       every bench of that seed would fail.
+     - high
+     - Where no candidate starts within 8 ms, the one of shortest start-up
+       that keeps the 1.01 rule is written, marked late.
+     - Test calib-46 gives every candidate a t90 past 8 ms and gets the row
+       of shortest t90, status late; test calib-47 runs further candidates
+       before it marks a row late. No row of calib/wien_osc.csv is late
+       (runs below).
+   * - R16
+     - The calibrated loop gain is least at ff_hot, where the envelope grows
+       slowest, and a short trim run sized at tt can measure it before the
+       amplitude settles, while a clipped Wien oscillator's frequency moves
+       with its amplitude.
+     - medium
+     - The short form's length is set for the least loop gain that the
+       calibration admits, and it is compared with a long run at tt,
+       ss_cold and the corner of least calibrated loop gain.
+     - ``make review`` section 4 (runs below).
+   * - R17
+     - The CPU budget held only on the schematic, and the trim, drift and
+       osc transients with their faults would pass the 60 CPU-minutes of
+       benches with the parasitics of the extraction.
+     - medium
+     - The budget is measured again at the layout of the whole block, with
+       60 minutes on 2 cores as the binding figure, and runs are shortened
+       without dropping a row, a seed or a fault.
+     - .ci/run times every step, and the README lists each step's CPU time
+       (section 7 of the README).
+   * - R18
+     - The table's hash was to be compared with the extraction, which does
+       not exist before the whole block is laid out, so the check would fail
+       or be left out until then.
+     - low
+     - The hash is that of the netlist that signoff simulates, the schematic
+       until wien_osc has a layout.
+     - Test calib-20 gives the benches a table of another netlist's hash,
+       which fails with a message that names ``make calibrate``.

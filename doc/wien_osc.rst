@@ -120,3 +120,31 @@ follows the waveform's clipping slowly, and the amplitude wanders by a few
 percent over several milliseconds after the start before it settles. The osc
 bench judges the settled amplitude over the last 25 periods before the supply
 step and fails when they spread by more than 5%.
+
+5 Calibration
+-------------
+
+The calibrator and its table are described in the README (section 5). Four
+findings of its first run on the schematic (``make calibrate`` at commit
+417338a) shaped it and are listed here.
+
+The frequency of the oscillation lies 4 to 6% below the loop's zero-phase
+frequency at the same codes, because the output clips at the rails and the
+limit cycle's phase differs from the small-signal one. At tt the AC estimate,
+Wien code 49, gives 24.85 kHz in the AC runs and 23.76 kHz in the start-up
+run. The calibrator therefore moves its estimate by the error of the start-up
+run before it searches by transient, three units of Cs at tt, and the search
+then needs one or two transients at most corners.
+
+After a start the amplitude and the DC level of OUT relax slowly towards
+their settled values, over a lightly damped mode of several milliseconds.
+At tt the frequency of eight periods moves by about 0.4% between 2 and
+10 ms, at ff_hot it settles within 3 ms. The trim bench therefore waits
+5 ms after the growth and averages the last 100 periods, and its short form
+is compared with a run of 40 ms in ``make review``.
+
+At some mismatch samples of tt the VCTRL of least loop gain never settles
+within the osc bench's 5% by 12 ms, and the calibrator takes the next
+candidate, at a loop gain of about 1.07 and 16 to 21% of THD. At ff_hot and
+ff_hot_slow_rc the candidate of least loop gain is the top of the VCTRL grid
+(1.08 V), where the loop gain is still about 1.10 at the corner's supply.

@@ -103,8 +103,18 @@ proc calib::parse_row {fields where} {
 }
 
 # The table: the commit and netlist hash of its header and its rows, keyed
-# by calib::key.
+# by calib::key. Every failure names the step that remakes the table.
 proc calib::read {path} {
+    if {[catch {parse_table $path} result]} {
+        if {![string match "*make calibrate*" $result]} {
+            append result "; rerun make calibrate"
+        }
+        error $result
+    }
+    return $result
+}
+
+proc calib::parse_table {path} {
     variable columns
     if {![file isfile $path] || [catch {open $path r} channel]} {
         error "calib: calibration table $path is missing or unreadable; run make calibrate"
@@ -511,10 +521,14 @@ proc calib::run_check {setup label wien gain vctrl} {
     return [lrange [lindex [loop::supply_rows $setup [name $label check] $wien $gain [list $vctrl]] 0 0] 1 end]
 }
 
-# The osc bench's transient up to the supply step, with no step.
+# The osc bench's transient up to the supply step, with no step. A run
+# that gives no amplitude to measure, one that never starts, is a failure
+# of its candidate.
 proc calib::run_osc {setup label wien gain vctrl} {
     set stop $osc::step_time
-    set result [osc::run $setup [dict create wien $wien gain $gain vctrl $vctrl] [name $label osc] $stop $stop]
+    if {[catch {osc::run $setup [dict create wien $wien gain $gain vctrl $vctrl] [name $label osc] $stop $stop} result]} {
+        return [dict create failures [list $result]]
+    }
     return [dict replace $result failures [osc::judge $result]]
 }
 

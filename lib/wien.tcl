@@ -272,6 +272,8 @@ proc wien::bank {spec table size corners} {
         }
     }
     lassign [need $spec $table $size $entries] needs c1 c2
+    set ratio [dict get $spec wien.osc_ratio]
+    set needs [lmap row $needs {lreplace $row 2 2 [expr {[lindex $row 2] * $ratio}]}]
     set values [lmap row $needs {lindex $row 2}]
     set need_low  [tcl::mathfunc::min {*}$values]
     set need_high [tcl::mathfunc::max {*}$values]
@@ -283,7 +285,9 @@ proc wien::bank {spec table size corners} {
     set widths [switch_widths $spec $table $size $corners $structure $unit]
 
     set notes [list [format "need: Cs and Cp at tt that put f0 at %g kHz, from f0 at %.3g and %.3g pF, tt TRIM_GAIN code and mid VCTRL" \
-        [expr {[dict get $spec wien.freq] / 1e3}] [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]]
+        [expr {[dict get $spec wien.freq] / 1e3}] [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]] \
+        [format "  times %g, the oscillation's frequency over the zero-phase frequency at the same codes, because the clipped output runs 4 to 6%% slower" \
+            $ratio]]
     foreach row $needs {
         lassign $row name seed c fa fb
         set label [expr {$seed eq "" ? $name : "$name sample $seed"}]

@@ -96,43 +96,43 @@ test calib-6 {a table without its netlist sha256 line fails} -body {
 
 test calib-7 {a hash of 63 digits fails} -body {
     calib::read [calib_case short_hash.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/short_hash.csv line 2: '122f73a05f403cd8300b4b7f7cefc2781cde4328fe7be7fcde2960e387ea1d0' is not a SHA-256}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/short_hash.csv line 2: '122f73a05f403cd8300b4b7f7cefc2781cde4328fe7be7fcde2960e387ea1d0' is not a SHA-256; rerun make calibrate}
 
 test calib-8 {a garbled header fails} -body {
     calib::read [calib_case garbled_header.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/garbled_header.csv line 3: 'corner,seed,wien_code,gain_code,vctrl,freq_khz,thd_pct,t90_ms,gain_least,status' is not the header corner,seed,wien_code,gain_code,vctrl_v,freq_khz,thd_pct,t90_ms,gain_least,status}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/garbled_header.csv line 3: 'corner,seed,wien_code,gain_code,vctrl,freq_khz,thd_pct,t90_ms,gain_least,status' is not the header corner,seed,wien_code,gain_code,vctrl_v,freq_khz,thd_pct,t90_ms,gain_least,status; rerun make calibrate}
 
 test calib-9 {a row with a field too few fails} -body {
     calib::read [calib_case short_row.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/short_row.csv line 5 has 9 fields, not 10}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/short_row.csv line 5 has 9 fields, not 10; rerun make calibrate}
 
 test calib-10 {a garbled vctrl_v fails} -body {
     calib::read [calib_case garbled_number.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/garbled_number.csv line 4: vctrl_v '0.8l0' is not a number}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/garbled_number.csv line 4: vctrl_v '0.8l0' is not a number; rerun make calibrate}
 
 test calib-11 {a fractional Wien code fails} -body {
     calib::read [calib_case fractional_code.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/fractional_code.csv line 4: wien_code '23.5' is not a whole number 0 or more}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/fractional_code.csv line 4: wien_code '23.5' is not a whole number 0 or more; rerun make calibrate}
 
 test calib-12 {a seed of 0 fails} -body {
     calib::read [calib_case seed_zero.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/seed_zero.csv line 5: seed 0 is not a sample}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/seed_zero.csv line 5: seed 0 is not a sample; rerun make calibrate}
 
 test calib-13 {an unknown status fails} -body {
     calib::read [calib_case unknown_status.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/unknown_status.csv line 4: status 'done' is not one of ok, late, freq, open}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/unknown_status.csv line 4: status 'done' is not one of ok, late, freq, open; rerun make calibrate}
 
 test calib-14 {a repeated row fails, though its seed is written another way} -body {
     calib::read [calib_case repeated_row.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/repeated_row.csv line 8 repeats tt sample 3}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/repeated_row.csv line 8 repeats tt sample 3; rerun make calibrate}
 
 test calib-15 {a table with its header and no rows fails} -body {
     calib::read [calib_case header_only.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/header_only.csv holds no rows}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/header_only.csv holds no rows; rerun make calibrate}
 
 test calib-16 {a frequency of 0 kHz fails} -body {
     calib::read [calib_case zero_freq.csv]
-} -returnCodes error -result {calib: calibration table tests/cases/calib/zero_freq.csv line 4: freq_khz 0.0000 is not positive}
+} -returnCodes error -result {calib: calibration table tests/cases/calib/zero_freq.csv line 4: freq_khz 0.0000 is not positive; rerun make calibrate}
 
 # ============================================================================
 # Row of a bench
