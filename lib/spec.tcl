@@ -37,7 +37,7 @@ namespace eval spec {
         wien.need_corners       word    *
         wien.need_samples       integer 1
         wien.need_scales        double  2
-        wien.osc_ratio          double  1
+        wien.osc_ratio          double  2
         wien.switch_l           double  1
         wien.switch_ref_w       double  1
         wien.switch_ratio       double  1

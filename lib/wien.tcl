@@ -272,11 +272,10 @@ proc wien::bank {spec table size corners} {
         }
     }
     lassign [need $spec $table $size $entries] needs c1 c2
-    set ratio [dict get $spec wien.osc_ratio]
-    set needs [lmap row $needs {lreplace $row 2 2 [expr {[lindex $row 2] * $ratio}]}]
+    lassign [dict get $spec wien.osc_ratio] ratio_low ratio_high
     set values [lmap row $needs {lindex $row 2}]
-    set need_low  [tcl::mathfunc::min {*}$values]
-    set need_high [tcl::mathfunc::max {*}$values]
+    set need_low  [expr {$ratio_low * [tcl::mathfunc::min {*}$values]}]
+    set need_high [expr {$ratio_high * [tcl::mathfunc::max {*}$values]}]
     set spare [dict get $spec wien.spare]
     set structure [structure [dict get $spec wien.step_max] [dict get $spec wien.range_min] \
         [dict get $spec wien.fine_bits] [dict get $spec wien.coarse_bits] [expr {$need_high / $need_low}] $spare]
@@ -286,8 +285,8 @@ proc wien::bank {spec table size corners} {
 
     set notes [list [format "need: Cs and Cp at tt that put f0 at %g kHz, from f0 at %.3g and %.3g pF, tt TRIM_GAIN code and mid VCTRL" \
         [expr {[dict get $spec wien.freq] / 1e3}] [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]] \
-        [format "  times %g, the oscillation's frequency over the zero-phase frequency at the same codes, because the clipped output runs 4 to 6%% slower" \
-            $ratio]]
+        [format "  the oscillation runs below the zero-phase frequency at the same codes, so the least need is taken at %g and the greatest at %g of the zero-phase need" \
+            $ratio_low $ratio_high]]
     foreach row $needs {
         lassign $row name seed c fa fb
         set label [expr {$seed eq "" ? $name : "$name sample $seed"}]

@@ -36,7 +36,7 @@ wien.spare               3
 wien.need_corners        {ss_cold ff_hot}
 wien.need_samples        8
 wien.need_scales         {0.55 1.5}
-wien.osc_ratio           0.95
+wien.osc_ratio           {0.85 0.955}
 wien.switch_l            0.13
 wien.switch_ref_w        1
 wien.switch_ratio        0.01
