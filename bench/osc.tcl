@@ -4,10 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set top [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $top lib]
-foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop wave osc freq calib} {
-    source [file join $top lib $file.tcl]
-}
+source [file join $top lib load.tcl]
 
 if {[catch {
     set setup [loop::signoff_setup $top]

@@ -444,3 +444,31 @@ found five faults. The fix of each is built, and its cover is listed below.
        until wien_osc has a layout.
      - Test calib-20 gives the benches a table of another netlist's hash,
        which fails with a message that names ``make calibrate``.
+
+The first run of the calibrator on the schematic (``make calibrate`` at
+commit 417338a) showed one more fault, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R19
+     - The Wien bank was sized from the loop's zero-phase need, but the
+       clipped oscillation runs 2.5 to 6% below the zero-phase frequency at
+       the corners and up to 15% below it at samples of ss_cold that settle
+       only at a high loop gain. Sample 1 of ss_cold reached only 23.94 kHz
+       at Wien code 0, the end of the range, and two more samples of ss_cold
+       were calibrated at code 0.
+     - high
+     - The least need is taken at 0.85 and the greatest at 0.955 of the
+       zero-phase need, the ratios of that run, so the need of the
+       oscillation spans 3.74 to 1 and the bank gets a coarse step of 12
+       units and a range of 4.41 to 1 (design note of the Wien network,
+       sections 1 and 5).
+     - The trim bench at every corner and sample in CI, and the codes of
+       calib/wien_osc.csv against the ends of the range (runs below).

@@ -29,33 +29,39 @@ The need is the capacitance of Cs and Cp that puts the loop's zero-phase
 frequency at 25 kHz, with the tt TRIM_GAIN code and mid VCTRL. It is found
 from the frequency at two sizes of the capacitors (1/f0 is linear in C) at
 the six corners and at the eight mismatch samples of ss_cold and of ff_hot.
-The table below lists the sized bank (run: ``make size``).
+The oscillation runs below the zero-phase frequency at the same codes
+(section 5), so the least need is taken at 0.85 and the greatest at 0.955 of
+the zero-phase need, the ratios that the first calibration measured at the
+two ends. The table below lists the sized bank (run: ``make size``).
 
 .. list-table::
    :header-rows: 1
 
    * - quantity
      - value
-   * - need at tt, least and greatest over corners and samples
+   * - zero-phase need at tt, least and greatest over corners and samples
      - 2.67 pF, 1.45 pF (ss_cold sample 8) to 4.84 pF (ff_hot sample 6)
+   * - need of the oscillation, least and greatest
+     - 1.23 pF to 4.62 pF, 3.74 to 1
    * - fixed array
      - 29 units
    * - fine bits
      - 1, 2, 4 and 8 units
    * - coarse bits
-     - 10, 20 and 40 units
+     - 12, 24 and 48 units
    * - range
-     - 29 to 114 units, 3.93 to 1
+     - 29 to 128 units, 4.41 to 1
    * - unit
-     - 44.5 fF, cap_cmim 5.39 um square
+     - 37.75 fF, cap_cmim 4.965 um square
    * - switch widths, fine then coarse bits (L = 0.13 um)
-     - 0.15, 0.18, 0.35, 0.70, 0.87, 1.73 and 3.46 um
+     - 0.15, 0.15, 0.30, 0.59, 0.88, 1.76 and 3.52 um
 
-The need spans 3.33 to 1, more than the 3.0 to 3.14 that the plan estimated,
-because the amplifier's lag at ss_cold grows as the trim raises f0 towards
-25 kHz, and because the mismatch samples at ss_cold spread f0 by
-about 8%. The spread comes from the bias current and so from the
-gain-bandwidth, not from the passives.
+The need of the oscillation spans 3.74 to 1, more than the 3.33 to 1 of the
+zero-phase need and the 3.0 to 3.14 that the plan estimated. The amplifier's
+lag at ss_cold grows as the trim raises f0 towards 25 kHz, the mismatch
+samples at ss_cold spread f0 by about 8% through the bias current and so the
+gain-bandwidth, and the samples of ss_cold that settle only at a high loop
+gain clip harder and run up to 15% below their zero-phase frequency.
 
 Each switch's on-resistance is under 1% of the reactance of its group of
 units at 25 kHz. It was simulated for a 1 um gate at VCM of every corner,
@@ -124,27 +130,38 @@ step and fails when they spread by more than 5%.
 5 Calibration
 -------------
 
-The calibrator and its table are described in the README (section 5). Four
-findings of its first run on the schematic (``make calibrate`` at commit
-417338a) shaped it and are listed here.
+The calibrator and its table are described in the README (section 5). Its
+first run on the schematic (``make calibrate`` at commit 417338a, on the bank
+of 44.5 fF units with coarse bits of 10 units) gave the findings below, and
+the bank was resized for the last of them.
 
-The frequency of the oscillation lies 4 to 6% below the loop's zero-phase
-frequency at the same codes, because the output clips at the rails and the
-limit cycle's phase differs from the small-signal one. At tt the AC estimate,
-Wien code 49, gives 24.85 kHz in the AC runs and 23.76 kHz in the start-up
-run. The calibrator therefore moves its estimate by the error of the start-up
-run before it searches by transient, three units of Cs at tt, and the search
-then needs one or two transients at most corners.
+The frequency of the oscillation lies below the loop's zero-phase frequency
+at the same codes, because the output clips at the rails and the limit
+cycle's phase differs from the small-signal one. At tt Wien code 49 gives
+24.85 kHz in the AC runs and 23.76 kHz in the start-up run, 4.4% lower, and
+the corners lie between 2.5% (ff_hot_low) and 6.2% (ff_hot_slow_rc) lower.
+The calibrator therefore moves its estimate by the error of the start-up run
+before it searches by transient, three units of Cs at tt, and the search then
+needs one or two transients at most corners.
 
 After a start the amplitude and the DC level of OUT relax slowly towards
 their settled values, over a lightly damped mode of several milliseconds.
 At tt the frequency of eight periods moves by about 0.4% between 2 and
-10 ms, at ff_hot it settles within 3 ms. The trim bench therefore waits
+10 ms, and at ff_hot it settles within 3 ms. The trim bench therefore waits
 5 ms after the growth and averages the last 100 periods, and its short form
 is compared with a run of 40 ms in ``make review``.
 
-At some mismatch samples of tt the VCTRL of least loop gain never settles
-within the osc bench's 5% by 12 ms, and the calibrator takes the next
-candidate, at a loop gain of about 1.07 and 16 to 21% of THD. At ff_hot and
-ff_hot_slow_rc the candidate of least loop gain is the top of the VCTRL grid
-(1.08 V), where the loop gain is still about 1.10 at the corner's supply.
+At several mismatch samples of tt and of ss_cold the VCTRL of least loop
+gain never settles within the osc bench's 5% by 12 ms, and the calibrator
+takes the next candidate, at a loop gain of about 1.07 and 16 to 26% of THD.
+At ff_hot and ff_hot_slow_rc the candidate of least loop gain is the top of
+the VCTRL grid (1.08 V), where the loop gain is still about 1.10 at the
+corner's supply.
+
+The samples of ss_cold that settle only at a high loop gain clip harder and
+run up to 15% below their zero-phase frequency. Sample 1 of ss_cold reached
+only 23.94 kHz at Wien code 0, the end of the range, so the row
+freq_trimmed_mc_extremes failed there, and samples 3 and 7 were calibrated
+at code 0. The bank is now sized from the need of the oscillation at both
+ends (section 1), which gives a coarse step of 12 units and a range of 4.41
+to 1.

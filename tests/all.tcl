@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set top  [file dirname $here]
-foreach file {limits spec ngspice divider gmid passive netlist wien bias amp trim wave gain size corners bench loop osc freq calib mc} {
-    source [file join $top lib $file.tcl]
-}
+source [file join $top lib load.tcl]
 source [file join $here helpers.tcl]
 cd $top
 set ngspice::root [file join $top build test_runs]

@@ -9,10 +9,7 @@
 # The calibration is not redone in the copy.
 
 set top [pwd]
-lappend auto_path [file join $top lib]
-foreach file {limits spec ngspice divider gmid passive netlist wien trim gain size loop wave osc freq calib} {
-    source [file join $top lib $file.tcl]
-}
+source [file join $top lib load.tcl]
 
 set path [file join $top $calib::table]
 set table [calib::read $path]

@@ -147,11 +147,12 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches, loop and osc benches, waveform measurements, Monte Carlo) |
+| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches, loop and osc benches, frequency transients, waveform measurements, calibrator, Monte Carlo) |
 | spec/ | design targets; the limits live only in signoff/wien_osc.limits.toml |
 | netlist/ | generated subcircuits, committed with a header naming the generator |
-| bench/ | ngspice decks of the benches, and the Tcl scripts of the loop and osc benches |
+| bench/ | ngspice decks of the benches, and the Tcl scripts of the loop, trim, osc, drift and calibrate benches |
+| calib/ | the calibration table, written by `make calibrate` |
 | layout/ | Magic Tcl of the cells and the KLayout Python fix-up |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and reports |
-| tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches) |
+| tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches, and the table restamp of their builds) |
