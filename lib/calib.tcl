@@ -363,6 +363,7 @@ proc calib::sample {model order structure aim floor} {
     set vctrl ""
     set found ""
     set converged 0
+    set excluded {}
     for {set round 1} {$round <= $rounds} {incr round} {
 
         # TRIM_GAIN by the margin rule at the Wien code
@@ -379,18 +380,33 @@ proc calib::sample {model order structure aim floor} {
             dict incr counts check
             set least [tcl::mathfunc::min {*}$gains]
             lappend log [format "round %d: VCTRL %.4f V keeps a loop gain of %.4f or more at every supply" $round $vctrl $least]
-            if {$least >= $floor} {
-                set converged 1
-                break
+            if {$least < $floor} {
+                lappend log [format "round %d: %.4f is below %.2f, so VCTRL is picked again" $round $least $floor]
+            } else {
+
+                # the start-up run at the final codes and VCTRL, which must
+                # settle, and whose THD and t90 go into the row
+                set final [{*}[dict get $model osc] $wien $gain $vctrl]
+                dict incr counts osc
+                if {[dict exists $final failures] && [llength [dict get $final failures]]} {
+                    lappend excluded $vctrl
+                    lappend log [format "round %d: at the final codes VCTRL %.4f V is left out, so VCTRL is picked again: %s" \
+                        $round $vctrl [join [dict get $final failures] "; "]]
+                } else {
+                    set chosen [dict merge $chosen $final [dict create late [expr {[dict get $final t90] > $start_max}]]]
+                    lappend log [format "round %d: at the final codes THD %.3f%%, t90 %.3f ms" \
+                        $round [dict get $final thd] [expr {[dict get $final t90] * 1e3}]]
+                    set converged 1
+                    break
+                }
             }
-            lappend log [format "round %d: %.4f is below %.2f, so VCTRL is picked again" $round $least $floor]
         }
 
         # VCTRL: the candidates of least loop gain by transient from a
         # supply ramp, three of them, or more until one starts in time
         set rows [{*}[dict get $model supply] $wien $gain]
         dict incr counts supply
-        set candidates [candidates $rows $floor]
+        set candidates [lmap row [candidates $rows $floor] {expr {[lindex $row 0] in $excluded ? [continue] : $row}}]
         set ruled [expr {[llength $candidates] > 0}]
         if {!$ruled} {
             set candidates [lrange [lsort -decreasing -command calib::by_least $rows] 0 0]
