@@ -404,33 +404,33 @@ proc calib_sample {args} {
 test calib-42 {each model command is given its Wien code, TRIM_GAIN code and VCTRL in that order} -body {
     calib_sample
     set calib_state(calls)
-} -result {wien {gain 21} {supply 21 5} {osc 21 5 0.3} {osc 21 5 0.4} {osc 21 5 0.5} {trim 23 5 0.3} {gain 23} {check 23 5 0.3}}
+} -result {wien {gain 21} {supply 21 5} {osc 21 5 0.3} {osc 21 5 0.4} {osc 21 5 0.5} {trim 23 5 0.3} {gain 23} {check 23 5 0.3} {osc 23 5 0.3}}
 
 # VCTRL 0.3 gives L = 1.014, 1.010 at the low end: THD 0.48%, t90 5 ms.
 test calib-43 {a plain sample holds still in two rounds and writes status ok} -body {
     calib_sample
-} -result {{wien_code 23 gain_code 5 vctrl_v 0.3000 freq_khz 25.2000 thd_pct 0.4800 t90_ms 5.0000 gain_least 1.01000 status ok} {wien 1 gain 2 supply 1 osc 3 trim 1 check 1}}
+} -result {{wien_code 23 gain_code 5 vctrl_v 0.3000 freq_khz 25.2000 thd_pct 0.4800 t90_ms 5.0000 gain_least 1.01000 status ok} {wien 1 gain 2 supply 1 osc 4 trim 1 check 1}}
 
 # At Wien code 23 TRIM_GAIN falls to 4, where VCTRL 0.3 would leave 0.996
 # at the low end; VCTRL 0.5 gives L = 1.020, 1.016 at the low end: THD
 # 0.60%, t90 3.5 ms.
 test calib-44 {a TRIM_GAIN step down at the final Wien code picks VCTRL again} -body {
     set result [calib_sample gains {21 5 23 4}]
-    list [lindex [calib_model_loop 23 4 0.3] 1] {*}$result [lindex $calib_state(calls) end]
-} -result {0.9960 {wien_code 23 gain_code 4 vctrl_v 0.5000 freq_khz 25.2000 thd_pct 0.6000 t90_ms 3.5000 gain_least 1.01600 status ok} {wien 1 gain 3 supply 2 osc 6 trim 2 check 1} {check 23 4 0.5}}
+    list [lindex [calib_model_loop 23 4 0.3] 1] {*}$result [lindex [lsearch -inline -index 0 -all $calib_state(calls) check] end]
+} -result {0.9960 {wien_code 23 gain_code 4 vctrl_v 0.5000 freq_khz 25.2000 thd_pct 0.6000 t90_ms 3.5000 gain_least 1.01600 status ok} {wien 1 gain 3 supply 2 osc 7 trim 2 check 1} {check 23 4 0.5}}
 
 # The loop gain drops by 0.006 at Wien code 23, so VCTRL 0.3 leaves 1.004
 # at the low end there; VCTRL 0.4 gives L = 1.018, 1.014 at the low end:
 # THD 0.56%, t90 3.889 ms.
 test calib-45 {a check under the floor at the final Wien code picks VCTRL again} -body {
     calib_sample drop {23 0.006}
-} -result {{wien_code 23 gain_code 5 vctrl_v 0.4000 freq_khz 25.2000 thd_pct 0.5600 t90_ms 3.8889 gain_least 1.01400 status ok} {wien 1 gain 3 supply 2 osc 6 trim 2 check 2}}
+} -result {{wien_code 23 gain_code 5 vctrl_v 0.4000 freq_khz 25.2000 thd_pct 0.5600 t90_ms 3.8889 gain_least 1.01400 status ok} {wien 1 gain 3 supply 2 osc 7 trim 2 check 2}}
 
 # The candidates 0.3, 0.4 and 0.5 give L = 1.014, 1.024 and 1.034, so
 # t90 = 280 us / (L - 1) = 20, 11.67 and 8.235 ms.
 test calib-46 {where every candidate starts after 8 ms, the row takes the shortest start-up with status late} -body {
     calib_sample grid {0.0 0.1 0.2 0.3 0.4 0.5} start 280e-6
-} -result {{wien_code 23 gain_code 5 vctrl_v 0.5000 freq_khz 25.2000 thd_pct 0.8800 t90_ms 8.2353 gain_least 1.03000 status late} {wien 1 gain 2 supply 1 osc 3 trim 1 check 1}}
+} -result {{wien_code 23 gain_code 5 vctrl_v 0.5000 freq_khz 25.2000 thd_pct 0.8800 t90_ms 8.2353 gain_least 1.03000 status late} {wien 1 gain 2 supply 1 osc 4 trim 1 check 1}}
 
 # t90 = 340 us / (L - 1) is 24.3, 14.2 and 10.0 ms for the first three
 # candidates and 7.73 ms for the fourth, VCTRL 0.6 at L = 1.044.
@@ -444,7 +444,7 @@ test calib-47 {a candidate that starts in time is found beyond three that start 
 # 26938.78 Hz, +7.76%.
 test calib-48 {a Wien search that ends outside 2% writes status freq with its best frequency} -body {
     calib_sample startup 25000 constant 1320000
-} -result {{wien_code 34 gain_code 5 vctrl_v 0.3000 freq_khz 26.9388 thd_pct 0.4800 t90_ms 5.0000 gain_least 1.01000 status freq} {wien 1 gain 2 supply 1 osc 3 trim 6 check 1}}
+} -result {{wien_code 34 gain_code 5 vctrl_v 0.3000 freq_khz 26.9388 thd_pct 0.4800 t90_ms 5.0000 gain_least 1.01000 status freq} {wien 1 gain 2 supply 1 osc 4 trim 6 check 1}}
 
 # With the loop gain 0.092 lower, VCTRL 1.2 has the greatest least gain,
 # L = 1.012 and 1.008 at the low end: THD 0.44%, t90 5.833 ms. Each round
@@ -457,7 +457,7 @@ test calib-49 {where no VCTRL keeps the floor, the one of greatest least gain st
 test calib-50 {a candidate whose osc run fails is left out} -body {
     list {*}[calib_sample failures {0.3 {{the amplitude does not settle}}}] \
         [lsearch -inline -glob $calib_log "round 1: VCTRL 0.3000 V*"]
-} -result {{wien_code 23 gain_code 5 vctrl_v 0.4000 freq_khz 25.2000 thd_pct 0.6800 t90_ms 2.9167 gain_least 1.02000 status ok} {wien 1 gain 2 supply 1 osc 3 trim 1 check 1} {round 1: VCTRL 0.3000 V, loop gain 1.0140/1.0100/1.0160, left out: the amplitude does not settle}}
+} -result {{wien_code 23 gain_code 5 vctrl_v 0.4000 freq_khz 25.2000 thd_pct 0.6800 t90_ms 2.9167 gain_least 1.02000 status ok} {wien 1 gain 2 supply 1 osc 4 trim 1 check 1} {round 1: VCTRL 0.3000 V, loop gain 1.0140/1.0100/1.0160, left out: the amplitude does not settle}}
 
 test calib-51 {a sample whose every candidate fails its osc run fails} -body {
     calib_sample grid {0.0 0.1 0.2 0.3 0.4 0.5} \
@@ -541,3 +541,23 @@ test calib-59 {a row file cut short fails} -body {
     netlist::write [file join $folder ss_cold.csv] "$calib_hash,ss_cold,,23,5,0.3000,25.2\n"
     calib::collect $folder $calib_points
 } -returnCodes error -result {calib: build/test_runs/calib/collect_59/ss_cold.csv has 6 fields, not 10}
+
+# The start-up run at the final codes fails at VCTRL 0.3 V only on its
+# second call, after the pick, so the calibrator must leave 0.3 V out and
+# take the next candidate, 0.4 V.
+proc calib_model_final {wien gain vctrl} {
+    global calib_state
+    set result [calib_model_osc $wien $gain $vctrl]
+    if {$vctrl == 0.3 && [llength [lsearch -all -index 0 $calib_state(calls) osc]] > 3} {
+        dict set result failures {{the amplitude does not settle at the final codes}}
+    }
+    return $result
+}
+
+test calib-60 {a VCTRL that does not settle at the final codes is left out and the next one is taken} -body {
+    set model [dict replace [calib_model] osc calib_model_final]
+    lassign [calib::sample $model $::calib_order $::calib_structure 25000 $loop::floor] row log counts
+    list [dict get $row vctrl_v] [dict get $row status] [expr {0.3 in [lmap call $calib_state(calls) {
+        expr {[lindex $call 0] eq "supply" ? [continue] : [lindex $call end]}}]}] \
+        [llength [lsearch -all -glob $log "*at the final codes VCTRL 0.3000 V is left out*"]]
+} -result {0.4000 ok 1 1}

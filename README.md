@@ -122,7 +122,7 @@ The calibrator takes the following steps for each corner and sample, each search
 2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection.
 3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V. The three of least loop gain at the corner's supply, where the distortion is least, are run from a supply ramp to 12 ms. Of those whose amplitude settles, the one of least THD that reaches t90 within 8 ms is kept, or else the one of shortest start-up, and the row is marked late.
 4. The Wien code by transient. The frequency of the kept start-up run moves the estimate by as many units as its error calls for, then the trim bench's transient is run at the estimate and at its neighbours in order of capacitance (wien::ordered). The code of least measured error is kept, and the search steps further only while that error exceeds half the local step (one unit over all the units of Cs at first, then the step measured between the last two codes), with at most 6 transients.
-5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the transients are run again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and a VCTRL that misses it is picked again. At most 3 rounds are run.
+5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the transients are run again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is repeated there. A VCTRL that misses the rule is picked again, and one whose amplitude does not settle there is left out and the next candidate is taken. At most 3 rounds are run.
 
 The columns of the table are listed below.
 
@@ -132,9 +132,9 @@ The columns of the table are listed below.
 | wien_code, gain_code | the 7-bit Wien code (TRIM_FINE in the low bits) and the 5-bit TRIM_GAIN code |
 | vctrl_v | VCTRL |
 | freq_khz | the frequency of the last transient at the final codes and VCTRL, which the trim bench repeats |
-| thd_pct, t90_ms | the distortion and start-up time of the start-up run of the kept VCTRL |
+| thd_pct, t90_ms | the distortion and start-up time of the start-up run at the final codes and VCTRL |
 | gain_least | the least loop gain at the final codes and VCTRL over the corner's supply, 1.08 V and 1.32 V |
-| status | ok; late (no candidate starts within 8 ms); freq (the best code lies outside +/-2%); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
+| status | ok; late (the final start-up run reaches t90 after 8 ms); freq (the best code lies outside +/-2%); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
 
 A row of status freq or open is written with its best entry, and `make calibrate` fails after the table is written.
 The header names the command, the commit and the SHA-256 of the netlist.
