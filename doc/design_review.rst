@@ -378,10 +378,11 @@ the run that made it.
 7 Calibration
 -------------
 
-A third review read the calibrator, the table-driven benches, the row
-supply_step and the CI budget against the specification and the measured
-figures of the schematic, worked the cases below by hand calculation, and
-found five faults. The fix of each is built, and its cover is listed below.
+A third reading of the plan covered the calibrator, the table-driven
+benches, the row supply_step and the CI budget against the specification
+and the measured figures of the schematic. Its five cases below are hand
+calculations, and no simulator was run in that reading. The fix of each is
+built, and its cover is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -445,8 +446,8 @@ found five faults. The fix of each is built, and its cover is listed below.
      - Test calib-20 gives the benches a table of another netlist's hash,
        which fails with a message that names ``make calibrate``.
 
-The first run of the calibrator on the schematic (``make calibrate`` at
-commit 417338a) showed one more fault, listed below.
+The first runs of the calibrator on the schematic showed two more faults,
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +459,8 @@ commit 417338a) showed one more fault, listed below.
      - fix
      - cover in the project
    * - R19
-     - The Wien bank was sized from the loop's zero-phase need, but the
+     - In ``make calibrate`` at commit 417338a, the Wien bank was sized from
+       the loop's zero-phase need, but the
        clipped oscillation runs 2.5 to 6% below the zero-phase frequency at
        the corners and up to 15% below it at samples of ss_cold that settle
        only at a high loop gain. Sample 1 of ss_cold reached only 23.94 kHz
@@ -472,3 +474,53 @@ commit 417338a) showed one more fault, listed below.
        sections 1 and 5).
      - The trim bench at every corner and sample in CI, and the codes of
        calib/wien_osc.csv against the ends of the range (runs below).
+   * - R20
+     - In CI at commit 149fdd3, on the table of commit 2135d4d, the osc bench
+       at ss_cold never settled (5.36% of spread against 5%), so the rows
+       supply_current, startup_time and supply_step gave no value there. The
+       calibrator had judged the settling and t90 of its VCTRL at the Wien
+       code before the transient search, five units away, and ``make
+       review`` at ss_cold to 20 ms gave a t90 of 11.2 ms at the final codes.
+     - high
+     - The start-up run is repeated at the final codes and VCTRL. A VCTRL
+       whose amplitude does not settle there is left out and the next
+       candidate is taken, and the row's THD and t90 are those of that run.
+     - Test calib-60, and the osc bench at the six corners in CI (runs
+       below).
+
+The runs of the calibration step are listed below. Each figure names the run
+that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make calibrate`` at commit 2135d4d (calib/wien_osc.csv of that
+       commit)
+     - All 62 rows of status ok, from 24.70 kHz (ss_cold sample 8) to
+       25.18 kHz (ss_cold sample 1), Wien codes 3 to 121 of 0 to 127 and
+       TRIM_GAIN codes 3 to 29 of 0 to 31, so no code sits at an end of
+       its range (cases R4, R5, R8, R19). No row is late (case R15).
+   * - ``signoff run`` in CI at commit 149fdd3, on that table
+     - The trim bench holds freq_trimmed at the six corners (24.77 to
+       25.07 kHz), freq_trimmed_mc at 40 samples of tt (24.81 to
+       25.12 kHz) and freq_trimmed_mc_extremes at 8 samples each of ss_cold
+       and ff_hot (24.70 to 25.18 kHz), on the schematic (case R4). The
+       loop bench at the table's codes gives a greatest gain_low of 0.9268
+       and a least gain_high of 1.1762 (both ss_cold samples). The osc bench
+       gave no figure at ss_cold (case R20). c2_halved was caught.
+   * - ``make review`` at commit 149fdd3 (doc/reports/wien_review.rst)
+     - The trim bench's short form of 9.59 ms agrees with a run of 40 ms
+       within 0.000% at ss_cold and 0.027% at tt, the corner of least
+       calibrated loop gain, against 0.2% (case R16). Calibrated at six
+       crossing corners, the trim bench gives 24.80 to 25.02 kHz and the
+       loop-gain rows hold at each. At ss_cold, run to 20 ms, the row of
+       that table reached t90 only at 11.2 ms (case R20).
+   * - ``make mc`` at commit 149fdd3 (doc/reports/wien_mc.rst)
+     - All 40 samples of tt ran at their rows: 24.81 to 25.12 kHz, t90 of
+       5.42 to 9.78 ms, 0.427 to 0.611 uA, 7.5 to 22% of THD and a least
+       step ratio of 1.09. The amplitude of every sample settles, and no
+       sample starts after 10 ms, so the listed misses mc-settle and
+       mc-startup of the previous step are gone.

@@ -156,3 +156,22 @@ The repository is laid out as below.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and reports |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches, and the table restamp of their builds) |
+
+## 7 CI time
+
+.ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit 149fdd3, on 2 cores (`taskset -c 0,1`) with an empty HOME.
+That run took 57.6 CPU-minutes and 32.5 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores.
+Its osc bench gave no figure at ss_cold, where a later calibration (case R20 of the design review) moved VCTRL, so the osc rows ran five full transients of six there.
+
+| step | command | CPU time (min) |
+|---|---|---|
+| test | `make test`, with the sizing that it needs (about 10 of it) | 13.7 |
+| build | `make gds netlist` | 0.0 |
+| characterise | `./alosize characterise` | 1.5 |
+| gain | `./alosize gain --short 1` | 1.4 |
+| signoff | `signoff run signoff/wien_osc.toml`, with the faults c2_halved and tail_mirror_doubled | 40.9 |
+| ramp | `make ramp` | 0.1 |
+
+The sign-off's time goes mostly to the trim bench (62 transients of 9.6 ms, about 23 s each), the drift bench (18 of them), the osc bench and its fault (12 transients of 16 ms, about 55 s each) and the loop bench (68 AC runs of a few seconds).
+The calibration runs outside CI and took 236 CPU-minutes and 35 minutes on 8 cores (`make calibrate` at commit 2135d4d).
+The full loop study of the gain network, `make gain`, takes about 6 CPU-minutes and runs outside CI, and CI runs its short form, in which a bisection visits 7 of the 32 TRIM_GAIN codes at each corner.
