@@ -524,3 +524,26 @@ that made it.
        step ratio of 1.09. The amplitude of every sample settles, and no
        sample starts after 10 ms, so the listed misses mc-settle and
        mc-startup of the previous step are gone.
+   * - ``make calibrate`` at commit 71ad8f3 (the committed
+       calib/wien_osc.csv), with the start-up run at the final codes of
+       case R20
+     - 60 rows of status ok. Sample 4 of tt is late, with a t90 of 9.78 ms
+       at its final codes, under the 10 ms of startup_time but past the
+       calibrator's 8 ms. Sample 7 of ss_cold is open: two VCTRL points
+       that settled at the first Wien code did not settle at the final one,
+       and its codes did not hold still within 3 rounds, so its row holds
+       the last codes (Wien 3, TRIM_GAIN 6, VCTRL 0.45 V, 25.26 kHz) and
+       ``make calibrate`` fails. The frequencies are 24.77 to 25.21 kHz at
+       the corners, 24.81 to 25.12 kHz at the samples of tt and 24.70 to
+       25.26 kHz at those of ss_cold and ff_hot.
+   * - ``signoff sim signoff/wien_osc.toml osc --samples 0`` at commit
+       3e1d484, on that table, and on a copy with the fault
+       tail_mirror_doubled and its restamped table
+     - The osc bench settles at the six corners: t90 of 4.93 to 7.66 ms,
+       0.243 to 1.183 uA and 5.9 to 17.8% of THD. The step ratio is 0.490 at
+       ff_hot and 0.523 at ff_hot_slow_rc, so supply_step misses at ff_hot
+       on the schematic: after the step from 1.32 V to 1.08 V the clipped
+       amplitude dips below half its value at 1.32 V in the first periods
+       and recovers to 0.75 of it (case S2). With the fault the supply
+       current at ff_hot is 1.606 uA, so supply_current catches it on the
+       schematic.
