@@ -518,8 +518,9 @@ that made it.
        crossing corners, the trim bench gives 24.80 to 25.02 kHz and the
        loop-gain rows hold at each. At ss_cold, run to 20 ms, the row of
        that table reached t90 only at 11.2 ms (case R20).
-   * - ``make mc`` at commit 149fdd3 (doc/reports/wien_mc.rst)
-     - All 40 samples of tt ran at their rows: 24.81 to 25.12 kHz, t90 of
+   * - ``make mc`` at commit 149fdd3, and again at commit 19c89aa on the committed
+       table, whose rows of tt are the same (doc/reports/wien_mc.rst)
+     - All 40 samples of tt ran at their rows, with the same figures in both runs: 24.81 to 25.12 kHz, t90 of
        5.42 to 9.78 ms, 0.427 to 0.611 uA, 7.5 to 22% of THD and a least
        step ratio of 1.09. The amplitude of every sample settles, and no
        sample starts after 10 ms, so the listed misses mc-settle and

@@ -1,7 +1,7 @@
 Monte Carlo samples of wien_osc
 ===============================
 
-This report was written by `make mc SAMPLES=40` at commit 149fdd3. Each of 40 samples ran at tt
+This report was written by `make mc SAMPLES=40` at commit 19c89aa. Each of 40 samples ran at tt
 with the kit's mismatch sections and its own fixed seed, on the schematic netlist/wien_osc.spice,
 at its row of the calibration table calib/wien_osc.csv. The frequency comes from the trim bench's
 short form, the loop-gain range from the loop bench over VCTRL at the row's codes, and the start-up
