@@ -163,8 +163,15 @@ proc amp::size {spec table size nmos pmos nmos_cold pmos_cold ib} {
     lappend notes [format "Rz = %g / gm6 = %g / %.3g uS = %.3g kOhm: rhigh w = %g um, l = %s um" \
         [dict get $spec amp.rz_gm] [dict get $spec amp.rz_gm] [expr {$gm6 * 1e6}] [expr {$rz / 1e3}] $rz_w $rz_l]
 
+    # common-centroid fingers
+    set in_finger   [passive::snap [expr {$in_w / 2.0}]]
+    set load_finger [passive::snap [expr {$load_w / 2.0}]]
+    lappend notes [format "ABBA rows: the input pair in fingers of W = %s um and the load in fingers of W = %s um, two a side; the second stage is %d load fingers" \
+        $in_finger $load_finger [expr {2 * $second_m}]]
+
     set result [dict create amp.tail_m $tail_m amp.source_m $source_m amp.second_m $second_m \
         amp.in_w $in_w amp.in_l $in_l amp.load_w $load_w amp.load_l $load_l \
+        amp.in_finger_w $in_finger amp.load_finger_w $load_finger \
         amp.cc_side $cc_side amp.rz_w $rz_w amp.rz_l $rz_l]
     return [dict create size $result notes $notes]
 }

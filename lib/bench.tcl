@@ -5,6 +5,7 @@
 package provide alosize::bench 1.0
 package require alosize::ngspice
 package require alosize::corners
+package require alosize::netlist
 
 namespace eval bench {
     # deck, cells it instantiates, and the figures it prints
@@ -178,21 +179,26 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
         "" \
         "The devices of the two cells are listed below (W and L in um)." \
         ""]
+    set limit [dict get $size layout.segment_l]
+    set rb [netlist::segments [dict get $size bias.rb_l] $limit]
+    set pr [netlist::segments [dict get $size bias.pr_l] $limit]
+    set sl [netlist::segments [dict get $size bias.su_leak_l] $limit]
+    set rz [netlist::segments [dict get $size amp.rz_l] $limit]
     set devices [list \
         [list "core NMOS (XMN1, XMN2)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k]"] \
         [list "PMOS mirror (XMP1, XMP2, XMSP)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1, 1"] \
-        [list "Rb (XRB)" rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] 1] \
-        [list "pseudo-resistor sinks (XMOI, XMOF)" sg13_lv_nmos [dict get $size bias.pr_w] [dict get $size bias.pr_l] "1, 1"] \
-        [list "start-up hold (XMSL)" sg13_lv_nmos [dict get $size ref.unit_w] [dict get $size bias.su_leak_l] 1] \
+        [list "Rb (XRB), segments in series" rhigh [dict get $size bias.rb_w] [lindex $rb 1] [lindex $rb 0]] \
+        [list "pseudo-resistor sinks (XMOI, XMOF, XMOP), segments in series" sg13_lv_nmos [dict get $size bias.pr_w] [lindex $pr 1] [lindex $pr 0]] \
+        [list "start-up hold (XMSL), segments in series" sg13_lv_nmos [dict get $size ref.unit_w] [lindex $sl 1] [lindex $sl 0]] \
         [list "start-up inverter (XMIP, XMIN)" "sg13_lv_pmos, nmos" [dict get $size bias.su_inv_w] [dict get $size bias.su_inv_l] "1, 1"] \
         [list "start-up kick (XMNK)" sg13_lv_nmos [dict get $size bias.su_w] [dict get $size bias.su_l] 1] \
         [list "tail (XMT)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] [dict get $size amp.tail_m]] \
-        [list "input pair (XM1, XM2)" sg13_lv_pmos [dict get $size amp.in_w] [dict get $size amp.in_l] "1, 1"] \
-        [list "NMOS load (XM3, XM4)" sg13_lv_nmos [dict get $size amp.load_w] [dict get $size amp.load_l] "1, 1"] \
-        [list "second stage (XM6)" sg13_lv_nmos [dict get $size amp.load_w] [dict get $size amp.load_l] [dict get $size amp.second_m]] \
+        [list "input pair (XM1, XM2), fingers" sg13_lv_pmos [dict get $size amp.in_finger_w] [dict get $size amp.in_l] "2, 2"] \
+        [list "NMOS load (XM3, XM4), fingers" sg13_lv_nmos [dict get $size amp.load_finger_w] [dict get $size amp.load_l] "2, 2"] \
+        [list "second stage (XM6), load fingers" sg13_lv_nmos [dict get $size amp.load_finger_w] [dict get $size amp.load_l] [expr {2 * [dict get $size amp.second_m]}]] \
         [list "second-stage source (XM7)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] [dict get $size amp.source_m]] \
         [list "Miller capacitor (XCC)" cap_cmim [dict get $size amp.cc_side] [dict get $size amp.cc_side] 1] \
-        [list "zero resistor (XRZ)" rhigh [dict get $size amp.rz_w] [dict get $size amp.rz_l] 1]]
+        [list "zero resistor (XRZ), segments in series" rhigh [dict get $size amp.rz_w] [lindex $rz 1] [lindex $rz 0]]]
     lappend lines {*}[table {device kind W L m} $devices]
 
     lappend lines "2 Amplifier" "-----------" "" \

@@ -56,7 +56,7 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "let i_wide = @n.xb.xmn2.nsg13_lv_nmos\[ids\]" \
         "let i_total = -i(vdd)" \
         "let v_rb = v(xb.nr)" \
-        "let i_hold = @n.xb.xmsl.nsg13_lv_nmos\[ids\]" \
+        "let i_hold = @n.xb.xmsl1.nsg13_lv_nmos\[ids\]" \
         "echo \"i_hold = \$&i_hold\"" \
         "echo \"i_core = \$&i_core\"" \
         "echo \"i_wide = \$&i_wide\"" \

@@ -59,26 +59,28 @@ proc netlist::wien_ref {size source} {
 proc netlist::wien_bias {size source} {
     set n  "w=[dict get $size bias.n_w]u l=[dict get $size bias.n_l]u ng=1"
     set p  "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
-    set sink "w=[dict get $size bias.pr_w]u l=[dict get $size bias.pr_l]u ng=1"
     set su "w=[dict get $size bias.su_w]u l=[dict get $size bias.su_l]u ng=1"
     set inv "w=[dict get $size bias.su_inv_w]u l=[dict get $size bias.su_inv_l]u ng=1"
+    set limit [dict get $size layout.segment_l]
+    set pr_w  [dict get $size bias.pr_w]
+    set pr_l  [dict get $size bias.pr_l]
 
     set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
     lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_FB PR_INP" "" "* weak-inversion core, Rb in the source of the wide device"
     lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
     lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
-    lappend lines "XRB  NR  VSS VSS rhigh w=[dict get $size bias.rb_w]u l=[dict get $size bias.rb_l]u"
+    lappend lines {*}[chain XRB NR VSS "" VSS rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] $limit]
     lappend lines "XMP1 VBN VBP VDD VDD sg13_lv_pmos $p"
     lappend lines "XMP2 VBP VBP VDD VDD sg13_lv_pmos $p"
     lappend lines "" "* pseudo-resistor bias outputs, sinks on VBN"
-    lappend lines "XMOI PR_INN VBN VSS VSS sg13_lv_nmos $sink"
-    lappend lines "XMOF PR_FB  VBN VSS VSS sg13_lv_nmos $sink"
-    lappend lines "XMOP PR_INP VBN VSS VSS sg13_lv_nmos $sink"
+    lappend lines {*}[chain XMOI PR_INN VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
+    lappend lines {*}[chain XMOF PR_FB  VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
+    lappend lines {*}[chain XMOP PR_INP VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
     lappend lines "" "* start-up: in the zero-current state the divider-biased MSL holds SU low,"
     lappend lines "* and the inverter turns MNK on to pull VBP down; once the core runs, MSP"
     lappend lines "* lifts SU and MNK turns off"
     lappend lines "XMSP SU  VBP  VDD VDD sg13_lv_pmos $p"
-    lappend lines "XMSL SU  TAP1 VSS VSS sg13_lv_nmos w=[dict get $size ref.unit_w]u l=[dict get $size bias.su_leak_l]u ng=1"
+    lappend lines {*}[chain XMSL SU VSS TAP1 VSS sg13_lv_nmos [dict get $size ref.unit_w] [dict get $size bias.su_leak_l] $limit]
     lappend lines "XMIP SUB SU   VDD VDD sg13_lv_pmos $inv"
     lappend lines "XMIN SUB SU   VSS VSS sg13_lv_nmos $inv"
     lappend lines "XMNK VBP SUB  VSS VSS sg13_lv_nmos $su"
@@ -88,23 +90,24 @@ proc netlist::wien_bias {size source} {
 
 proc netlist::wien_amp {size source} {
     set tail   "w=[dict get $size bias.p_w]u l=[dict get $size bias.p_l]u ng=1"
-    set input  "w=[dict get $size amp.in_w]u l=[dict get $size amp.in_l]u ng=1"
-    set load   "w=[dict get $size amp.load_w]u l=[dict get $size amp.load_l]u ng=1"
+    set input  "w=[dict get $size amp.in_finger_w]u l=[dict get $size amp.in_l]u ng=1 m=2"
+    set load   "w=[dict get $size amp.load_finger_w]u l=[dict get $size amp.load_l]u ng=1"
     set cc     [dict get $size amp.cc_side]
 
     set lines [banner wien_amp "two-stage Miller amplifier of wien_osc" $source]
-    lappend lines ".subckt wien_amp VDD VSS INP INN OUT VBP" "" "* first stage, PMOS pair in its own n-well"
+    lappend lines ".subckt wien_amp VDD VSS INP INN OUT VBP" "" "* first stage, PMOS pair in its own n-well, pair and load in ABBA rows"
     lappend lines "XMT  TAIL VBP VDD  VDD  sg13_lv_pmos $tail m=[dict get $size amp.tail_m]"
     lappend lines "XM1  D1   INN TAIL TAIL sg13_lv_pmos $input"
     lappend lines "XM2  D2   INP TAIL TAIL sg13_lv_pmos $input"
-    lappend lines "XM3  D1   D1  VSS  VSS  sg13_lv_nmos $load"
-    lappend lines "XM4  D2   D1  VSS  VSS  sg13_lv_nmos $load"
-    lappend lines "" "* second stage"
-    lappend lines "XM6  OUT  D2  VSS  VSS  sg13_lv_nmos $load m=[dict get $size amp.second_m]"
+    lappend lines "XM3  D1   D1  VSS  VSS  sg13_lv_nmos $load m=2"
+    lappend lines "XM4  D2   D1  VSS  VSS  sg13_lv_nmos $load m=2"
+    lappend lines "" "* second stage, in load fingers"
+    lappend lines "XM6  OUT  D2  VSS  VSS  sg13_lv_nmos $load m=[expr {2 * [dict get $size amp.second_m]}]"
     lappend lines "XM7  OUT  VBP VDD  VDD  sg13_lv_pmos $tail m=[dict get $size amp.source_m]"
     lappend lines "" "* Miller capacitor and zero resistor"
     lappend lines "XCC  D2   NZ  cap_cmim w=${cc}u l=${cc}u"
-    lappend lines "XRZ  NZ   OUT VSS rhigh w=[dict get $size amp.rz_w]u l=[dict get $size amp.rz_l]u"
+    lappend lines {*}[chain XRZ NZ OUT "" VSS rhigh [dict get $size amp.rz_w] [dict get $size amp.rz_l] \
+        [dict get $size layout.segment_l]]
     lappend lines "" ".ends wien_amp" ""
     return [join $lines "\n"]
 }
@@ -245,6 +248,41 @@ proc netlist::wien_osc {size source} {
         "XNET  VDD VSS OUT INP VCM [join $fine] [join $coarse] wien_net" \
         "" ".ends wien_osc" ""
     return [join $lines "\n"]
+}
+
+# ============================================================================
+# Segments
+# ============================================================================
+
+# Count and length of the equal segments of a long device, none longer than
+# the limit, on the 5 nm grid.
+proc netlist::segments {length limit} {
+    if {![string is double -strict $length] || $length <= 0} {
+        error "netlist: a segmented length must be a positive number, not '$length'"
+    }
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "netlist: a segment limit must be a positive number, not '$limit'"
+    }
+    set count [expr {max(1, int(ceil(double($length) / $limit - 1e-9)))}]
+    return [list $count [format %.3f [expr {round(double($length) / $count / 0.005) * 0.005}]]]
+}
+
+# Series chain of segments from one node to another. A gate net makes the
+# segments MOS devices; without one they are resistors.
+proc netlist::chain {name first last gate bulk device w l limit} {
+    lassign [segments $l $limit] count part
+    set lines {}
+    set from $first
+    for {set k 1} {$k <= $count} {incr k} {
+        set to [expr {$k == $count ? $last : "N[string range $name 1 end]$k"}]
+        if {$gate eq ""} {
+            lappend lines [format "%-5s %-6s %-6s %s %s w=%su l=%su" $name$k $from $to $bulk $device $w $part]
+        } else {
+            lappend lines [format "%-5s %-6s %-4s %-6s %s %s w=%su l=%su ng=1" $name$k $from $gate $to $bulk $device $w $part]
+        }
+        set from $to
+    }
+    return $lines
 }
 
 proc netlist::range {count} {

@@ -41,7 +41,8 @@ proc size::run {spec table} {
         ref.bypass.mos_l [dict get $spec bypass.mos_l] \
         ref.bypass.cap_w [dict get $spec bypass.cap_w] \
         ref.bypass.cap_l [dict get $spec bypass.cap_l] \
-        ref.bypass.tiles [dict get $bypass tiles]]
+        ref.bypass.tiles [dict get $bypass tiles] \
+        layout.segment_l [dict get $spec layout.segment_l]]
     set notes [list "divider stack" {*}[dict get $stack notes] "" "VCM bypass" {*}[dict get $bypass notes]]
 
     # gm/ID tables

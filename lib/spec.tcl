@@ -106,6 +106,7 @@ namespace eval spec {
         amp.pm_min              double  1
         amp.amplitude           double  1
         bias.start_max_mv       double  1
+        layout.segment_l        double  1
     }
 }
 

@@ -97,6 +97,9 @@ bias.startup_leak_ratio  4
 bias.startup_inv_w       0.15
 bias.startup_inv_l       1
 
+# layout
+layout.segment_l         200
+
 # amplifier
 amp.tail_current         180e-9
 amp.second_current       270e-9
