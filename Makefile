@@ -7,7 +7,7 @@ export PDK_ROOT   ?= /opt/pdk
 CONFIG     := signoff/wien_osc.toml
 LIBS       := $(wildcard lib/*.tcl) alosize
 
-.PHONY: all size netlist layout gds extract corners characterise gain calibrate mc review ramp test signoff clean
+.PHONY: all size netlist layout gds extract ring extracted corners characterise gain calibrate mc review ramp test signoff clean
 
 all: extract
 
@@ -23,16 +23,24 @@ netlist: build/netlist/wien_ref.spice
 build/netlist/wien_ref.spice: build/size/wien_osc.tcl $(LIBS)
 	./alosize netlist
 
-layout: build/mag/wien_ref.mag
-build/mag/wien_ref.mag build/gds/wien_ref.raw.gds &: layout/wien_ref.tcl build/size/wien_osc.tcl
-	./alosize layout --cell wien_ref
+CELLS      := wien_ref wien_amp wien_bias wien_switch
+SCRIPTS    := $(wildcard layout/*.tcl)
 
-gds: build/gds/wien_ref.gds
-build/gds/wien_ref.gds: build/gds/wien_ref.raw.gds layout/gds_fixup.py
-	./alosize gds --cell wien_ref
+.SECONDARY: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/gds/%.raw.gds)
+
+layout: $(CELLS:%=build/mag/%.mag)
+build/mag/%.mag build/gds/%.raw.gds: $(SCRIPTS) build/size/wien_osc.tcl
+	./alosize layout --cell $*
+
+gds: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: build/gds/%.raw.gds layout/gds_fixup.py
+	./alosize gds --cell $*
 
 extract: gds netlist
-	./alosize extract --cell wien_ref
+	for cell in $(CELLS); do ./alosize extract --cell $$cell || exit 1; done
+
+ring: gds
+	./alosize ring
 
 # ============================================================================
 # Characterisation and checks
@@ -43,6 +51,9 @@ corners: build/size/wien_osc.tcl
 
 characterise: netlist
 	./alosize characterise --report doc/reports/amp_bias.rst --commit $$(git rev-parse --short HEAD)
+
+extracted: extract
+	./alosize extracted --report doc/reports/amp_bias_extracted.rst --commit $$(git rev-parse --short HEAD)
 
 gain: netlist
 	./alosize gain --report doc/reports/wien_gain.rst --commit $$(git rev-parse --short HEAD)
@@ -60,7 +71,7 @@ mc: netlist
 ramp: gds netlist
 	signoff sim $(CONFIG) ramp
 
-test: build/size/wien_osc.tcl
+test: gds
 	tclsh tests/all.tcl
 
 signoff: gds netlist

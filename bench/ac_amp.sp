@@ -4,7 +4,7 @@ amp bench of wien_amp
 * ----------------------------------------------------------------------------
 
 * Wien network and gain-network load at their sized values, in um
-.param rs_l=617.545 c_side=46.015 leg_side=17.900 cb_side=104.580
+.param rs_l=617.545 c_side=46.010 leg_side=17.900 cb_side=104.580
 
 * divider, bias and amplifier
 vdd   vdd 0 {vdd}

@@ -14,6 +14,11 @@ vpf   pf 0 {vdd/4}
 vpn   pn 0 {vdd/4}
 .nodeset v(vbp)={vdd-0.35}
 
+* The default gmin of 1 pS leaks about 1 pA from every node, a fair part of
+* the pseudo-resistor currents, and stalls the 1 us ramp at the source of the
+* wide core device.
+.option gmin=1e-15
+
 * copies on supply ramps of 1 us, 10 us, 1 ms and 5 ms; their outputs follow
 * half the ramp, so no output junction is forward biased on the way up
 vr1   r1 0 pwl(0 0 1u {vdd})

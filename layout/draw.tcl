@@ -11,18 +11,25 @@ namespace eval draw {
         Cnt.a   0.16 \
         Cnt.c   0.07 \
         Gat.b   0.18 \
+        Gat.d   0.07 \
         M1.b    0.18 \
         M1.c1   0.05 \
         Mn.b    0.21 \
         Mn.c1   0.05 \
         NW.b1   1.80 \
         NW.c    0.31 \
+        NW.d    0.31 \
+        NW.e    0.24 \
         NW.e1   0.62 \
         NW.f    0.24 \
         pSD.c1  0.03 \
         pSD.d   0.18 \
         MIM.b   0.60 \
         MIM.c   0.60 \
+        TV1.a   0.42 \
+        TV1.c   0.10 \
+        TV1.d   0.42 \
+        TM1.a   1.64 \
     ]
 
     # drawn sizes

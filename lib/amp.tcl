@@ -164,8 +164,8 @@ proc amp::size {spec table size nmos pmos nmos_cold pmos_cold ib} {
         [dict get $spec amp.rz_gm] [dict get $spec amp.rz_gm] [expr {$gm6 * 1e6}] [expr {$rz / 1e3}] $rz_w $rz_l]
 
     # common-centroid fingers
-    set in_finger   [passive::snap [expr {$in_w / 2.0}]]
-    set load_finger [passive::snap [expr {$load_w / 2.0}]]
+    set in_finger   [passive::snap_even [expr {$in_w / 2.0}]]
+    set load_finger [passive::snap_even [expr {$load_w / 2.0}]]
     lappend notes [format "ABBA rows: the input pair in fingers of W = %s um and the load in fingers of W = %s um, two a side; the second stage is %d load fingers" \
         $in_finger $load_finger [expr {2 * $second_m}]]
 

@@ -6,6 +6,7 @@ package provide alosize::bench 1.0
 package require alosize::ngspice
 package require alosize::corners
 package require alosize::netlist
+package require alosize::probe
 
 namespace eval bench {
     # deck, cells it instantiates, and the figures it prints
@@ -44,18 +45,42 @@ proc bench::entry {name} {
 }
 
 # One run of a bench at each corner on the netlists in a folder. Returns a
-# list of dicts, one a corner.
-proc bench::sweep {name table corners folder} {
+# list of dicts, one a corner. With a folder of schematics, the netlists are
+# extracted ones, and each device probe of the deck becomes the sum over the
+# extracted fingers of the schematic's device.
+proc bench::sweep {name table corners folder {schematics ""}} {
     set entry [entry $name]
-    set netlists [lmap cell [dict get $entry cells] {file join $folder $cell.spice}]
+    set cells [dict get $entry cells]
+    set netlists [lmap cell $cells {file join $folder $cell.spice}]
     set body [corners::bench [dict get $entry deck] $netlists]
+    set tag ""
+    if {$schematics ne ""} {
+        set body [probe::rewrite $body [probe::instances $body $cells] \
+            [texts $schematics $cells] [texts $folder $cells]]
+        set tag _extracted
+    }
     set rows {}
     foreach corner $corners {
-        set values [ngspice::run bench_${name}_$corner $body [dict get $entry figures] \
+        set values [ngspice::run bench_${name}${tag}_$corner $body [dict get $entry figures] \
             -corner [limits::corner $table $corner] -title "$name bench"]
         lappend rows [dict merge [dict create corner $corner] $values]
     }
     return $rows
+}
+
+# Text of each cell's netlist in a folder.
+proc bench::texts {folder cells} {
+    set texts [dict create]
+    foreach cell $cells {
+        set path [file join $folder $cell.spice]
+        if {![file readable $path]} {
+            error "bench: no netlist of $cell at $path"
+        }
+        set channel [open $path r]
+        dict set texts $cell [read $channel]
+        close $channel
+    }
+    return $texts
 }
 
 # ============================================================================
@@ -254,5 +279,100 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
         $fault [expr {$real * 1e6}] [expr {[dict get $faulted i_total] * 1e6}] \
         [expr {[dict get $faulted i_total] * 1e6 > $limit ? "past" : "within"}] $limit] \
         "These figures are static. The supply current while oscillating is the osc bench's, which is not built yet." ""
+    return [join $lines "\n"]
+}
+
+# ============================================================================
+# Extracted against schematic
+# ============================================================================
+
+# Figures of two sweeps side by side, corner by corner, with the change of
+# each in percent of the schematic's value. Both sweeps must hold the same
+# corners and every figure as a number.
+proc bench::compare {schematic extracted figures} {
+    if {[llength $schematic] == 0 || [llength $schematic] != [llength $extracted]} {
+        error "bench: the two sweeps hold [llength $schematic] and [llength $extracted] corners"
+    }
+    set rows {}
+    foreach left $schematic right $extracted {
+        set corner [dict get $left corner]
+        if {[dict get $right corner] ne $corner} {
+            error "bench: corner $corner of the schematic meets [dict get $right corner] of the extracted sweep"
+        }
+        foreach figure $figures {
+            set values {}
+            foreach row [list $left $right] side {schematic extracted} {
+                if {![dict exists $row $figure] || ![string is double -strict [dict get $row $figure]]} {
+                    error "bench: the $side row at $corner has no number for $figure"
+                }
+                lappend values [dict get $row $figure]
+            }
+            lassign $values before after
+            if {$before == 0} {
+                error "bench: $figure at $corner is zero on the schematic, so its change has no percentage"
+            }
+            lappend rows [dict create corner $corner figure $figure schematic $before extracted $after \
+                change [expr {100.0 * ($after - $before) / abs($before)}]]
+        }
+    }
+    return $rows
+}
+
+# Rows of a comparison whose change lies past a bound in percent, either way.
+proc bench::moved {rows bound} {
+    if {![string is double -strict $bound] || $bound < 0} {
+        error "bench: the bound of a change must be a number of percent, not '$bound'"
+    }
+    return [lmap row $rows {
+        if {abs([dict get $row change]) <= $bound} continue
+        set row
+    }]
+}
+
+proc bench::compare_report {amp bias bound command commit} {
+    set lines [list \
+        ".. [string repeat - 74]" \
+        ".. amp_bias_extracted.rst   amplifier and bias after extraction" \
+        ".. [string repeat - 74]" \
+        ".. Generated by alosize extracted; do not edit." \
+        "" \
+        "Amplifier and bias after extraction" \
+        "===================================" \
+        "" \
+        "The amp and bias benches below ran at the six corners of the specification on the" \
+        "netlists that signoff extracts from the layouts of wien_ref, wien_bias and wien_amp," \
+        "and on the schematic netlists, by \`\`$command\`\` at commit $commit. The change is" \
+        "the extracted value less the schematic one, in percent of the schematic one." \
+        ""]
+    set section 0
+    foreach {title rows} [list Amplifier $amp Bias $bias] {
+        incr section
+        set heading "$section $title"
+        lappend lines $heading [string repeat - [string length $heading]] ""
+        lappend lines "The figures of the [string tolower $title] bench are listed below." ""
+        set table {}
+        foreach row $rows {
+            lappend table [list [dict get $row corner] [dict get $row figure] \
+                [format %.4g [dict get $row schematic]] [format %.4g [dict get $row extracted]] \
+                [format %+.1f [dict get $row change]]]
+        }
+        lappend lines {*}[table {corner figure schematic extracted {change (%)}} $table]
+    }
+    set picked [lmap row $amp {
+        if {[dict get $row figure] ni {gbw_khz pm_deg}} continue
+        set row
+    }]
+    set moved [moved $picked $bound]
+    incr section
+    set heading "$section Changes past $bound%"
+    lappend lines $heading [string repeat - [string length $heading]] ""
+    if {[llength $moved] == 0} {
+        lappend lines "No GBW or phase margin moved by more than $bound% at any corner." ""
+    } else {
+        lappend lines "The GBW and phase-margin figures that moved by more than $bound% are listed below." ""
+        lappend lines {*}[table {corner figure {change (%)}} [lmap row $moved {
+            list [dict get $row corner] [dict get $row figure] [format %+.1f [dict get $row change]]
+        }]]
+    }
     return [join $lines "\n"]
 }

@@ -446,13 +446,13 @@ proc gmid::peak {table l} {
 }
 
 # Width for a drain current at a gm/ID target, at least the kit's least
-# width and on the 5 nm grid.
+# width and on the 10 nm grid that the layout generators draw exactly.
 proc gmid::device_width {table l gm_id current} {
     if {![string is double -strict $current] || $current <= 0} {
         error "gmid: drain current '$current' is not a positive number"
     }
     set id_w [dict get [for_gm_id $table $l $gm_id] id_w]
-    set w [expr {max(0.15, round($current / $id_w / 0.005) * 0.005)}]
+    set w [expr {max(0.15, round($current / $id_w / 0.01) * 0.01)}]
     return [format %.3f $w]
 }
 

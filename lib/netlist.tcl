@@ -228,6 +228,24 @@ proc netlist::wien_net {size source} {
     return [join $lines "\n"]
 }
 
+# Trim switch leaf at the least Wien bit's width: a transmission gate from A
+# to B and the inverter of its PMOS gate.
+proc netlist::wien_switch {size source} {
+    set l      [dict get $size wien.switch_l]
+    set switch "w=[lindex [dict get $size wien.switch_w] 0]u l=${l}u ng=1"
+    set inv    "w=[dict get $size bias.su_inv_w]u l=${l}u ng=1"
+
+    set lines [banner wien_switch "trim switch leaf with its gate inverter" $source]
+    lappend lines ".subckt wien_switch VDD VSS A B EN ENB" "" "* transmission gate"
+    lappend lines "XSN B   EN  A   VSS sg13_lv_nmos $switch"
+    lappend lines "XSP B   ENB A   VDD sg13_lv_pmos $switch"
+    lappend lines "" "* gate inverter"
+    lappend lines "XIP ENB EN  VDD VDD sg13_lv_pmos $inv"
+    lappend lines "XIN ENB EN  VSS VSS sg13_lv_nmos $inv"
+    lappend lines "" ".ends wien_switch" ""
+    return [join $lines "\n"]
+}
+
 # The top level, with the cells it instantiates, so that the file stands
 # alone as the schematic of the block.
 proc netlist::wien_osc {size source} {

@@ -7,6 +7,7 @@ package require alosize::ngspice
 
 namespace eval passive {
     variable grid   0.005
+    variable even   0.01
     variable probe  {100 1000}
     variable sides  {10 40}
     variable freq   25e3
@@ -64,6 +65,14 @@ proc passive::snap {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# The kit's Magic generators centre a device on the 5 nm grid, so a MOS
+# width or a cap_cmim side must be an even count of grid steps, or it is
+# drawn one step larger.
+proc passive::snap_even {value} {
+    variable even
+    return [format %.3f [expr {round($value / $even) * $even}]]
+}
+
 proc passive::check_positive {what value} {
     if {![string is double -strict $value] || $value <= 0} {
         error "passive: $what '$value' is not a positive number"
@@ -115,5 +124,5 @@ proc passive::square_side {target s1 s2 c1 c2} {
     check_positive "capacitance per um2" $area
     set b [expr {4 * $perim}]
     set side [expr {(-$b + sqrt($b * $b + 4 * $area * $target)) / (2 * $area)}]
-    return [snap $side]
+    return [snap_even $side]
 }

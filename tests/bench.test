@@ -102,9 +102,9 @@ test bench-15 {the committed amp bench follows the size file} -body {
 } -result {}
 
 test bench-16 {a changed load parameter is reported} -body {
-    set text [string map {c_side=46.015 c_side=46.5} [bench_text bench/ac_amp.sp]]
+    set text [string map {c_side=46.010 c_side=46.5} [bench_text bench/ac_amp.sp]]
     bench::check_loads [bench_copy bench_loads_changed ac_amp.sp $text] $bench_size
-} -result {{c_side = 46.5 in build/test_runs/bench_loads_changed/ac_amp.sp, wien.c_side = 46.015 in the size file}}
+} -result {{c_side = 46.5 in build/test_runs/bench_loads_changed/ac_amp.sp, wien.c_side = 46.010 in the size file}}
 
 test bench-17 {a bench without its .param line fails} -body {
     set text [regsub -line {^\.param\s.*$} [bench_text bench/ac_amp.sp] ""]
