@@ -548,3 +548,51 @@ that made it.
        and recovers to 0.75 of it (case S2). With the fault the supply
        current at ff_hot is 1.606 uA, so supply_current catches it on the
        schematic.
+
+8 Layout of the bias and amplifier
+----------------------------------
+
+Drawing wien_amp and wien_bias turned up the three cases below. Each was
+found in a run of the flow, and the fix of each is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R21
+     - With every device longer than 100 um split into series segments of
+       at most 100 um, ``make size`` failed. At ss_cold_fast_rc the
+       operating point of the gain study found a state with the core off
+       (VBN at 65 mV, SU high) and ngspice reported that source stepping
+       failed. With either Rb or the start-up hold MSL left in one piece,
+       the same deck found the running core (VBN at 301 mV). The bias
+       bench's ramps start the cell at every corner, so the state is one
+       that the solver finds, not one that the circuit keeps.
+     - medium
+     - The segment of the specification is 200 um. Rb is three segments,
+       each sink four, and MSL and the zero resistor stay in one piece.
+     - ``make size`` and ``make characterise`` at commit a36af91.
+   * - R22
+     - Magic's generators centre a device on the 5 nm grid, so a sized
+       width of an odd count of grid steps is drawn one step wider. The
+       core NMOS of 0.435 um came out at 0.44 um, 1.15% off, past the 1%
+       of LVS, and the PMOS units of 0.785 um at 0.79 um.
+     - medium
+     - The sizing rounds every MOS width and cap_cmim side to 10 nm, and
+       the bias layout refuses a width of an odd count of steps.
+     - lvs of wien_amp and wien_bias in ``signoff run``, whose extracted
+       sizes equal the schematic's.
+   * - R23
+     - After R22 the bias bench at tt stopped at 13 us with a time step too
+       small at the source of the wide core device of the copy on the
+       1 us ramp.
+     - low
+     - The bias bench sets gmin to 1e-15 S like the loop and gain benches,
+       which also removes about 1 pA of leakage from each node, a fair part
+       of the pseudo-resistor currents.
+     - ``make characterise`` and ``make extracted`` at commit a36af91.

@@ -93,7 +93,134 @@ from the zero-current state at every corner. The static total at ff_hot stays wi
 limit, and the same total with the tail mirror ratio doubled passes it, so
 tail_mirror_doubled can be caught once the osc bench exists.
 
-4 Known limits
+4 Layout
+--------
+
+4.1 Leaf cells
+~~~~~~~~~~~~~~
+
+Each leaf cell is a Magic Tcl script in layout/ that places the kit's
+devices through Magic's device generators and draws its own wiring. The
+generators centre a device on the 5 nm grid, so the sizing rounds every MOS
+width and cap_cmim side to 10 nm, and the layout draws exactly the sized
+value. The leaf cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - script
+     - contents
+   * - wien_amp_pair
+     - amp_pair.tcl
+     - input pair as the row dummy, A, B, B, A, dummy (A fingers of XM1 on INN, B of XM2 on INP, 0.86/1 um each), in its own n-well on TAIL; the dummies have drain, gate and source on TAIL
+   * - wien_amp_mirror
+     - amp_mirror.tcl
+     - load as the row dummy, A, B, B, A, dummy (XM3 and XM4, fingers of 0.25/4 um), dummies on VSS, and the six XM6 fingers of the same unit
+   * - wien_amp_source
+     - amp_source.tcl
+     - six XMT and nine XM7 units of 0.79/4 um in an n-well on VDD
+   * - wien_bias_core
+     - bias_core.tcl
+     - XMP1, XMP2, XMSP and XMIP in an n-well on VDD, XMIN, XMNK, and the core row dummy, MN2, MN2, MN1, MN2, MN2, dummy
+   * - wien_bias_hold
+     - bias_core.tcl
+     - the start-up hold XMSL1, 0.15/180 um, drawn straight
+   * - wien_bias_pseudo
+     - bias_pseudo.tcl
+     - one pseudo-resistor sink, four segments of 0.15/200 um in series, folded into rows, gates on VBN
+   * - wien_switch
+     - switch.tcl
+     - trim switch (transmission gate from A to B and the inverter of its PMOS gate), drawn at any bank width
+
+No device is longer than the 200 um segment of the specification. The sinks,
+Rb and the zero resistor are drawn as series segments, and the netlist
+writes the same segments, so that the schematic and the layout agree device
+for device. The sinks in four segments carry about 22% less than one
+0.15/800 um device (270 pA against 344 pA at tt, run: ``make size``).
+The upper segments sit above VSS with their bodies on VSS, but the share of
+that body effect in the difference was not measured. The sizing of the gain network shortened its pseudo-resistors from 30 and 50 um
+to 20 and 40 um for it (design note of wien_gain, section 1).
+
+4.2 Floorplans
+~~~~~~~~~~~~~~
+
+In wien_amp the zero resistor runs along the bottom edge in one 114 um
+segment and sets the cell's width. The Miller capacitor sits over its NZ
+end, and the rows of the pair, of the mirror with the second stage, and of
+the PMOS sources are stacked to its right. Each drain and source net has a
+Metal3 track that covers only its own fingers, which keeps the coupling
+from D1 to D2 at 5.6 fF.
+
+In wien_bias the three sinks lie at the bottom, with the three Rb segments,
+the hold device and the core row above them. The core sits at the right end,
+where VBN rises to the sinks' gates on one Metal2 spine.
+
+Each cell lies inside one closed p+ substrate guard ring on VSS (Activ with
+pSD, contacts and Metal1 all round), and every port is labelled on metal in
+the top cell.
+
+4.3 Guard-ring check
+~~~~~~~~~~~~~~~~~~~~
+
+``./alosize ring`` runs a KLayout Python check on the GDS of wien_amp. It
+passes only when one closed ring of Activ with pSD and Metal1 (outside any
+n-well) holds every MOS gate, MIM, resistor body and n-well of the cell in
+its hole, carries contacts with no stretch longer than 2 um without one, and
+lies on the net labelled VSS and no other. A missing, open or uncontacted
+ring, a ring on another net, a device outside the ring, a missing cell and
+an unreadable GDS fail. The fault guard_ring_deleted removes the ring from
+the layout script, and the check must fail on the rebuilt GDS.
+
+4.4 Area
+~~~~~~~~
+
+The areas below are signoff's figures of the drawn cells, ring included
+(run: ``signoff run signoff/wien_osc.toml`` in CI at commit a36af91).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - budget (um2)
+     - drawn (um2)
+     - size (um)
+   * - wien_amp
+     - 2,500
+     - 2,261
+     - 117.4 x 19.3
+   * - wien_bias
+     - 2,500
+     - 4,284
+     - 202.9 x 21.1
+   * - wien_switch (least Wien bit)
+     - part of wien_net
+     - 8.6
+     - 2.6 x 3.3
+
+wien_bias is 1,784 um2 over its budget. The three sinks and Rb take 2,400
+um of channel and resistor at a pitch of about 0.9 um, which the budget's
+estimate did not count. Shorter segments would not change that area.
+
+4.5 After extraction
+~~~~~~~~~~~~~~~~~~~~
+
+The amp and bias benches ran at the six corners on the netlists that signoff
+extracts from the layouts (report Amplifier and bias after extraction, run:
+``make extracted`` at commit a36af91). GBW moves by 0.7% or less. The bias
+currents and VBP move by 0.2% or less.
+
+The phase margin falls by 5.8% to 8.1%, to between 70.2 degrees (ff_hot_low)
+and 80.7 degrees (ff_hot_slow_rc), still well above the 45 degrees of the
+design. The extraction adds 27.5 fF of wiring on D2, the input of the second
+stage, 19.0 fF on OUT and 12.6 fF on D1, the mirror's gate. The first lowers
+the second pole and the last the mirror's pole. The same three capacitors
+added to VSS on the schematic (23, 20 and 11 fF) lower the margin at tt from
+80.1 to 75.9 degrees, against 74.8 degrees extracted, so 1.1 degrees are not
+accounted for by them (run: the amp bench at tt on the schematic with the
+three capacitors added, at commit a36af91, outside the flow).
+
+5 Known limits
 --------------
 
 The narrow, long sinks do not follow the core current. Their current moves

@@ -36,8 +36,9 @@ replica is sunk by an NMOS output of the bias cell, so the resistance near
 zero voltage is about 2 Ut over a fixed fraction of the bias current, and
 the current saturates at the same value in both directions, so the swing is
 not rectified. The sinks are 0.15 x 800 um, a length
-chosen by trial sizings (section 4). The resistance of the INN to VCM device
-then ranges from 344 to 568 MOhm over the six corners (run: ``make size``).
+chosen by trial sizings (section 4), drawn as four segments of 200 um in
+series. The resistance of the INN to VCM device then ranges from 315 to
+432 MOhm over the six corners (run: ``make size`` at commit a36af91).
 
 VX takes its DC level from VCTRL through an rhigh resistor of 24.8 MOhm at
 tt. A complementary pseudo-resistor was tried there first. Its resistance

@@ -16,6 +16,8 @@ namespace eval draw {
         M1.c1   0.05 \
         Mn.b    0.21 \
         Mn.c1   0.05 \
+        Mn.e    0.24 \
+        Mn.f    0.60 \
         NW.b1   1.80 \
         NW.c    0.31 \
         NW.d    0.31 \
@@ -24,6 +26,8 @@ namespace eval draw {
         NW.f    0.24 \
         pSD.c1  0.03 \
         pSD.d   0.18 \
+        pSD.i1  0.40 \
+        pSD.j   0.30 \
         MIM.b   0.60 \
         MIM.c   0.60 \
         TV1.a   0.42 \
@@ -46,6 +50,14 @@ namespace eval draw {
 proc draw::snap {value} {
     variable grid
     return [expr {round($value / $grid) * $grid}]
+}
+
+# ----------------------------------------------------------------
+# Round up to a step
+# ----------------------------------------------------------------
+
+proc draw::ceil_to {value step} {
+    return [expr {ceil($value / $step - 1e-9) * $step}]
 }
 
 # ----------------------------------------------------------------

@@ -24,14 +24,6 @@ namespace eval wien_amp {
 }
 
 # ----------------------------------------------------------------
-# Round up to a step
-# ----------------------------------------------------------------
-
-proc wien_amp::ceil_to {value step} {
-    return [expr {ceil($value / $step - 1e-9) * $step}]
-}
-
-# ----------------------------------------------------------------
 # Bounding box of one layer inside a window
 # ----------------------------------------------------------------
 
@@ -88,7 +80,7 @@ proc wien_amp::row {unit fingers below above tap} {
 
     # finger pitch
     set step [max [+ [- $diff_x1 $diff_x0] [draw::rule Act.b]] [+ [* 2 $sd_x] $strap [draw::rule Mn.b]]]
-    set step [ceil_to $step 0.01]
+    set step [draw::ceil_to $step 0.01]
     set count [llength $fingers]
     set centres {}
     for {set i 0} {$i < $count} {incr i} {

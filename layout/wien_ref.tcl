@@ -3,31 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval wien_ref {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
-
-    # design rules by kit name
-    variable rule [dict create \
-        Act.b   0.21 \
-        Cnt.a   0.16 \
-        Cnt.c   0.07 \
-        M1.c1   0.05 \
-        Mn.b    0.21 \
-        Mn.c1   0.05 \
-        Mn.e    0.24 \
-        Mn.f    0.60 \
-        NW.b1   1.80 \
-        NW.e1   0.62 \
-        NW.f    0.24 \
-        pSD.c1  0.03 \
-        pSD.i1  0.40 \
-        pSD.j   0.30 \
-        MIM.b   0.60 \
-        MIM.c   0.60 \
-        TV1.a   0.42 \
-        TV1.c   0.10 \
-        TV1.d   0.42 \
-        TM1.a   1.64 \
-    ]
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
 
     # drawn sizes
     variable via      0.20
@@ -35,79 +11,7 @@ namespace eval wien_ref {
     variable line     0.30
     variable strip    0.29
     variable inset    0.20
-    variable grid     0.005
     variable pitch    0.02
-}
-
-# ----------------------------------------------------------------
-# Grid snap
-# ----------------------------------------------------------------
-
-proc wien_ref::snap {value} {
-    variable grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-# ----------------------------------------------------------------
-# Round up to a pitch
-# ----------------------------------------------------------------
-
-proc wien_ref::ceil_to {value step} {
-    return [expr {ceil($value / $step - 1e-9) * $step}]
-}
-
-# ----------------------------------------------------------------
-# Paint a rectangle (microns)
-# ----------------------------------------------------------------
-
-proc wien_ref::rect {layer x0 y0 x1 y1} {
-    box values [snap [min $x0 $x1]]um [snap [min $y0 $y1]]um [snap [max $x0 $x1]]um [snap [max $y0 $y1]]um
-    paint $layer
-}
-
-# ----------------------------------------------------------------
-# Paint a straight wire
-# ----------------------------------------------------------------
-
-proc wien_ref::wire {layer x0 y0 x1 y1 width} {
-    set h [/ $width 2.0]
-    rect $layer [- [min $x0 $x1] $h] [- [min $y0 $y1] $h] [+ [max $x0 $x1] $h] [+ [max $y0 $y1] $h]
-}
-
-# ----------------------------------------------------------------
-# Paint a square
-# ----------------------------------------------------------------
-
-proc wien_ref::square {layer x y size} {
-    set h [/ $size 2.0]
-    rect $layer [- $x $h] [- $y $h] [+ $x $h] [+ $y $h]
-}
-
-# ----------------------------------------------------------------
-# Device cell from the kit's generator
-# ----------------------------------------------------------------
-
-proc wien_ref::device {name generator parameters} {
-    load $name -silent
-    box values 0 0 0 0
-    set parameters [dict merge [sg13g2::${generator}_defaults] $parameters {doports 0}]
-    sg13g2::${generator}_draw $parameters
-    property library sg13g2
-    property gencell $generator
-    property parameters $parameters
-    select top cell
-    set bbox [box values]
-    select clear
-    return $bbox
-}
-
-# ----------------------------------------------------------------
-# Place a cell by its origin
-# ----------------------------------------------------------------
-
-proc wien_ref::place {cell x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
 }
 
 # ----------------------------------------------------------------
@@ -115,8 +19,7 @@ proc wien_ref::place {cell x y} {
 # ----------------------------------------------------------------
 
 proc wien_ref::tv1_size {} {
-    variable rule
-    return [expr {[dict get $rule TV1.a] + 2 * [dict get $rule TV1.c]}]
+    return [expr {[rule TV1.a] + 2 * [rule TV1.c]}]
 }
 
 # ----------------------------------------------------------------
@@ -141,36 +44,10 @@ proc wien_ref::stack {x y bottom top} {
 }
 
 # ----------------------------------------------------------------
-# Contacted tap strip
-# ----------------------------------------------------------------
-
-proc wien_ref::tap {diffusion contact x0 y0 x1 y1} {
-    variable rule
-    set in   [dict get $rule Cnt.c]
-    set over [- $in [dict get $rule M1.c1]]
-    rect $diffusion $x0 $y0 $x1 $y1
-    rect $contact [+ $x0 $in] [+ $y0 $in] [- $x1 $in] [- $y1 $in]
-    rect m1 [+ $x0 $over] [+ $y0 $over] [- $x1 $over] [- $y1 $over]
-}
-
-# ----------------------------------------------------------------
-# Port label
-# ----------------------------------------------------------------
-
-proc wien_ref::pin {name layer x y index} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# ----------------------------------------------------------------
 # Floor plan of the bypass tiles
 # ----------------------------------------------------------------
 
 proc wien_ref::plan {sizes} {
-    variable rule
     variable pitch
     variable strip
     set mos_w [dict get $sizes ref.bypass.mos_w]
@@ -187,22 +64,22 @@ proc wien_ref::plan {sizes} {
     set gate_y   [+ [/ $mos_w 2.0] [dict get $kit gate_to_polycont]]
     set poly_y   [+ $gate_y [/ $contact 2.0] [dict get $kit poly_surround]]
     set strip_y  [+ $gate_y [/ $strip 2.0]]
-    set tap_w    [+ [dict get $rule Cnt.a] [* 2 [dict get $rule Cnt.c]]]
+    set tap_w    [+ [rule Cnt.a] [* 2 [rule Cnt.c]]]
 
     # Run the ties 50 nm past the gate implant, or pSD leaves a sliver at their ends.
-    set tap_y    [+ [/ $mos_w 2.0] [dict get $rule pSD.i1] 0.05]
+    set tap_y    [+ [/ $mos_w 2.0] [rule pSD.i1] 0.05]
 
     # tile pitch
-    set px [max [+ [* 2 [+ $diff_x [dict get $rule Act.b]]] $tap_w] [+ $cap_w [dict get $rule MIM.b]]]
-    set py [max [+ [* 2 $poly_y] [dict get $rule Mn.b]] [+ $cap_l [dict get $rule MIM.b]]]
+    set px [max [+ [* 2 [+ $diff_x [rule Act.b]]] $tap_w] [+ $cap_w [rule MIM.b]]]
+    set py [max [+ [* 2 $poly_y] [rule Mn.b]] [+ $cap_l [rule MIM.b]]]
 
     # group columns and rows
     set columns [max 1 [expr {int(round(sqrt($tiles / 2.0)))}]]
     set rows    [expr {int(ceil(double($tiles) / $columns))}]
 
     # the two wells
-    set ring [+ [/ $tap_w 2.0] [dict get $rule NW.e1]]
-    set gap  [+ [* 2 $ring] [dict get $rule NW.b1]]
+    set ring [+ [/ $tap_w 2.0] [rule NW.e1]]
+    set gap  [+ [* 2 $ring] [rule NW.b1]]
 
     return [dict create \
         mos_w $mos_w mos_l $mos_l cap_w $cap_w cap_l $cap_l tiles $tiles \
@@ -237,7 +114,6 @@ proc wien_ref::has_tile {plan column row} {
 # ----------------------------------------------------------------
 
 proc wien_ref::group {plan x0 role} {
-    variable rule
     variable line
     variable via
     variable inset
@@ -255,15 +131,15 @@ proc wien_ref::group {plan x0 role} {
 
     # n-well and its ties
     set well_x1 [+ $x0 [* $columns $px]]
-    rect nwell [- $x0 $ring] [- 0 $tap_y [dict get $rule NW.e1]] \
-               [+ $well_x1 $ring] [+ $top_y $tap_y [dict get $rule NW.e1]]
+    rect nwell [- $x0 $ring] [- 0 $tap_y [rule NW.e1]] \
+               [+ $well_x1 $ring] [+ $top_y $tap_y [rule NW.e1]]
     for {set column 0} {$column <= $columns} {incr column} {
         set x [+ $x0 [* $column $px]]
         tap hvnsd hvnsc [- $x [/ $tap_w 2.0]] [- $tap_y] [+ $x [/ $tap_w 2.0]] [+ $top_y $tap_y]
     }
 
     # sources and drains to ties
-    set reach [- [/ $mos_w 2.0] [dict get $rule Cnt.c]]
+    set reach [- [/ $mos_w 2.0] [rule Cnt.c]]
     for {set index 0} {$index < $tiles} {incr index} {
         lassign [tile_at $plan $index] column row
         set x [+ $x0 [* [+ $column 0.5] $px]]
@@ -274,7 +150,7 @@ proc wien_ref::group {plan x0 role} {
 
     # bottom plates and top plates
     set m5_edge_x [+ [/ $px 2.0] [/ $tap_w 2.0] $via]
-    set m5_edge_y [+ [/ $cap_l 2.0] [dict get $rule MIM.c]]
+    set m5_edge_y [+ [/ $cap_l 2.0] [rule MIM.c]]
     set tm_edge_x [- [/ $cap_w 2.0] $inset]
     set tm_edge_y [- [/ $cap_l 2.0] $inset]
     for {set index 0} {$index < $tiles} {incr index} {
@@ -292,7 +168,7 @@ proc wien_ref::group {plan x0 role} {
         if {[has_tile $plan $column [+ $row 1]]} {
             set above [- $py $tm_edge_y]
         } elseif {$row == $rows - 1} {
-            set above [+ [/ $cap_l 2.0] [dict get $rule MIM.c]]
+            set above [+ [/ $cap_l 2.0] [rule MIM.c]]
         } else {
             set above $tm_edge_y
         }
@@ -305,7 +181,7 @@ proc wien_ref::group {plan x0 role} {
     }
 
     # gate columns
-    set end [+ [/ $via 2.0] [dict get $rule Mn.c1]]
+    set end [+ [/ $via 2.0] [rule Mn.c1]]
     for {set column 0} {$column < [min $columns $tiles]} {incr column} {
         set x [+ $x0 [* [+ $column 0.5] $px]]
         set last [expr {($tiles - 1 - $column) / $columns}]
@@ -339,7 +215,7 @@ proc wien_ref::group {plan x0 role} {
             if {$row > 0} {
                 stack $x [- [* $row $py] [/ $py 2.0]] 3 5
             } else {
-                stack $x [- [/ $cap_l -2.0] [/ [dict get $rule MIM.c] 2.0]] 3 5
+                stack $x [- [/ $cap_l -2.0] [/ [rule MIM.c] 2.0]] 3 5
             }
         }
     }
@@ -363,8 +239,7 @@ proc wien_ref::tie_stack {x y} {
 # ----------------------------------------------------------------
 
 proc wien_ref::bus_via_y {plan} {
-    variable rule
-    set island [+ [/ [dict get $plan cap_l] 2.0] [dict get $rule MIM.c] [dict get $rule Mn.f]]
+    set island [+ [/ [dict get $plan cap_l] 2.0] [rule MIM.c] [rule Mn.f]]
     return [+ $island [/ [tv1_size] 2.0]]
 }
 
@@ -373,7 +248,6 @@ proc wien_ref::bus_via_y {plan} {
 # ----------------------------------------------------------------
 
 proc wien_ref::top_bus {plan x_high x_low} {
-    variable rule
     variable via
     variable pad
     dict with plan {}
@@ -391,20 +265,20 @@ proc wien_ref::top_bus {plan x_high x_low} {
     }
     set first [lindex $points 0]
     set last  [lindex $points end]
-    set wide  [+ [/ [dict get $rule TV1.a] 2.0] [dict get $rule TV1.d]]
+    set wide  [+ [/ [rule TV1.a] 2.0] [rule TV1.d]]
 
     # bus strips
-    set m2_low [+ $top_y $strip_y [dict get $rule Mn.e] 0.01]
+    set m2_low [+ $top_y $strip_y [rule Mn.e] 0.01]
     rect m2 [- $first $half] $m2_low [+ $last $half] [+ $via_y $half]
     rect m5 [- $first $half] [- $via_y $half] [+ $last $half] [+ $via_y $half]
-    set tm_low [+ $top_y [/ $cap_l 2.0] [dict get $rule MIM.c]]
-    set tm_high [+ $via_y $half [- [dict get $rule TV1.d] [dict get $rule TV1.c]]]
-    set tm_high [max $tm_high [+ $tm_low [dict get $rule TM1.a]]]
+    set tm_low [+ $top_y [/ $cap_l 2.0] [rule MIM.c]]
+    set tm_high [+ $via_y $half [- [rule TV1.d] [rule TV1.c]]]
+    set tm_high [max $tm_high [+ $tm_low [rule TM1.a]]]
     rect m6 [- $first $wide] $tm_low [+ $last $wide] $tm_high
 
     # TAP2 ties up to the bus
     set tie_y [+ $m2_low [/ $pad 2.0]]
-    set half_m1 [+ [/ [dict get $rule Cnt.a] 2.0] [dict get $rule M1.c1]]
+    set half_m1 [+ [/ [rule Cnt.a] 2.0] [rule M1.c1]]
     for {set column 0} {$column <= $columns} {incr column} {
         set x [+ $x_high [* $column $px]]
         rect m1 [- $x $half_m1] [- [+ $top_y $tap_y] $pad] [+ $x $half_m1] [+ $tie_y [/ $pad 2.0]]
@@ -445,7 +319,6 @@ proc wien_ref::divider_cells {sizes} {
 # ----------------------------------------------------------------
 
 proc wien_ref::divider {cells x_left top_y} {
-    variable rule
     variable via
     variable pad
     variable line
@@ -459,7 +332,7 @@ proc wien_ref::divider {cells x_left top_y} {
     set y [- $top_y $high]
 
     # devices from VDD to VSS
-    set end_in [+ [/ [dict get $rule Cnt.a] 2.0] [dict get $rule Cnt.c]]
+    set end_in [+ [/ [rule Cnt.a] 2.0] [rule Cnt.c]]
     set x $x_left
     set ends {}
     foreach cell [lreverse $cells] {
@@ -480,7 +353,7 @@ proc wien_ref::divider {cells x_left top_y} {
             rect m2 [- $end [/ $via 2.0]] [- $y [/ $via 2.0]] [+ $end [/ $via 2.0]] [+ $y $pad $line]
         }
         lappend ends [list $drain $source]
-        set x [+ $cx $bx1 [dict get $rule Act.b]]
+        set x [+ $cx $bx1 [rule Act.b]]
     }
 
     # junctions between neighbours
@@ -491,7 +364,7 @@ proc wien_ref::divider {cells x_left top_y} {
         rect m2 [- $a [/ $via 2.0]] [- $y [/ $via 2.0]] [+ $b [/ $via 2.0]] [+ $y [/ $via 2.0]]
         lappend joints [/ [+ $a $b] 2.0]
     }
-    return [dict create y $y right [- $x [dict get $rule Act.b]] \
+    return [dict create y $y right [- $x [rule Act.b]] \
         vdd [lindex $ends 0 0] vss [lindex $ends end 1] joints $joints]
 }
 
@@ -500,7 +373,6 @@ proc wien_ref::divider {cells x_left top_y} {
 # ----------------------------------------------------------------
 
 proc wien_ref::build {sizes} {
-    variable rule
     variable line
     variable via
     variable pad
@@ -524,24 +396,24 @@ proc wien_ref::build {sizes} {
     set cell_right [+ $x_low [* $columns $px] $ring]
 
     # divider row
-    set tie_high [- 0 $tap_y [dict get $rule NW.e1] [dict get $rule NW.f]]
+    set tie_high [- 0 $tap_y [rule NW.e1] [rule NW.f]]
     set tie_low  [- $tie_high $tap_w]
-    set row [divider $cells 0 [- $tie_low [dict get $rule pSD.j] 0.2]]
+    set row [divider $cells 0 [- $tie_low [rule pSD.j] 0.2]]
     set y_n [dict get $row y]
     lassign [dict get $row joints] tap3 tap2 tap1
 
     # substrate tie between the wells and the row
-    set edge [dict get $rule pSD.c1]
+    set edge [rule pSD.c1]
     tap psd psc $edge $tie_low [- [max $cell_right [dict get $row right]] $edge] $tie_high
-    set half_m1 [+ [/ [dict get $rule Cnt.a] 2.0] [dict get $rule M1.c1]]
+    set half_m1 [+ [/ [rule Cnt.a] 2.0] [rule M1.c1]]
     for {set column 0} {$column <= $columns} {incr column} {
         set x [+ $x_low [* $column $px]]
-        rect m1 [- $x $half_m1] [+ $tie_low [dict get $rule Cnt.c]] [+ $x $half_m1] [- $pad $tap_y]
+        rect m1 [- $x $half_m1] [+ $tie_low [rule Cnt.c]] [+ $x $half_m1] [- $pad $tap_y]
     }
 
     # VSS of the lowest device
     set vss [dict get $row vss]
-    rect m1 [- $vss [/ $line 2.0]] $y_n [+ $vss [/ $line 2.0]] [+ $tie_low [dict get $rule Cnt.c]]
+    rect m1 [- $vss [/ $line 2.0]] $y_n [+ $vss [/ $line 2.0]] [+ $tie_low [rule Cnt.c]]
 
     # VDD from a gate column
     set x_vdd [+ $x_high [/ $px 2.0]]
@@ -564,23 +436,6 @@ proc wien_ref::build {sizes} {
     pin TAP3 m2 $tap3 $y_n 5
 }
 
-# ----------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------
-
-proc wien_ref::write {} {
-    file mkdir build/mag build/gds
-    set cells [lsearch -all -inline [cellname list allcells] wien_ref*]
-    foreach cell $cells {
-        cellname filepath $cell build/mag
-    }
-    load wien_ref
-    select top cell
-    puts "wien_ref: bounding box [box values] um"
-    writeall force {*}$cells
-    gds write build/gds/wien_ref.raw.gds
-}
-
 # ============================================================================
 # Main
 # ============================================================================
@@ -588,8 +443,9 @@ proc wien_ref::write {} {
 drc off
 if {[catch {
     source lib/size.tcl
+    source layout/draw.tcl
     wien_ref::build [size::read build/size/wien_osc.tcl]
-    wien_ref::write
+    draw::write wien_ref
 } message]} {
     puts stderr $message
     exit 1

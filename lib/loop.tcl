@@ -573,7 +573,11 @@ proc loop::hand_body {setup wien gain vctrl inp_dc} {
     }
     variable band
     lassign $band low high per_decade
-    lappend lines ".option gmin=1e-15" \
+
+    # The inner nodes of the series sinks float while the core is off, and
+    # without a shunt of 10 TOhm on every node the operating point of this
+    # deck settles in that state; the shunt leaks about 50 fA.
+    lappend lines ".option gmin=1e-15 rshunt=1e13" \
         [format ".nodeset v(vbp_p)=%.3f v(inn_p)=%.3f v(out)=%.3f v(inp_net)=%.3f" \
             [expr {$vdd - 0.35}] {*}[lrepeat 3 [expr {$vdd / 2}]]] \
         ".control" "ac dec $per_decade $low $high" \

@@ -11,7 +11,8 @@ set sample {
     bias.pr_w 0.15 bias.pr_l 800 bias.su_w 0.15 bias.su_l 2 bias.su_leak_l 180
     bias.su_inv_w 0.15 bias.su_inv_l 1
     amp.tail_m 6 amp.source_m 9 amp.second_m 3 amp.in_w 1.7 amp.in_l 1 amp.load_w 0.5
-    amp.load_l 4 amp.cc_side 16 amp.rz_w 0.5 amp.rz_l 114
+    amp.load_l 4 amp.cc_side 16 amp.rz_w 0.5 amp.rz_l 114 amp.in_finger_w 0.85 amp.load_finger_w 0.25
+    layout.segment_l 200
     gain.varactor hvp gain.var_units 2 gain.var_w 10 gain.var_l 10 gain.var_nx 10
     gain.c2_side 20 gain.bit_sides {3.5 4.9 6.9 9.8 13.9} gain.tt_code 12 gain.switch_w 0.3
     gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 10 gain.pr_c2_l 15
@@ -117,3 +118,45 @@ test size-14 {the top level instantiates the five cells once each, with TRIM_GAI
         [regexp -line {^XGAIN VDD VSS OUT INN INP VCM VCTRL TRIM_GAIN\[0\] .* PR_INP wien_gain$} $text] \
         [regexp -line {^XAMP  VDD VSS INP INN OUT VBP wien_amp$} $text]
 } -result {6 1 1 1}
+
+# ============================================================================
+# Segments of long devices
+# ============================================================================
+
+test size-segments-1 {a length at the limit is one segment, just past it two} -body {
+    list [netlist::segments 200 200] [netlist::segments 200.005 200]
+} -result {{1 200.000} {2 100.005}}
+
+test size-segments-2 {equal segments land on the 5 nm grid} -body {
+    netlist::segments 549.475 200
+} -result {3 183.160}
+
+test size-segments-3 {a garbled length fails} -body {
+    netlist::segments 55x 200
+} -returnCodes error -result {netlist: a segmented length must be a positive number, not '55x'}
+
+test size-segments-4 {a zero limit fails} -body {
+    netlist::segments 100 0
+} -returnCodes error -result {netlist: a segment limit must be a positive number, not '0'}
+
+test size-segments-5 {a MOS chain runs from the first node to the last through named inner nodes} -body {
+    netlist::chain XMOI PR_INN VSS VBN VSS sg13_lv_nmos 0.15 800 200
+} -result {{XMOI1 PR_INN VBN  NMOI1  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI2 NMOI1  VBN  NMOI2  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI3 NMOI2  VBN  NMOI3  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI4 NMOI3  VBN  VSS    VSS sg13_lv_nmos w=0.15u l=200.000u ng=1}}
+
+test size-segments-6 {a resistor chain of one segment keeps its two nodes} -body {
+    netlist::chain XRZ NZ OUT "" VSS rhigh 0.5 114.28 200
+} -result {{XRZ1  NZ     OUT    VSS rhigh w=0.5u l=114.280u}}
+
+test size-segments-7 {the bias netlist holds the sinks and Rb in segments that add up to the sized lengths} -body {
+    set text [netlist::wien_bias [dict create {*}$sample] spec]
+    list [llength [regexp -all -inline -line {^XMOI\d .* l=200.000u} $text]] \
+         [llength [regexp -all -inline -line {^XRB\d .* l=183.335u$} $text]] \
+         [llength [regexp -all -inline -line {^XMSL1 SU .* l=180.000u ng=1$} $text]]
+} -result {4 3 1}
+
+test size-switch-1 {the trim switch leaf has its gate and inverter at the least Wien bit's width} -body {
+    set text [netlist::wien_switch [dict create {*}$sample] spec]
+    list [regexp -line {^\.subckt wien_switch VDD VSS A B EN ENB$} $text] \
+         [llength [regexp -all -inline -line {^XS[NP] B .* w=0.15u l=0.13u ng=1$} $text]] \
+         [llength [regexp -all -inline -line {^XI[NP] ENB EN .* w=0.15u l=0.13u ng=1$} $text]]
+} -result {1 2 2}

@@ -7,12 +7,13 @@ The first block is wien_osc, a 1.2 V, 25 kHz Wien-bridge oscillator for sub-micr
 ## 1 Status
 
 The divider cell wien_ref is sized, netlisted, laid out and characterised over the kit's sections.
-The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted and characterised on the schematic at the six corners, and are not laid out yet.
+The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted, laid out from leaf cells in their guard rings, clean in DRC and LVS, and characterised at the six corners on the schematic and on the extracted netlists.
+The trim switch of the Wien and C2 banks is drawn as a leaf cell and checked on its own.
 The gain network wien_gain (thick-oxide varactor, C2 with its TRIM_GAIN bank, pseudo-resistors) is sized from a C-V study and a loop study at the six corners, netlisted and studied on the schematic, and is not laid out yet.
 The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, and netlisted.
 The top level wien_osc is netlisted with its cells.
 The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
-No cell but wien_ref is laid out, and every row, cell, view and fault still open is listed in signoff/pending.
+wien_gain, wien_net and the top level are not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
 
@@ -48,12 +49,14 @@ The steps can also be run one at a time, as listed below.
 | target | command | output |
 |---|---|---|
 | size | `./alosize size` | build/size/wien_osc.tcl, every device value with its derivation, and the gm/ID tables in build/gmid/CORNER/ |
-| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice, wien_gain.spice, wien_net.spice and wien_osc.spice (the top level with its cells), equal to the committed ones in netlist/ |
-| layout | `./alosize layout` | build/mag/wien_ref.mag, drawn by Magic from layout/wien_ref.tcl |
-| gds | `./alosize gds` | build/gds/wien_ref.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
-| extract | `./alosize extract` | build/extracted/wien_ref.spice, by `signoff extract` |
+| netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice, wien_gain.spice, wien_net.spice, wien_switch.spice (the trim switch leaf) and wien_osc.spice (the top level with its cells), equal to the committed ones in netlist/ |
+| layout | `./alosize layout --cell NAME` | build/mag/NAME.mag and its leaf cells, drawn by Magic from layout/NAME.tcl, for wien_ref, wien_amp, wien_bias and wien_switch (`make layout` draws all four) |
+| gds | `./alosize gds --cell NAME` | build/gds/NAME.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
+| ring | `./alosize ring` | the guard-ring check of wien_amp on its GDS (layout/ring_check.py), which fails when the ring is missing, open, short of contacts, off VSS or leaves a device outside |
+| extract | `./alosize extract --cell NAME` | build/extracted/NAME.spice, by `signoff extract` (`make extract` extracts every drawn cell) |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | characterise | `./alosize characterise` | doc/reports/amp_bias.rst (with `make characterise`), the amp and bias benches and the current budget at the six corners |
+| extracted | `make extracted` | doc/reports/amp_bias_extracted.rst, the amp and bias benches at the six corners on the extracted wien_ref, wien_bias and wien_amp beside the schematic, which fails when a figure misses its design target after extraction |
 | gain | `./alosize gain` | doc/reports/wien_gain.rst (with `make gain`), the C-V study and the loop study of every TRIM_GAIN code at the six corners, the bank, the halved C2 and the DC errors |
 | calibrate | `make calibrate` | calib/wien_osc.csv, the calibrator under `signoff sim` at the six corners, 40 samples at tt and 8 each at ss_cold and ff_hot |
 | loop | `./alosize loop --corner NAME [--seed N]` | the loop bench's figures at the table row of one corner or mismatch sample |
@@ -70,6 +73,7 @@ The benches in bench/ are plain ngspice decks that instantiate the cell by name 
 `signoff run` runs the benches that a row of the specification names (ref) on the extracted netlist at every corner.
 The ramp bench characterises the divider, and `signoff sim signoff/wien_osc.toml ramp` runs it on the extracted netlist at every corner.
 The amp and bias benches run on the schematic netlists by `./alosize characterise`, which fails when a figure misses its design target in spec/wien_osc.tcl (amp.pm_min for the phase margin, bias.start_max_mv for the VBP error of every ramped bias copy).
+`./alosize extracted` runs them on the extracted netlists as well. Magic names the extracted devices X0, X1 and so on, so each device probe of a deck (the gm of XM2, the current of XMN1) becomes the sum over the extracted fingers that sit on the schematic device's nets with its model (lib/probe.tcl).
 
 | bench | deck | analysis | figures |
 |---|---|---|---|
@@ -147,12 +151,12 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, benches, loop and osc benches, frequency transients, waveform measurements, calibrator, Monte Carlo) |
+| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, device probes on extracted netlists, benches, loop and osc benches, frequency transients, waveform measurements, calibrator, Monte Carlo) |
 | spec/ | design targets; the limits live only in signoff/wien_osc.limits.toml |
 | netlist/ | generated subcircuits, committed with a header naming the generator |
 | bench/ | ngspice decks of the benches, and the Tcl scripts of the loop, trim, osc, drift and calibrate benches |
 | calib/ | the calibration table, written by `make calibrate` |
-| layout/ | Magic Tcl of the cells and the KLayout Python fix-up |
+| layout/ | Magic Tcl of the leaf cells and the tiled cells with their shared drawing procedures, the KLayout Python fix-up and the KLayout Python guard-ring check |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and reports |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches, and the table restamp of their builds) |
