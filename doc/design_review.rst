@@ -595,4 +595,4 @@ found in a run of the flow, and the fix of each is built.
      - The bias bench sets gmin to 1e-15 S like the loop and gain benches,
        which also removes about 1 pA of leakage from each node, a fair part
        of the pseudo-resistor currents.
-     - ``make characterise`` and ``make extracted`` at commit a36af91.
+     - ``make characterise`` and ``make extracted`` at commit c3940c6.

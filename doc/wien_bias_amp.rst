@@ -176,7 +176,7 @@ the layout script, and the check must fail on the rebuilt GDS.
 ~~~~~~~~
 
 The areas below are signoff's figures of the drawn cells, ring included
-(run: ``signoff run signoff/wien_osc.toml`` in CI at commit a36af91).
+(run: ``signoff run signoff/wien_osc.toml --only lock,drc,lvs,pex,rebuilt`` at commit c3940c6).
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ estimate did not count. Shorter segments would not change that area.
 
 The amp and bias benches ran at the six corners on the netlists that signoff
 extracts from the layouts (report Amplifier and bias after extraction, run:
-``make extracted`` at commit a36af91). GBW moves by 0.7% or less. The bias
+``make extracted`` at commit c3940c6). GBW moves by 0.7% or less. The bias
 currents and VBP move by 0.2% or less.
 
 The phase margin falls by 5.8% to 8.1%, to between 70.2 degrees (ff_hot_low)
