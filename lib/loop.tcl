@@ -99,7 +99,10 @@ proc loop::circuit {size netlist vdd {levels {}} {supply ""} {vctrl 0}} {
             lappend lines "v$name $name [expr {$level ? "vdd" : "0"}] dc 0"
         }
     }
-    lappend lines ".option gmin=1e-15" \
+    # A shunt of 10 TOhm on every node keeps the inner nodes of the series
+    # sinks from floating while the core is off, where the power-up transient
+    # otherwise stops with too small a time step; it leaks about 50 fA.
+    lappend lines ".option gmin=1e-15 rshunt=1e13" \
         [format ".nodeset v(xdut.vbp)=%.3f v(xdut.inn)=%.3f v(out)=%.3f v(inp_amp)=%.3f v(inp_net)=%.3f" \
             [expr {$vdd - 0.35}] {*}[lrepeat 4 [expr {$vdd / 2}]]]
     return [join $lines "\n"]
@@ -574,9 +577,8 @@ proc loop::hand_body {setup wien gain vctrl inp_dc} {
     variable band
     lassign $band low high per_decade
 
-    # The inner nodes of the series sinks float while the core is off, and
-    # without a shunt of 10 TOhm on every node the operating point of this
-    # deck settles in that state; the shunt leaks about 50 fA.
+    # The shunt of the loop deck, without which the operating point of this
+    # deck settles with the core off.
     lappend lines ".option gmin=1e-15 rshunt=1e13" \
         [format ".nodeset v(vbp_p)=%.3f v(inn_p)=%.3f v(out)=%.3f v(inp_net)=%.3f" \
             [expr {$vdd - 0.35}] {*}[lrepeat 3 [expr {$vdd / 2}]]] \
