@@ -596,3 +596,45 @@ found in a run of the flow, and the fix of each is built.
        which also removes about 1 pA of leakage from each node, a fair part
        of the pseudo-resistor currents.
      - ``make characterise`` and ``make extracted`` at commit c3940c6.
+   * - R24
+     - The first calibration on the drawn netlists (``make calibrate`` at
+       commit a36af91) left samples 2 and 4 of ss_cold at Wien code 0, the
+       end of the range, at 23.54 and 24.15 kHz, and a repeat with the
+       shunt of the loop and osc decks (commit af1c39b) gave the same rows.
+       The sinks of wien_bias in four segments carry 36% less at ss_cold
+       than one 0.15/800 um device, the gain network was resized for it,
+       and at these samples the amplitude settles only at VCTRL 0 V, whose
+       loop gain of 1.18 clips the output and pulls the frequency about 20%
+       below the zero-phase frequency. Several osc runs of the first
+       calibration also stopped with too small a time step in the power-up
+       transient, at the divider tap TAP1.
+     - high
+     - The loop and osc decks put a shunt of 10 TOhm on every node. The
+       stopped transient of sample 2 at VCTRL 0.72 V then ran to its end
+       (rerun of its deck). The range is not fixed yet. Sizing the
+       sinks for their own current at ss_cold, or the low end of the Wien
+       bank for the need of these samples (case R19), is the next step,
+       and both change the netlist and need a fresh calibration.
+     - Row freq_trimmed_mc_extremes of the trim bench at the samples of
+       ss_cold in ``signoff run``, listed in signoff/pending as missed on
+       the schematic.
+
+The runs of the layout step are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make calibrate`` at commit af1c39b (the committed
+       calib/wien_osc.csv)
+     - 55 rows ok, 2 late (ss_cold_fast_rc with a t90 of 9.85 ms and
+       sample 9 of tt with 8.57 ms), 3 open (sample 28 of tt and samples 3
+       and 5 of ss_cold, whose codes did not hold still within 3 rounds,
+       at 24.83, 24.93 and 24.73 kHz) and 2 out of range (case R24). The
+       frequencies span 23.54 to 25.27 kHz. Against the table of commit
+       71ad8f3 on the schematic before the split, the Wien code moved at 47
+       of the 62 points, by -11 to +8 units, TRIM_GAIN at 55 points, by -2
+       to +1 codes, and VCTRL at 19 points, by -0.72 to +0.18 V.
+

@@ -32,7 +32,8 @@ the six corners and at the eight mismatch samples of ss_cold and of ff_hot.
 The oscillation runs below the zero-phase frequency at the same codes
 (section 5), so the least need is taken at 0.85 and the greatest at 0.955 of
 the zero-phase need, the ratios that the first calibration measured at the
-two ends. The table below lists the sized bank (run: ``make size``).
+two ends. The table below lists the sized bank (run: ``make size`` at
+commit af1c39b).
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +41,9 @@ two ends. The table below lists the sized bank (run: ``make size``).
    * - quantity
      - value
    * - zero-phase need at tt, least and greatest over corners and samples
-     - 2.67 pF, 1.45 pF (ss_cold sample 8) to 4.84 pF (ff_hot sample 6)
+     - 2.67 pF, 1.43 pF (ss_cold sample 2) to 4.83 pF (ff_hot sample 6)
    * - need of the oscillation, least and greatest
-     - 1.23 pF to 4.62 pF, 3.74 to 1
+     - 1.22 pF to 4.61 pF, 3.79 to 1
    * - fixed array
      - 29 units
    * - fine bits
@@ -52,11 +53,11 @@ two ends. The table below lists the sized bank (run: ``make size``).
    * - range
      - 29 to 128 units, 4.41 to 1
    * - unit
-     - 37.75 fF, cap_cmim 4.965 um square
+     - 37.43 fF, cap_cmim 4.940 um square
    * - switch widths, fine then coarse bits (L = 0.13 um)
-     - 0.15, 0.15, 0.30, 0.59, 0.88, 1.76 and 3.52 um
+     - 0.15, 0.15, 0.30, 0.59, 0.88, 1.75 and 3.49 um
 
-The need of the oscillation spans 3.74 to 1, more than the 3.33 to 1 of the
+The need of the oscillation spans 3.79 to 1, more than the 3.37 to 1 of the
 zero-phase need and the 3.0 to 3.14 that the plan estimated. The amplifier's
 lag at ss_cold grows as the trim raises f0 towards 25 kHz, the mismatch
 samples at ss_cold spread f0 by about 8% through the bias current and so the
@@ -165,3 +166,10 @@ freq_trimmed_mc_extremes failed there, and samples 3 and 7 were calibrated
 at code 0. The bank is now sized from the need of the oscillation at both
 ends (section 1), which gives a coarse step of 12 units and a range of 4.41
 to 1.
+
+The table was made again on the netlists as drawn, with the input pair and
+load in fingers and the long devices of wien_bias in series segments
+(``make calibrate`` at commit af1c39b). Samples 2 and 4 of ss_cold settle
+only at VCTRL 0 V there and run below the range at Wien code 0, at 23.54 and
+24.15 kHz, so the row freq_trimmed_mc_extremes misses on the schematic
+(case R24 of the design review).

@@ -2,6 +2,8 @@
 # wien_ref.tcl   layout of the wien_osc divider and bypass
 # ----------------------------------------------------------------------------
 
+source layout/draw.tcl
+
 namespace eval wien_ref {
     namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
 
@@ -443,7 +445,6 @@ proc wien_ref::build {sizes} {
 drc off
 if {[catch {
     source lib/size.tcl
-    source layout/draw.tcl
     wien_ref::build [size::read build/size/wien_osc.tcl]
     draw::write wien_ref
 } message]} {
