@@ -11,7 +11,7 @@ namespace eval osc {
     variable ramp      100e-6
     variable step_time 12e-3
     variable after     4e-3
-    variable max_step  1e-6
+    variable max_step  0.5e-6
     variable settle    {25 0.05}
     variable current   2e-3
     variable periods   16
