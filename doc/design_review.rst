@@ -618,6 +618,22 @@ found in a run of the flow, and the fix of each is built.
      - Row freq_trimmed_mc_extremes of the trim bench at the samples of
        ss_cold in ``signoff run``, listed in signoff/pending as missed on
        the schematic.
+   * - R25
+     - With the tail_mirror_doubled fault planted, the osc bench at
+       ss_cold_fast_rc stopped with too small a time step at TAP1, 1.3 ms
+       after the supply step, so signoff counted no item of
+       supply_current as caught. A shunt of 1 TOhm or 100 TOhm, tighter
+       tolerances and Gear steps did not help. Trapezoidal steps with xmu
+       0.4 ran through, but damped the oscillation at ff_hot_low so that
+       its amplitude did not settle.
+     - high
+     - The osc bench takes steps of at most 0.5 us instead of 1 us, which
+       ran the faulted deck through (rerun of its deck) and keeps the
+       integration undamped.
+     - The fault tail_mirror_doubled in ``signoff run``, and the osc bench
+       at the six corners (``signoff sim signoff/wien_osc.toml osc
+       --samples 0`` at commit c83af41, supply_step 0.544 at ff_hot, so its
+       miss on the schematic of case S2 is gone).
 
 The runs of the layout step are listed below.
 

@@ -103,7 +103,7 @@ The calibrator uses the same length, so the bench repeats its transient exactly,
 The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
 The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
 
-The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms, with a time step of at most 1 us.
+The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms, with a time step of at most 0.5 us (case R25 of the design review).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
 The bench prints every figure it measured and then fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles).
