@@ -577,8 +577,7 @@ proc loop::hand_body {setup wien gain vctrl inp_dc} {
     variable band
     lassign $band low high per_decade
 
-    # The shunt of the loop deck, without which the operating point of this
-    # deck settles with the core off.
+    # shunt of the loop deck
     lappend lines ".option gmin=1e-15 rshunt=1e13" \
         [format ".nodeset v(vbp_p)=%.3f v(inn_p)=%.3f v(out)=%.3f v(inp_net)=%.3f" \
             [expr {$vdd - 0.35}] {*}[lrepeat 3 [expr {$vdd / 2}]]] \
