@@ -160,6 +160,20 @@ proc gain::cv_range {study corner device} {
 # Capacitors
 # ============================================================================
 
+# Count of the equal units that Cb is drawn in: the least even count whose
+# units are no larger than the kit's largest cap_cmim side (the area of one
+# square of the sized side, shared out). Returns the count.
+proc gain::cb_units {side largest} {
+    foreach {name value} [list "Cb side" $side "largest cap_cmim side" $largest] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "gain: the $name must be a positive number, not '$value'"
+        }
+    }
+    set count [expr {int(ceil(double($side) * $side / (double($largest) * $largest) - 1e-9))}]
+    set count [expr {max(2, $count + ($count % 2))}]
+    return $count
+}
+
 # Units of a varactor, Cb and the C2 of the ideal centre, for one device.
 # Cb holds cb_ratio times the largest varactor capacitance at cap bcs, and
 # the MOS corner of a limits corner is the C-V corner with its process and
@@ -178,13 +192,15 @@ proc gain::caps {spec table study device} {
     set scale [expr {$cap_bcs / $cap_tt}]
     set cb [expr {[dict get $spec gain.cb_ratio] * $greatest / $scale}]
     set cb_side [passive::cmim_side gain_cb_$device $cb $corner]
+    lassign [cb_units $cb_side [dict get $spec layout.cmim_side_max]] cb_units
+    set cb_unit_side [passive::cmim_side gain_cb_unit_$device [expr {$cb / $cb_units}] $corner]
 
     lassign [cv_range $study $design $device] least most
     set cmin [series [expr {$least * $units}] $cb]
     set cmax [series [expr {$most * $units}] $cb]
     set c2 [c2_centre $cmin $cmax [dict get $spec gain.target_low] [dict get $spec gain.target_high]]
     return [dict create units $units greatest $greatest cb $cb cb_side $cb_side \
-        cmin $cmin cmax $cmax c2 $c2 scale $scale]
+        cb_units $cb_units cb_unit_side $cb_unit_side cmin $cmin cmax $cmax c2 $c2 scale $scale]
 }
 
 # ============================================================================
@@ -401,10 +417,20 @@ proc gain::loop_body {size codes points corner} {
 # Loop gain and zero-phase frequency of every code at every VCTRL point of
 # each corner: a dict corner -> code -> list of {vctrl gain f0}.
 proc gain::loop_study {label size table corners codes steps} {
-    variable group
-    set runs {}
     set plan {}
     foreach name $corners {
+        lappend plan $name $codes
+    }
+    return [plan_study $label $size $table $plan $steps]
+}
+
+# The loop study of a plan of corners and the codes of each, a list
+# {corner codes ...}, in one batch of runs of at most group codes each.
+proc gain::plan_study {label size table plan steps} {
+    variable group
+    set runs {}
+    set parts {}
+    foreach {name codes} $plan {
         set corner [limits::corner $table $name]
         set points [points [dict get $corner vdd] $steps]
         for {set first 0} {$first < [llength $codes]} {incr first $group} {
@@ -417,11 +443,11 @@ proc gain::loop_study {label size table corners codes steps} {
             }
             lappend runs [list ${label}_${name}_$first [loop_body $size $part $points $corner] $expect \
                 [list -corner $corner -title "loop study"]]
-            lappend plan [list $name $part $points]
+            lappend parts [list $name $part $points]
         }
     }
     set study [dict create]
-    foreach entry $plan values [ngspice::batch $runs [jobs]] {
+    foreach entry $parts values [ngspice::batch $runs [jobs]] {
         lassign $entry name part points
         foreach code $part {
             set rows {}
@@ -460,8 +486,8 @@ proc gain::bisect_study {label size table corners last steps low high} {
             return $study
         }
         incr round
+        set part [plan_study ${label}_$round $size $table [concat {*}[lmap {name middle} $open {list $name [list $middle]}]] $steps]
         foreach {name middle} $open {
-            set part [loop_study ${label}_${round}_$name $size $table [list $name] [list $middle] $steps]
             dict set study $name $middle [dict get $part $name $middle]
             lassign [dict get $bounds $name] lower upper
             lassign [trim::range [lmap row [dict get $study $name $middle] {lrange $row 0 1}]] least greatest
@@ -664,7 +690,9 @@ proc gain::cell {spec size device caps bank pr} {
         gain.pr_fb_l     [dict get $pr fb_l] \
         gain.vx_w        [dict get $pr vx_w] \
         gain.vx_l        [dict get $pr vx_l] \
-        load.cb_side     [dict get $caps cb_side]]
+        load.cb_side     [dict get $caps cb_side] \
+        load.cb_units    [dict get $caps cb_units] \
+        load.cb_unit_side [dict get $caps cb_unit_side]]
     return [dict merge $size $cell]
 }
 
@@ -721,7 +749,8 @@ proc gain::size {spec table size corners} {
                 [dict get $design name] [expr {[dict get $caps cmin] * 1e12}] [expr {[dict get $caps cmax] * 1e12}] \
                 [expr {[dict get $caps cmax] / [dict get $caps cmin]}] [expr {[dict get $caps c2] * 1e12}]]
 
-        # scan bank about the ideal centre
+        # scan bank about the ideal centre, whose codes a bisection for the
+        # margin rule visits at each corner
         set c2    [dict get $caps c2]
         set step  [expr {[dict get $spec gain.step] * $c2}]
         set fixed [expr {[dict get $spec gain.scan_low] * $c2}]
@@ -730,11 +759,11 @@ proc gain::size {spec table size corners} {
         set pr    [pr_size $spec $table $size $corners $caps]
         set cell  [cell $spec $size $device $caps $bank $pr]
         set last  [expr {(1 << $scan_bits) - 1}]
-        set codes [netlist::range [expr {$last + 1}]]
-        set scan  [loop_study gain_scan_$device $cell $table $corners $codes $steps]
+        set scan  [bisect_study gain_scan_$device $cell $table $corners $last $steps $spec_low $spec_high]
         lassign [bank_run gain_scan_bank_$device $cell $design $steps] measured
 
-        # margin-rule pick and design-target window of each corner
+        # margin-rule pick of each corner among the codes that the bisection
+        # visited, and whether it holds the design target
         set holds 1
         set picks [dict create]
         foreach name $corners {
@@ -743,20 +772,18 @@ proc gain::size {spec table size corners} {
             set code [dict get $best code]
             set c2_pick [lindex $measured $code]
             dict set picks $name $c2_pick
-            if {$code <= [lindex $codes 0] || $code >= [lindex $codes end]} {
+            if {$code <= 0 || $code >= $last} {
                 error "gain: the pick of $device at $name is at an end of the scan (code $code of $last)"
             }
-            if {[catch {trim::window $loop $low $high} holding]} {
-                set holds 0
-                set window "none"
+            if {[dict get $best least] <= $low && [dict get $best greatest] >= $high} {
+                set target "holds"
             } else {
-                set top [expr {[lindex $holding end] == [lindex $codes end] ? " or more" : ""}]
-                set window [format "%.3g to %.3g pF%s" [expr {[lindex $measured [lindex $holding 0]] * 1e12}] \
-                    [expr {[lindex $measured [lindex $holding end]] * 1e12}] $top]
+                set holds 0
+                set target "misses"
             }
-            lappend notes [format "  %s: pick C2 = %.3g pF (%+.1f%% of the ideal centre) with %.3f to %.3f; window %s" $name \
-                [expr {$c2_pick * 1e12}] [expr {($c2_pick / $c2 - 1) * 100}] \
-                [dict get $best least] [dict get $best greatest] $window]
+            lappend notes [format "  %s: pick C2 = %.3g pF (%+.1f%% of the ideal centre, code %d of %d visited) with %.3f to %.3f; %s the design target" \
+                $name [expr {$c2_pick * 1e12}] [expr {($c2_pick / $c2 - 1) * 100}] $code [dict size $loop] \
+                [dict get $best least] [dict get $best greatest] $target]
         }
         dict set results $device [dict create caps $caps pr $pr picks $picks scan $scan holds $holds]
         if {$holds} {

@@ -123,10 +123,14 @@ proc netlist::wien_gain {size source} {
 
     set lines [banner wien_gain "capacitive gain network of wien_osc" $source]
     lappend lines ".subckt wien_gain VDD VSS OUT INN INP VCM VCTRL [join $bits] PR_INN PR_FB PR_INP" ""
-    lappend lines "* feedback leg: Cb from OUT to VX, the varactor from VX to INN; the PMOS has"
+    lappend lines "* feedback leg: Cb from OUT to VX in equal units no larger than the kit's"
+    lappend lines "* largest cap_cmim, the varactor from VX to INN; the PMOS has"
     lappend lines "* its gate on VX and its n-well on INN, so that the swing of VX below VSS"
     lappend lines "* meets oxide and no well junction"
-    lappend lines "XCB  OUT VX cap_cmim w=[dict get $size load.cb_side]u l=[dict get $size load.cb_side]u"
+    set cb_unit [dict get $size load.cb_unit_side]
+    for {set k 1} {$k <= [dict get $size load.cb_units]} {incr k} {
+        lappend lines "XCB$k OUT VX cap_cmim w=${cb_unit}u l=${cb_unit}u"
+    }
     set device [dict get $size gain.varactor]
     for {set i 1} {$i <= [dict get $size gain.var_units]} {incr i} {
         switch $device {
@@ -168,8 +172,10 @@ proc netlist::wien_gain {size source} {
     lappend lines "XR2B NC2    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
     lappend lines "XR1A NFB    PR_FB  OUT OUT sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
     lappend lines "XR1B NFB    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
-    lappend lines "" "* VX from VCTRL through rhigh, which stays linear under the swing of OUT"
-    lappend lines "XRV  VCTRL  VX VSS rhigh w=[dict get $size gain.vx_w]u l=[dict get $size gain.vx_l]u"
+    lappend lines "" "* VX from VCTRL through rhigh, which stays linear under the swing of OUT,"
+    lappend lines "* in segments in series"
+    lappend lines {*}[chain XRV VCTRL VX "" VSS rhigh [dict get $size gain.vx_w] [dict get $size gain.vx_l] \
+        [dict get $size layout.segment_l]]
     lappend lines "" ".ends wien_gain" ""
     return [join $lines "\n"]
 }
@@ -177,7 +183,6 @@ proc netlist::wien_gain {size source} {
 proc netlist::wien_net {size source} {
     set structure [wien::sized $size]
     set unit "w=[dict get $size wien.unit_side]u l=[dict get $size wien.unit_side]u"
-    set r    "w=[dict get $size wien.r_w]u l=[dict get $size wien.r_l]u"
     set inv  "w=[dict get $size bias.su_inv_w]u l=[dict get $size wien.switch_l]u ng=1"
     set fine_bits [dict get $size wien.fine_bits]
     set inputs {}
@@ -193,8 +198,9 @@ proc netlist::wien_net {size source} {
 
     set lines [banner wien_net "Wien network of wien_osc with its trim banks" $source]
     lappend lines ".subckt wien_net VDD VSS OUT INP VCM [join $inputs]" ""
-    lappend lines "* series arm: Rs, then Cs with its switches at the INP end"
-    lappend lines "XRS  OUT WS VSS rhigh $r"
+    set limit [dict get $size layout.segment_l]
+    lappend lines "* series arm: Rs in segments in series, then Cs with its switches at the INP end"
+    lappend lines {*}[chain XRS OUT WS "" VSS rhigh [dict get $size wien.r_w] [dict get $size wien.r_l] $limit]
     for {set k 1} {$k <= [dict get $structure fixed]} {incr k} {
         lappend lines "XCS$k WS INP cap_cmim $unit"
     }
@@ -203,8 +209,8 @@ proc netlist::wien_net {size source} {
             lappend lines "XCS${tag}_$k WS BS$tag cap_cmim $unit"
         }
     }
-    lappend lines "" "* shunt arm: Rp, and Cp with its switches at the VCM end"
-    lappend lines "XRP  INP VCM VSS rhigh $r"
+    lappend lines "" "* shunt arm: Rp in segments in series, and Cp with its switches at the VCM end"
+    lappend lines {*}[chain XRP INP VCM "" VSS rhigh [dict get $size wien.r_w] [dict get $size wien.r_l] $limit]
     for {set k 1} {$k <= [dict get $structure fixed]} {incr k} {
         lappend lines "XCP$k INP VCM cap_cmim $unit"
     }

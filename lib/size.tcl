@@ -8,7 +8,7 @@ namespace eval size {
     variable keys {
         ref.unit_w ref.l ref.mult ref.widths
         ref.bypass.mos_w ref.bypass.mos_l ref.bypass.cap_w ref.bypass.cap_l ref.bypass.tiles
-        wien.r_w wien.r_l wien.c_side load.leg_side load.cb_side
+        wien.r_w wien.r_l wien.c_side load.leg_side load.cb_side load.cb_units load.cb_unit_side
         bias.n_w bias.n_l bias.k bias.p_w bias.p_l bias.rb_w bias.rb_l
         bias.pr_w bias.pr_l bias.su_w bias.su_l bias.su_leak_l bias.su_inv_w bias.su_inv_l
         amp.tail_m amp.source_m amp.second_m amp.in_w amp.in_l amp.load_w amp.load_l
@@ -20,7 +20,7 @@ namespace eval size {
         wien.switch_w wien.switch_l
     }
     variable words {gain.varactor}
-    variable counts {gain.tt_code wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits}
+    variable counts {gain.tt_code load.cb_units wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits}
 }
 
 # ============================================================================
@@ -42,7 +42,8 @@ proc size::run {spec table} {
         ref.bypass.cap_w [dict get $spec bypass.cap_w] \
         ref.bypass.cap_l [dict get $spec bypass.cap_l] \
         ref.bypass.tiles [dict get $bypass tiles] \
-        layout.segment_l [dict get $spec layout.segment_l]]
+        layout.segment_l [dict get $spec layout.segment_l] \
+        layout.cmim_side_max [dict get $spec layout.cmim_side_max]]
     set notes [list "divider stack" {*}[dict get $stack notes] "" "VCM bypass" {*}[dict get $bypass notes]]
 
     # gm/ID tables

@@ -107,6 +107,7 @@ namespace eval spec {
         amp.amplitude           double  1
         bias.start_max_mv       double  1
         layout.segment_l        double  1
+        layout.cmim_side_max    double  1
     }
 }
 

@@ -99,6 +99,7 @@ bias.startup_inv_l       1
 
 # layout
 layout.segment_l         200
+layout.cmim_side_max     30
 
 # amplifier
 amp.tail_current         180e-9

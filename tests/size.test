@@ -7,12 +7,13 @@ set sample {
     ref.bypass.mos_w 30 ref.bypass.mos_l 30 ref.bypass.cap_w 30 ref.bypass.cap_l 30
     ref.bypass.tiles 3
     wien.r_w 0.5 wien.r_l 600 wien.c_side 46 load.leg_side 26 load.cb_side 72
+    load.cb_units 6 load.cb_unit_side 29.5
     bias.n_w 0.4 bias.n_l 4 bias.k 4 bias.p_w 0.8 bias.p_l 4 bias.rb_w 0.5 bias.rb_l 550
     bias.pr_w 0.15 bias.pr_l 800 bias.su_w 0.15 bias.su_l 2 bias.su_leak_l 180
     bias.su_inv_w 0.15 bias.su_inv_l 1
     amp.tail_m 6 amp.source_m 9 amp.second_m 3 amp.in_w 1.7 amp.in_l 1 amp.load_w 0.5
     amp.load_l 4 amp.cc_side 16 amp.rz_w 0.5 amp.rz_l 114 amp.in_finger_w 0.85 amp.load_finger_w 0.25
-    layout.segment_l 200
+    layout.segment_l 200 layout.cmim_side_max 30
     gain.varactor hvp gain.var_units 2 gain.var_w 10 gain.var_l 10 gain.var_nx 10
     gain.c2_side 20 gain.bit_sides {3.5 4.9 6.9 9.8 13.9} gain.tt_code 12 gain.switch_w 0.3
     gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 10 gain.pr_c2_l 15
@@ -95,8 +96,10 @@ test size-12 {the gain cell has a capacitor a bit, one switch pair and inverter 
         [regexp -all {XSN\d BG\d TRIM_GAIN\[\d\] VCM VSS sg13_lv_nmos} $text] \
         [regexp -all {XIP\d TGB\d TRIM_GAIN\[\d\] VDD VDD} $text] \
         [regexp -all {XV\d  INN VX INN INN sg13_hv_pmos} $text] [regexp {XC2  INN VCM cap_cmim} $text] \
-        [regexp {XCB  OUT VX cap_cmim} $text]
-} -result {1 1 5 5 2 1 1}
+        [regexp -all -line {^XCB\d+ OUT VX cap_cmim w=29.5u l=29.5u$} $text] \
+        [regexp -all -line {^XRV\d+ } $text] [regexp -line {^XRV85 NRV84\s+VX\s+VSS rhigh w=0.5u l=200.000u$} $text] \
+        [regexp -line {^XRV1\s+VCTRL\s+NRV1\s+VSS rhigh} $text]
+} -result {1 1 5 5 2 1 6 85 1 1}
 
 # 29 fixed units, fine bits of 1, 2, 4, 8 units and coarse bits of 10, 20,
 # 40 units make 114 units in each arm.
@@ -108,8 +111,11 @@ test size-13 {the Wien network has 114 units an arm, switches of Cs at INP and o
         [regexp -all -line {^XSNP\S+ BP\S+ TRIM_\S+ VCM VSS sg13_lv_nmos} $text] \
         [regexp -all -line {^XIP\S+\s+TB\S+ TRIM_\S+ VDD VDD sg13_lv_pmos} $text] \
         [regexp -line {^XSNSC2 BSC2 TRIM_COARSE\[2\] INP VSS sg13_lv_nmos w=3.46u} $text] \
-        [regexp -all -line {^XR[SP] } $text]
-} -result {114 114 7 7 7 1 2}
+        [regexp -all -line {^XRS\d+ } $text] [regexp -all -line {^XRP\d+ } $text] \
+        [regexp -line {^XRS1\s+OUT\s+NRS1\s+VSS rhigh w=0.5u l=200.000u$} $text] \
+        [regexp -line {^XRS3\s+NRS2\s+WS\s+VSS rhigh w=0.5u l=200.000u$} $text] \
+        [regexp -line {^XRP3\s+NRP2\s+VCM\s+VSS rhigh w=0.5u l=200.000u$} $text]
+} -result {114 114 7 7 7 1 3 3 1 1 1}
 
 test size-14 {the top level instantiates the five cells once each, with TRIM_GAIN on the gain cell} -body {
     set text [netlist::wien_osc [dict create {*}$sample] spec]
@@ -122,6 +128,18 @@ test size-14 {the top level instantiates the five cells once each, with TRIM_GAI
 # ============================================================================
 # Segments of long devices
 # ============================================================================
+
+test size-cb-units-1 {a Cb side at the largest cap_cmim side is two units, just past it still two, past twice its area four} -body {
+    list [gain::cb_units 30 30] [gain::cb_units 30.01 30] [gain::cb_units 42.43 30] [gain::cb_units 42.42 30]
+} -result {2 2 4 2}
+
+test size-cb-units-2 {the sized Cb of 104.58 um square is fourteen units of at most 30 um} -body {
+    gain::cb_units 104.58 30
+} -result 14
+
+test size-cb-units-3 {a Cb side or a largest side that is not a positive number fails} -body {
+    list [catch {gain::cb_units 0 30} a] $a [catch {gain::cb_units 104.58 {}} b] $b
+} -result {1 {gain: the Cb side must be a positive number, not '0'} 1 {gain: the largest cap_cmim side must be a positive number, not ''}}
 
 test size-segments-1 {a length at the limit is one segment, just past it two} -body {
     list [netlist::segments 200 200] [netlist::segments 200.005 200]
