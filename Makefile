@@ -23,7 +23,7 @@ netlist: build/netlist/wien_ref.spice
 build/netlist/wien_ref.spice: build/size/wien_osc.tcl $(LIBS)
 	./alosize netlist
 
-CELLS      := wien_ref wien_amp wien_bias wien_switch
+CELLS      := wien_ref wien_amp wien_bias wien_switch wien_net wien_gain
 SCRIPTS    := $(wildcard layout/*.tcl)
 
 .SECONDARY: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/gds/%.raw.gds)

@@ -34,6 +34,7 @@ namespace eval draw {
         TV1.c   0.10 \
         TV1.d   0.42 \
         TM1.a   1.64 \
+        TM1.b   1.64 \
     ]
 
     # drawn sizes

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# switch.tcl   trim switch leaf with its gate inverter
+# switch.tcl   trim switch leaves, with and without the gate inverter
 # ----------------------------------------------------------------------------
 
 namespace eval switch {
@@ -7,6 +7,9 @@ namespace eval switch {
 
     # contacts only, the wiring adds its own metal
     variable bare {nf 1 m 1 viasrc 0 viadrn 0 viagate 0}
+
+    # routing landmarks of each drawn cell, by cell name
+    variable geometry [dict create]
 }
 
 # ----------------------------------------------------------------
@@ -199,6 +202,9 @@ proc switch::build {name w l inverter_w inverter_l} {
     set a_x    [lindex [centre [dict get $switch_n right]] 0]
     set b_x    [lindex [centre [dict get $switch_n left]] 0]
     set enb_x  [lindex [centre [dict get $inverter_n right]] 0]
+    landmarks $name $width [+ $vdd_y1 [draw::rule NW.e]] \
+        [list $a_x $a_low $a_high] [list $b_x $b_low $b_high] \
+        [list $en_y0 $en_y1] [list $enb_y0 $enb_y1] [list $vdd_y0 $vdd_y1] $tap_w
     return [dict create \
         VDD [list m1 $middle [/ [+ $vdd_y0 $vdd_y1] 2.0]] \
         VSS [list m1 $middle [/ $tap_w 2.0]] \
@@ -206,5 +212,109 @@ proc switch::build {name w l inverter_w inverter_l} {
         B   [list m1 $b_x [/ [+ $b_low $b_high] 2.0]] \
         EN  [list m1 [/ [+ $enb_x0 $en_x1] 2.0] [/ [+ $en_y0 $en_y1] 2.0]] \
         ENB [list m1 $enb_x [/ [+ $enb_low $enb_y0] 2.0]] \
+    ]
+}
+
+# ----------------------------------------------------------------
+# Routing landmarks of a cell
+# ----------------------------------------------------------------
+
+# Columns are {x low high}; the EN and ENB lines, which run below and above
+# the columns, and the VDD tie are {low high}. All in the cell's microns.
+proc switch::landmarks {name width height a b en enb vdd tap_w} {
+    variable geometry
+    dict set geometry $name [dict create width $width height $height \
+        A $a B $b EN $en ENB $enb VDD $vdd VSS [list 0 $tap_w]]
+}
+
+# ----------------------------------------------------------------
+# Transmission gate alone
+# ----------------------------------------------------------------
+
+# Draws cell NAME with one nMOS over substrate and one pMOS above it in an
+# n-well, their gates driven from outside: EN runs in Metal1 across the cell
+# under the columns and ENB across it over them. Returns each port as
+# {layer x y} in microns.
+proc switch::pass {name w l} {
+    set w [draw::snap $w]
+    set l [draw::snap $l]
+
+    # device cells
+    set gate_n [device ${name}_n sg13_lv_nmos [dict create w $w l $l topc 0 botc 1]]
+    set gate_p [device ${name}_p sg13_lv_pmos [dict create w $w l $l topc 1 botc 0]]
+
+    load $name -silent
+    box values 0 0 0 0
+
+    # rule values
+    set tap_w    [draw::tap_width]
+    set inset    [- [draw::rule Cnt.c] [draw::rule M1.c1]]
+    set line     $draw::line
+
+    # column
+    lassign [dict get $gate_n diffusion] nx0 - nx1
+    lassign [dict get $gate_p diffusion] px0 - px1
+    set x        [+ [draw::rule NW.c] [max [- $nx0] [- $px0]]]
+    set width    [+ $x [max $nx1 $px1] [draw::rule NW.c]]
+
+    # nMOS above its EN line, clear of the substrate tie
+    set pad_low  [- [lindex [dict get $gate_n contact] 3] $line]
+    set n_bottom [- [lindex [dict get $gate_n diffusion] 1] $pad_low]
+    set n_y      [+ $tap_w [- $inset] [draw::rule M1.b] $n_bottom]
+    set y_n      [- $n_y [lindex [dict get $gate_n diffusion] 1]]
+    set n_top    [+ $y_n [lindex [dict get $gate_n diffusion] 3]]
+
+    # pMOS above the well edge
+    set well_y0  [+ $n_top [draw::rule NW.d]]
+    set y_p      [- [+ $well_y0 [draw::rule NW.c]] [lindex [dict get $gate_p diffusion] 1]]
+
+    draw::place ${name}_n $x $y_n
+    draw::place ${name}_p $x $y_p
+    foreach {role dy} [list gate_n $y_n gate_p $y_p] {
+        dict for {key box} [set $role] {
+            dict set $role $key [shift $box $x $dy]
+        }
+    }
+
+    # source and drain, A on the right and B on the left
+    set low  [lindex [dict get $gate_n right] 1]
+    set high [lindex [dict get $gate_p right] 3]
+    column [dict get $gate_n right] $low $high
+    column [dict get $gate_n left] $low $high
+
+    # EN and ENB lines on the gate contacts
+    set en_y1  [lindex [dict get $gate_n contact] 3]
+    set en_y0  [- $en_y1 $line]
+    set enb_y0 [lindex [dict get $gate_p contact] 1]
+    set enb_y1 [+ $enb_y0 $line]
+    draw::rect m1 0 $en_y0 $width $en_y1
+    draw::rect m1 0 $enb_y0 $width $enb_y1
+
+    # VDD tie above the pMOS
+    set vdd_y0 [max [+ $enb_y1 [draw::rule M1.b] $inset] \
+                    [+ [lindex [dict get $gate_p poly] 3] [draw::rule Gat.d]] \
+                    [+ [lindex [dict get $gate_p diffusion] 3] [draw::rule Act.b]]]
+    set vdd_y1 [+ $vdd_y0 $tap_w]
+    draw::tap nsd nsc [draw::rule NW.e] $vdd_y0 [- $width [draw::rule NW.e]] $vdd_y1
+    draw::rect nwell 0 $well_y0 $width [+ $vdd_y1 [draw::rule NW.e]]
+
+    # VSS tie below the EN line
+    set edge [draw::rule pSD.c1]
+    draw::tap psd psc $edge 0 [- $width $edge] $tap_w
+
+    # port places
+    set middle [/ $width 2.0]
+    set a_x    [lindex [centre [dict get $gate_n right]] 0]
+    set b_x    [lindex [centre [dict get $gate_n left]] 0]
+    landmarks $name $width [+ $vdd_y1 [draw::rule NW.e]] \
+        [list $a_x $low $high] [list $b_x $low $high] \
+        [list $en_y0 $en_y1] [list $enb_y0 $enb_y1] [list $vdd_y0 $vdd_y1] $tap_w
+    return [dict create \
+        VDD [list m1 $middle [/ [+ $vdd_y0 $vdd_y1] 2.0]] \
+        VSS [list m1 $middle [/ $tap_w 2.0]] \
+        A   [list m1 $a_x [/ [+ $low $high] 2.0]] \
+        B   [list m1 $b_x [/ [+ $low $high] 2.0]] \
+        EN  [list m1 $middle [/ [+ $en_y0 $en_y1] 2.0]] \
+        ENB [list m1 $middle [/ [+ $enb_y0 $enb_y1] 2.0]] \
     ]
 }
