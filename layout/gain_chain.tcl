@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# gain_chain.tcl   rhigh chain from VCTRL to VX of wien_gain
+# ----------------------------------------------------------------------------
+
+namespace eval gain_chain {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # drawn sizes
+    variable pitch    0.80
+    variable stub     0.26
+}
+
+# ----------------------------------------------------------------
+# Chain cell
+# ----------------------------------------------------------------
+
+# Draws wien_gain_chain, the segments of the VX resistor as rows from y = 0
+# upwards, centred on x = 0 and joined at alternate ends on Metal1. VCTRL is
+# the left head of the lowest row and VX the free head of the highest.
+proc gain_chain::draw {sizes} {
+    variable pitch
+    variable stub
+    lassign [netlist::segments [dict get $sizes gain.vx_l] [dict get $sizes layout.segment_l]] count length
+
+    # segment cell, drawn vertical and placed on its side
+    set bbox [draw::device wien_gain_rhigh rhigh \
+        [dict create w [dict get $sizes gain.vx_w] l $length m 1 nx 1 guard 0 bar 0 vias 0]]
+    set half [lindex $bbox 3]
+    lassign [bias_core::extent wien_gain_rhigh polycont] - - - contact_y1
+    set head [- $contact_y1 [/ [dict get $sg13g2::ruleset contact_size] 2.0]]
+
+    load wien_gain_chain -silent
+    box values 0 0 0 0
+
+    # rows
+    for {set k 0} {$k < $count} {incr k} {
+        draw::place wien_gain_rhigh 0 [* $k $pitch] 90
+    }
+
+    # joints, the first on the right
+    set h [/ $stub 2.0]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set x [expr {$k % 2 ? -$head : $head}]
+        draw::rect m1 [- $x $h] [* $k $pitch] [+ $x $h] [* [+ $k 1] $pitch]
+    }
+
+    set top [* [- $count 1] $pitch]
+    set vx_x [expr {$count % 2 ? $head : -$head}]
+    return [dict create count $count half $half height $top \
+        vctrl [list [- $head] 0] vx [list $vx_x $top]]
+}
