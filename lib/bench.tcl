@@ -21,6 +21,11 @@ namespace eval bench {
             cells   {wien_ref wien_bias}
             figures {i_core_na i_bias_na i_pr_inn_pa i_pr_fb_pa vbp_v start_mv}
         }
+        vx {
+            deck    bench/tran_vx.sp
+            cells   {wien_gain}
+            figures {rhigh_shift_mv pseudo_shift_mv rhigh_step pseudo_step}
+        }
     }
 
     # load parameters of the amp bench and the size-file keys they follow
@@ -121,6 +126,7 @@ proc bench::targets {name} {
     switch $name {
         amp     { return {pm_deg min amp.pm_min} }
         bias    { return {start_mv max bias.start_max_mv} }
+        vx      { return {} }
         default { error "bench: no targets for $name" }
     }
 }

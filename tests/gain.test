@@ -172,3 +172,66 @@ test gain-19 {a loop table written by the study reads back through the pick rule
     gain::write_table build/test_runs/gain_19/loop_tt.tsv $study tt
     trim::read_loop build/test_runs/gain_19/loop_tt.tsv
 } -result {3 {{0.0 0.91} {0.6 1.18}} 4 {{0.0 0.93} {0.6 1.2}}}
+
+# ============================================================================
+# Bisection of the margin rule
+# ============================================================================
+
+# Stand-in for the loop runs: at each corner the loop gain rises by 0.01 a
+# code from the corner's offset, and spans 0.22 over VCTRL. The margin rule
+# on 0.95 and 1.15 balances where the least loop gain is 0.94, so an offset
+# of 0.703 picks code 24 and one of 0.8037 code 14.
+set gain_offsets {tt 0.703 ss_cold 0.8037 ff_hot 0.9337 ff_hot_low 0.6363}
+proc gain_fake_plan {label size table plan steps} {
+    global gain_offsets gain_visits
+    set study [dict create]
+    foreach {name codes} $plan {
+        foreach code $codes {
+            set least [expr {[dict get $gain_offsets $name] + 0.01 * $code}]
+            dict set study $name $code [list [list 0.0 $least 25000] [list 1.2 [expr {$least + 0.22}] 25000]]
+            dict lappend gain_visits $name $code
+        }
+    }
+    return $study
+}
+
+# The bisection's pick and its count of visited codes at each corner.
+proc gain_bisect {corners} {
+    global gain_visits
+    set gain_visits [dict create]
+    rename ::gain::plan_study ::gain::plan_study_runs
+    rename ::gain_fake_plan ::gain::plan_study
+    try {
+        set study [gain::bisect_study gain_fake {} {} $corners 31 12 0.95 1.15]
+    } finally {
+        rename ::gain::plan_study ::gain_fake_plan
+        rename ::gain::plan_study_runs ::gain::plan_study
+    }
+    set picks {}
+    foreach name $corners {
+        set loop [gain::loop_table $study $name]
+        lappend picks $name [dict get [trim::best $loop [dict keys $loop] 0.95 1.15] code] \
+            [llength [lsort -unique [dict get $gain_visits $name]]]
+    }
+    return $picks
+}
+
+# The full scan of the same stand-in, for comparison.
+proc gain_scan {name} {
+    set loop [dict create]
+    for {set code 0} {$code <= 31} {incr code} {
+        set least [expr {[dict get $::gain_offsets $name] + 0.01 * $code}]
+        dict set loop $code [list [list 0.0 $least] [list 1.2 [expr {$least + 0.22}]]]
+    }
+    return [dict get [trim::best $loop [dict keys $loop] 0.95 1.15] code]
+}
+
+test gain-20 {the bisection picks the full scan's code at two corners, in both orders, visiting at most 7 codes} -body {
+    list [gain_bisect {tt ss_cold}] [gain_bisect {ss_cold tt}] [gain_scan tt] [gain_scan ss_cold]
+} -result {{tt 24 7 ss_cold 14 7} {ss_cold 14 7 tt 24 7} 24 14}
+
+# From below the bisection visits 0, 31, 15, 7, 3 and 1, from above 0, 31,
+# 15, 23, 27, 29 and 30.
+test gain-21 {the bisection finds picks next to either end of the codes} -body {
+    list [gain_bisect {ff_hot ff_hot_low}] [gain_scan ff_hot] [gain_scan ff_hot_low]
+} -result {{ff_hot 1 6 ff_hot_low 30 7} 1 30}
