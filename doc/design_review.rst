@@ -654,3 +654,58 @@ The runs of the layout step are listed below.
        of the 62 points, by -11 to +8 units, TRIM_GAIN at 55 points, by -2
        to +1 codes, and VCTRL at 19 points, by -0.72 to +0.18 V.
 
+
+9 Layout of the Wien and gain networks
+--------------------------------------
+
+Drawing wien_net and wien_gain turned up the cases below. Each was found in
+a run of the flow or in the kit's rules, and the fix of each is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R26
+     - Cb was one cap_cmim of 104.58 um square, 10,937 um2. The kit's
+       KLayout deck refuses a MIM of more than 5,625 um2 (MIM.g), and
+       Magic's generator draws no side longer than 30 um.
+     - high
+     - Cb is drawn and netlisted as the least even count of equal units no
+       larger than 30 um (gain::cb_units), fourteen of 27.91 um square,
+       each sized by runs for a fourteenth of Cb.
+     - Tests size-cb-units-1 to 3 and size-12, and drc and lvs of
+       wien_gain in ``signoff run``.
+   * - R27
+     - ``./alosize size`` took 1,388 s of processor time on one core
+       (at commit f14c639), of which about 1,320 s, read from the times of
+       its run folders, went to the sizing's scan of C2, 64 codes at each
+       of the six corners. The plan gives tests and
+       build 15 CPU-minutes in all.
+     - medium
+     - The scan visits only the codes that a bisection for the margin rule
+       needs, the ends and then the middle of each open interval, with the
+       open corners of a round in one batch. The sizing then took 331 s
+       and gave the same C2 and bank.
+     - Tests gain-20 and gain-21 (a stand-in loop table, picks at both
+       ends and at two corners in both orders), the committed netlists
+       (test size-6), and the test step of .ci/run (README section 7).
+   * - R28
+     - The first layout of wien_gain failed LU.a at four places, because
+       the 40 um and 20 um pseudo-resistor rows reached more than 20 um
+       from a well tie.
+     - low
+     - Each well of the pseudo-resistors has a tie strip along its bottom.
+     - drc of wien_gain in ``signoff run``.
+   * - R29
+     - The first layout of wien_net staggered the Rs and Rp rows, and the
+       salicide block of one row's head came too near the next row's
+       (Sal.d).
+     - low
+     - The ten resistor rows are aligned, Rs joints on Metal2 at the heads
+       and Rp joints on Metal2 reached by Metal1 stubs beyond them.
+     - drc of wien_net in ``signoff run``.

@@ -14,7 +14,9 @@ Low Power Radio. The feedback leg from OUT to INN is the varactor in series
 with the block capacitor Cb. The varactor is two units of sg13_hv_pmos, each
 10 x 10 um in its own n-well, with the gate on VX and source, drain and
 well on INN, so that VX, which follows OUT and falls below VSS near the
-rails, meets only oxide. Cb is a cap_cmim from OUT to VX. C1 is not drawn, because a
+rails, meets only oxide. Cb is fourteen equal cap_cmim units from OUT to
+VX, because the kit's rules refuse a MIM of more than 5,625 um2 (MIM.g) and
+Magic's generator draws no side longer than 30 um. C1 is not drawn, because a
 fixed capacitor in the leg only narrows its swing. C2 is a fixed cap_cmim
 from INN to VCM in parallel with the TRIM_GAIN bank.
 
@@ -41,7 +43,7 @@ series. The resistance of the INN to VCM device then ranges from 315 to
 432 MOhm over the six corners (run: ``make size`` at commit a36af91).
 
 VX takes its DC level from VCTRL through an rhigh resistor of 24.8 MOhm at
-tt. A complementary pseudo-resistor was tried there first. Its resistance
+tt, drawn as 37 segments of 197.5 um in series. A complementary pseudo-resistor was tried there first. Its resistance
 changed by about 100 times over the VCTRL sweep where neither device had
 headroom, and it would carry the full swing of OUT. The resistor's spread of
 0.66 to 1.45 over the corners fits between the reactance rule and the
@@ -177,3 +179,98 @@ third of OUT, and the OUT to INN element sees about two thirds of it. The
 single-device elements of the first sizing rectified that swing, and the
 symmetric pairs replaced them (the design note of the Wien network and top
 level, section 3).
+
+5 Layout
+--------
+
+5.1 Leaf cells and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leaf cells are Magic Tcl scripts in layout/ that place the kit's devices
+through Magic's device generators and draw their own wiring. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - script
+     - contents
+   * - wien_gain_cb, wien_gain_c2, wien_gain_bit0 to bit4
+     - gain_cap.tcl
+     - the Cb unit (27.91 um square), C2 and the five bank capacitors, each a cap_cmim with its top-plate contact
+   * - wien_gain_rhigh, wien_gain_chain
+     - gain_chain.tcl
+     - one rhigh segment of 0.5/197.485 um and the chain of 37 segments, in rows 0.8 um apart joined at alternate ends on Metal1
+   * - wien_gain_varactor
+     - gain_varactor.tcl
+     - one sg13_hv_pmos of 10/10 um in its own n-well, gate on VX, source, drain and well on INN, with its n-tap
+   * - wien_gain_pseudo
+     - gain_pseudo.tcl
+     - the three replicas and the two pairs of the INN pseudo-resistors, one n-well for each body net (OUT, INN, VCM and INP)
+   * - wien_gain_switch
+     - switch.tcl
+     - the trim switch leaf at the bank's width of 0.3 um, one for each TRIM_GAIN bit
+
+Cb fills the left of the cell in two rows of seven units, on one Metal5
+sheet (VX) under one TopMetal1 plate (OUT). The VX chain runs under it. The
+MIM sits between Metal5 and TopMetal1, far above the poly, and the kit's
+rules have no spacing between the two. The chain starts at VCTRL at the left
+end of its lowest row and ends at VX in the array's right margin, where it
+is tied to the Metal5 sheet. The pseudo-resistors and the two varactor
+units sit in a middle column, and C2 with its bank and switches in the
+right column, the switches at the VCM end under C2's bottom plate. The
+ThickGateOx marker covers only the two varactor units, about 30 um from the
+nearest thin-oxide device. Every port is labelled on metal in the top cell.
+
+5.2 The VX element
+~~~~~~~~~~~~~~~~~~
+
+The 7,307 um of rhigh strip needs about 5,800 um2 at its pitch of 0.8 um,
+which does not fit beside Cb in the area budget of 16,000 um2. A
+pseudo-resistor would fit, but VX follows the full swing of OUT through Cb.
+The vx bench (bench/tran_vx.sp) drives OUT with 0.4 V at 25 kHz about VCM,
+and INN and INP with a third of it, on two copies of the cell. One is fed
+from VCTRL as drawn. The other is fed through a pseudo-resistor in series
+with its VCTRL port, built as the INN pseudo-resistors are: two
+sg13_lv_pmos of 0.15/20 um in series with their gates on a replica of
+0.15/10 um diode-connected from VCTRL and sunk by 300 pA. VCTRL steps from
+0.6 V to 0.7 V at 10 ms. The table below lists the shift of the mean of VX
+from VCTRL over 8 to 10 ms, and the share of the step that the mean of VX
+has followed over 18 to 20 ms (run: ``./alosize bench --bench vx`` at
+commit a0439ca).
+
+===============  ===========  ==========  ===============  ==============
+corner           rhigh shift  rhigh step  pseudo-resistor  pseudo-resistor
+                 (mV)                     shift (mV)       step
+===============  ===========  ==========  ===============  ==============
+tt               -0.0004      1.000       -153.8           0.246
+ss_cold          -0.0001      1.000       -123.3           0.278
+ff_hot           -0.0010      1.000       -181.8           0.219
+ff_hot_low       -0.0009      1.000       -183.6           0.224
+ss_cold_fast_rc  -0.0005      1.000       -190.2           0.332
+ff_hot_slow_rc   -0.0006      1.000       -125.8           0.183
+===============  ===========  ==========  ===============  ==============
+
+The device at VX sees the whole swing of OUT between its gate and source,
+so it conducts far more on one half-period than on the other, and the mean
+of VX settles 123 to 190 mV below VCTRL, more than one step of the
+calibrator's VCTRL grid (VDD/12). Its resistance near zero bias is far
+above that of the rhigh, so VX has followed only 18 to 33% of the VCTRL step
+10 ms later, where the rhigh chain follows it fully. The rhigh therefore
+stays, and the area is given back by drawing it under Cb, where the cell's
+area is set by Cb alone.
+
+5.3 Area and extraction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell is 270.37 x 57.62 um, 15,579 um2 against the budget of 16,000 um2,
+with the Cb array at 200.2 x 57.6 um (run: ``signoff run`` of drc, lvs and pex on wien_net and wien_gain alone, at commit 8b4a4aa).
+Magic extracts each segment body of the VX chain as a floating node with
+about 0.85 fF to VX and 14 fF to VSS. The body nodes do not connect to the
+resistor's terminals, so a simulation of the extracted netlist sees only the
+capacitance of the segment heads (6.4 fF to VSS and 0.6 fF to VX over the
+36 joints). The Metal5 sheet shields the chain from OUT. The wiring adds
+23.2 fF from VX to OUT, 73.5 fF from VX to VSS and 23.4 fF from VX to INN,
+the last counted by Magic over the varactor gates on top of the model's own
+gate capacitance.

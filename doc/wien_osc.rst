@@ -9,8 +9,8 @@ Wien network and top level of wien_osc
 --------------
 
 The cell wien_net holds the series arm (Rs, then Cs) from OUT to INP and the
-shunt arm (Rp parallel with Cp) from INP to VCM. Rs and Rp are each one rhigh
-of 2 MOhm at tt. Cs and Cp are built alike from one cap_cmim unit: a fixed
+shunt arm (Rp parallel with Cp) from INP to VCM. Rs and Rp are each 2 MOhm
+of rhigh at tt, in four segments of 154.4 um in series. Cs and Cp are built alike from one cap_cmim unit: a fixed
 array, a 4-bit binary-weighted fine bank and a 3-bit binary-weighted coarse
 bank. Every switched group of units connects through a transmission gate,
 at the INP end in Cs and at the VCM end in Cp, and every trim input drives
@@ -173,3 +173,137 @@ load in fingers and the long devices of wien_bias in series segments
 only at VCTRL 0 V there and run below the range at Wien code 0, at 23.54 and
 24.15 kHz, so the row freq_trimmed_mc_extremes misses on the schematic
 (case R24 of the design review).
+
+6 Layout
+--------
+
+6.1 Leaf cells and floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leaf cells of wien_net are Magic Tcl scripts in layout/ that place the
+kit's devices through Magic's device generators and draw their own wiring.
+They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - script
+     - contents
+   * - wien_net_unit
+     - net_unit.tcl
+     - one cap_cmim unit of 4.93 um square with its top-plate contact, 6.13 um square
+   * - wien_net_rhigh
+     - net_rhigh.tcl
+     - one rhigh segment of 0.5/154.385 um
+   * - wien_net_cs_BIT
+     - switch.tcl
+     - transmission gate of a Cs bit with the bit's inverter, at the bit's width
+   * - wien_net_cp_BIT
+     - switch.tcl
+     - transmission gate of a Cp bit, driven by the inverter of the Cs side
+
+Cs and Cp share one array of 16 x 16 units at a pitch of 6.40 um, set by
+the Metal5 enclosure of the MIM and the Metal5 spacing, inside a closed ring
+of 68 dummy units whose plates are both on VSS. The rows run Cs, Cp, Cp, Cs
+and so on, so that each arm is centred in rows and the top plates of a row
+are one net (WS in a Cs row, INP in a Cp row) on one TopMetal1 strip. Each
+group is spread over the rows of its arm in pairs that are point-symmetric
+about the centre, and the two groups of odd count (the fixed part and F0)
+share the pair nearest the centre. Each bottom plate drops through Via4 to
+one of nine Metal4 tracks under its row, one track a net, and the tracks of
+Cs leave to Metal3 trunks on the left and those of Cp on the right. The
+switches of Cs sit at the left, between the bit nets and INP, and those of
+Cp at the right, between the bit nets and VCM. Rs and Rp lie below the array
+in ten rows, a dummy, Rs and Rp segments in turn, and a dummy. Every port is
+labelled on metal in the top cell.
+
+6.2 Placement report
+~~~~~~~~~~~~~~~~~~~~
+
+The tiling script records every unit that its placement loop draws and
+writes build/gds/wien_net.placement and the report
+build/reports/wien_net_placement.rst (lib/placement.tcl). The offset of a
+group is the distance of its centroid from the array's centre, in pitches,
+with the centre taken over the dummy ring. The report of the drawn array is
+below (run: ``./alosize layout --cell wien_net`` at commit 611ee5a).
+
+=====================================
+
+The table below gives the unit count of each group and the offset of its
+centroid from the array centre in pitches, as placed in layout/wien_net.tcl.
+
+========  =====  ======  ======  ========
+group     units  dx      dy      distance
+========  =====  ======  ======  ========
+Cs.fixed  29     -0.017  0.017   0.024
+Cs.F0     1      0.500   -0.500  0.707
+Cs.F1     2      0.000   0.000   0.000
+Cs.F2     4      0.000   0.000   0.000
+Cs.F3     8      0.000   0.000   0.000
+Cs.C0     12     0.000   0.000   0.000
+Cs.C1     24     0.000   0.000   0.000
+Cs.C2     48     0.000   0.000   0.000
+Cp.fixed  29     -0.017  0.052   0.055
+Cp.F0     1      0.500   -1.500  1.581
+Cp.F1     2      0.000   0.000   0.000
+Cp.F2     4      0.000   0.000   0.000
+Cp.F3     8      0.000   0.000   0.000
+Cp.C0     12     0.000   0.000   0.000
+Cp.C1     24     0.000   0.000   0.000
+Cp.C2     48     0.000   0.000   0.000
+Cs        128    0.000   0.000   0.000
+Cp        128    0.000   0.000   0.000
+========  =====  ======  ======  ========
+
+Every group but the fixed parts and F0 is centred exactly. A single unit
+cannot sit on the centre of an even array, and the nearest Cp position is
+1.5 rows from it, so the largest offset is 1.581 pitches (10.1 um), at
+Cp.F0.
+
+6.3 Area of the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The areas below are signoff's figures of the cells drawn so far, beside the
+plan's budget. Those of wien_net and wien_gain are from ``signoff run`` of
+drc, lvs and pex on the two cells alone at commit 8b4a4aa, and the others
+from the sign-off of .ci/run on a clean clone at commit f14c639.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - budget (um2)
+     - drawn (um2)
+     - size (um)
+   * - wien_ref
+     - 36,900
+     - 36,897
+     - (design note of wien_ref)
+   * - wien_gain
+     - 16,000
+     - 15,579
+     - 270.4 x 57.6
+   * - wien_net
+     - 13,000
+     - 20,284
+     - 160.9 x 126.1
+   * - wien_amp
+     - 2,500
+     - 2,261
+     - 117.4 x 19.3
+   * - wien_bias
+     - 2,500
+     - 4,284
+     - 202.9 x 21.1
+   * - total of the cells
+     - 70,900
+     - 79,305
+     -
+
+wien_net is 7,284 um2 over its budget. The array holds 256 units where the
+budget counted 228, the array with its ring of dummies takes 13,600 um2, and the
+154.4 um resistor segments set the cell's width at 160.9 um. Running Rs and
+Rp under the array would save about 1,600 um2. With wien_bias also over, the
+cells leave 695 um2 of the stretch row's 80,000 um2 for the top-level
+wiring, against the 9,100 um2 that the plan sets aside.

@@ -9,11 +9,12 @@ The first block is wien_osc, a 1.2 V, 25 kHz Wien-bridge oscillator for sub-micr
 The divider cell wien_ref is sized, netlisted, laid out and characterised over the kit's sections.
 The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted, laid out from leaf cells in their guard rings, clean in DRC and LVS, and characterised at the six corners on the schematic and on the extracted netlists.
 The trim switch of the Wien and C2 banks is drawn as a leaf cell and checked on its own.
-The gain network wien_gain (thick-oxide varactor, C2 with its TRIM_GAIN bank, pseudo-resistors) is sized from a C-V study and a loop study at the six corners, netlisted and studied on the schematic, and is not laid out yet.
-The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, and netlisted.
+The gain network wien_gain (thick-oxide varactor, Cb, C2 with its TRIM_GAIN bank, pseudo-resistors, the VX rhigh) is sized from a C-V study and a loop study at the six corners, netlisted, studied on the schematic, and laid out with the VX rhigh under Cb.
+The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, netlisted, and laid out as one common-centroid array with a ring of dummy units, with a placement report of the array.
+Both are clean in DRC and LVS in `signoff run`.
 The top level wien_osc is netlisted with its cells.
 The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
-wien_gain, wien_net and the top level are not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
+The top level is not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
 
@@ -50,10 +51,11 @@ The steps can also be run one at a time, as listed below.
 |---|---|---|
 | size | `./alosize size` | build/size/wien_osc.tcl, every device value with its derivation, and the gm/ID tables in build/gmid/CORNER/ |
 | netlist | `./alosize netlist` | build/netlist/wien_ref.spice, wien_bias.spice, wien_amp.spice, wien_gain.spice, wien_net.spice, wien_switch.spice (the trim switch leaf) and wien_osc.spice (the top level with its cells), equal to the committed ones in netlist/ |
-| layout | `./alosize layout --cell NAME` | build/mag/NAME.mag and its leaf cells, drawn by Magic from layout/NAME.tcl, for wien_ref, wien_amp, wien_bias and wien_switch (`make layout` draws all four) |
+| layout | `./alosize layout --cell NAME` | build/mag/NAME.mag and its leaf cells, drawn by Magic from layout/NAME.tcl, for wien_ref, wien_amp, wien_bias, wien_switch, wien_net and wien_gain (`make layout` draws all six); the script of wien_net also writes build/gds/wien_net.placement and the placement report build/reports/wien_net_placement.rst, the centroid offset of every group of the Wien array |
 | gds | `./alosize gds --cell NAME` | build/gds/NAME.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
 | ring | `./alosize ring` | the guard-ring check of wien_amp on its GDS (layout/ring_check.py), which fails when the ring is missing, open, short of contacts, off VSS or leaves a device outside |
 | extract | `./alosize extract --cell NAME` | build/extracted/NAME.spice, by `signoff extract` (`make extract` extracts every drawn cell) |
+| bench | `./alosize bench --bench NAME` | the rows of the amp, bias or vx bench at the six corners on the schematic netlists |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
 | characterise | `./alosize characterise` | doc/reports/amp_bias.rst (with `make characterise`), the amp and bias benches and the current budget at the six corners |
 | extracted | `make extracted` | doc/reports/amp_bias_extracted.rst, the amp and bias benches at the six corners on the extracted wien_ref, wien_bias and wien_amp beside the schematic, which fails when a figure misses its design target after extraction |
@@ -81,6 +83,7 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 | ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
 | amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the gain network's Cb and greatest varactor capacitance as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
 | bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_fb_pa, vbp_v, start_mv |
+| vx | tran_vx.sp | transient of the gain network with OUT swinging 0.4 V at 25 kHz and a VCTRL step at 10 ms, as drawn and with a pseudo-resistor in series with VCTRL | rhigh_shift_mv, pseudo_shift_mv, rhigh_step, pseudo_step |
 | loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the table row | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl |
 | trim | trim.tcl | transient from the operating point, kicked, at the table row | freq_khz, amp_v, spread_pct, table_khz |
 | osc | osc.tcl | transient from a supply ramp at the table row, with a supply step | t90_ms, idd_ua, amp_v, spread_pct, freq_khz, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v, step_ratio |
@@ -151,7 +154,7 @@ The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, device probes on extracted netlists, benches, loop and osc benches, frequency transients, waveform measurements, calibrator, Monte Carlo) |
+| alosize, lib/ | entry script and Tcl packages (specification, limits, ngspice runner, gm/ID tables, kit passives, divider, Wien network, bias and amplifier sizing, gain network and its loop study, TRIM_GAIN pick rule, netlist writer, corner sweep, device probes on extracted netlists, benches, loop and osc benches, frequency transients, waveform measurements, calibrator, Monte Carlo, placement report of the Wien array) |
 | spec/ | design targets; the limits live only in signoff/wien_osc.limits.toml |
 | netlist/ | generated subcircuits, committed with a header naming the generator |
 | bench/ | ngspice decks of the benches, and the Tcl scripts of the loop, trim, osc, drift and calibrate benches |
