@@ -103,16 +103,21 @@ measured bank, the ends of the bank, the halved C2, the DC errors and the
 time constants are in doc/reports/wien_gain.rst, by ``make gain``.
 
 At the margin-rule code every corner holds the specification's 0.95 and
-1.15, with a smaller margin of 0.020 at ss_cold and 0.022 at
-ss_cold_fast_rc. The design target of 0.93 and 1.17 holds at five corners
-and is missed at ss_cold, where the loop gain reaches 0.927 to 1.1697
-(section 4). The bank has five bits and steps by at most 1.80% of C2 at the
-tt code. C2 rises monotonically code by code and spans -18.0% to +37.7%
-about the tt code, with every pick at least two steps inside it. With C2
-and every bit halved, the greatest loop gain stays at 1.014 or below at
-every corner, so the fault c2_halved can fail loop_gain_high. The INN, OUT
-and VX errors stay under 0.4 mV at every corner, and the time constants
-stay at 0.51 ms or less for INN and 0.64 ms or less for VX.
+1.15 and the design target of 0.93 and 1.17, with the smaller margin to the
+specification least at ss_cold_fast_rc (0.027) and ss_cold (0.030). The
+bank has five bits and steps by at most 1.92% of C2 at the tt code. C2
+rises monotonically code by code and spans -17.1% to +41.8% about the tt
+code, with every pick at least two steps inside it. With C2 and every bit
+halved, the greatest loop gain stays below 1.15 at every corner, so the
+fault c2_halved can fail loop_gain_high. The INN, OUT and VX errors stay
+under 2.0 mV at every corner, and the time constants stay at 0.41 ms or
+less for INN and 0.64 ms or less for VX (run: ``make gain`` at commit
+8b4a4aa, on the netlists as drawn).
+
+At tt the picked code 10 gives a loop gain of 0.919 to 1.194 over the VCTRL
+sweep at an untrimmed zero-phase frequency of 21.3 to 21.4 kHz, against
+0.914 to 1.186 and 21.3 to 21.5 kHz before Cb was split into units and the
+long devices into segments (``make gain`` at commit 9b96911).
 
 4 Known limits
 --------------
