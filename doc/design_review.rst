@@ -212,7 +212,9 @@ row in signoff/pending.
        code at every corner.
      - Built for the check. The loop study holds it at five corners. At
        ss_cold the picked code reaches 0.927 to 1.1697, a smaller margin of
-       0.0197 against 0.02 (run: ``make gain``, test gain-17, a listed miss).
+       0.0197 against 0.02 (run: ``make gain``, test gain-17, a listed miss
+       then). On the netlists as drawn the pick at ss_cold reaches 0.919
+       to 1.180 and gain-17 passes (``make gain`` at commit 8b4a4aa).
 
 3 Divider
 ---------

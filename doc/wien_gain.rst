@@ -123,11 +123,12 @@ long devices into segments (``make gain`` at commit 9b96911).
 --------------
 
 The thick-oxide PMOS tunes by about 1.47 to 1 at -40 C, so the loop gain at
-ss_cold reaches only about 1.26 to 1 over the VCTRL sweep, against the 1.258
-to 1 that the design target needs. Its smaller margin there is 0.0197
-against 0.02 (run: ``make gain``). The trial sizings below were run with
-``make size`` on the working tree and read from its notes. None of them
-holds the design target and the settling rule together.
+ss_cold reaches only 1.28 to 1 over the VCTRL sweep at its pick (0.919 to
+1.180, run: ``make gain`` at commit 8b4a4aa), just over the 1.258 to 1 that
+the design target needs. The trial sizings below were run with ``make size``
+on the working tree of an earlier step, before the sinks were segmented,
+and read from its notes. None of them held the design target and the
+settling rule together.
 
 ================================================  ===========================
 trial                                             smaller margin at ss_cold
@@ -163,9 +164,7 @@ its five bits of 1.8%, which also keep the halved C2 below 1.15.
 The svaricap tunes by about 1.8 to 1 (section 2 of the report), but the
 operating point of the closed amplifier with it failed in the loop study,
 and the sizing that included it took about 50 minutes of processor time
-against about 9 without it. It is therefore not in gain.candidates. The
-rows loop_gain_low and loop_gain_high stay open, and test gain-17 of
-``make test`` is a listed miss.
+against about 9 without it. It is therefore not in gain.candidates.
 
 At tt, mid VCTRL and the tt code, OUT/INP is 3.306, against 3.327 from
 1 + C2/(C1 + Cvar) with Cvar from the C-V sweep and 3.309 with the leg

@@ -154,13 +154,13 @@ test gain-16b {the inverted network of the first plan, C2 in the leg, gives the 
 } -result caught
 
 # The design target asks for 0.02 of margin on both loop-gain limits at the
-# margin-rule pick. The thick-oxide PMOS tunes too little at -40 C for it.
+# margin-rule pick, which the bisection finds (tests gain-20 and gain-21).
 foreach {index corner} {17 ss_cold 18 ss_cold_fast_rc} {
     test gain-$index "the picked code holds the design target at $corner" -body {
-        set codes [netlist::range [expr {1 << [llength [dict get $gain_size gain.bit_sides]]}]]
-        set study [gain::loop_study gain_$index $gain_size $gain_table $corner $codes 12]
+        set last [expr {(1 << [llength [dict get $gain_size gain.bit_sides]]) - 1}]
+        set study [gain::bisect_study gain_$index $gain_size $gain_table [list $corner] $last 12 0.95 1.15]
         set loop [gain::loop_table $study $corner]
-        set pick [trim::best $loop $codes 0.95 1.15]
+        set pick [trim::best $loop [dict keys $loop] 0.95 1.15]
         expr {[dict get $pick least] <= [dict get $gain_spec gain.target_low]
               && [dict get $pick greatest] >= [dict get $gain_spec gain.target_high]
               ? "holds" : "code [dict get $pick code]: [dict get $pick least] to [dict get $pick greatest]"}
