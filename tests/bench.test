@@ -126,7 +126,7 @@ test bench-19 {a missing bench file fails} -body {
 
 test bench-20 {an unknown bench fails} -body {
     bench::entry osc
-} -returnCodes error -result {bench: no bench osc (known: amp, bias)}
+} -returnCodes error -result {bench: no bench osc (known: amp, bias, vx)}
 
 set bench_amp [lindex [bench::sweep amp $bench_table {tt} netlist] 0]
 
