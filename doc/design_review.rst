@@ -711,3 +711,32 @@ a run of the flow or in the kit's rules, and the fix of each is built.
      - The ten resistor rows are aligned, Rs joints on Metal2 at the heads
        and Rp joints on Metal2 reached by Metal1 stubs beyond them.
      - drc of wien_net in ``signoff run``.
+
+The runs of this step are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``make calibrate`` at commit 38c4a90 (the committed
+       calib/wien_osc.csv)
+     - 53 rows ok, 7 late, 1 open (sample 5 of ss_cold at 24.85 kHz) and
+       1 out of range (sample 2 of ss_cold at 24.36 kHz, case R24). It took
+       671 CPU-minutes and 145 minutes on 6 cores shared with other runs.
+   * - ``make gain`` at commit 8b4a4aa (doc/reports/wien_gain.rst)
+     - Every corner holds the design target at its pick, and the tt pick
+       gives 0.919 to 1.194 at 21.3 to 21.4 kHz untrimmed, against 0.914 to
+       1.186 and 21.3 to 21.5 kHz at commit 9b96911.
+   * - ``./alosize bench --bench vx`` at commit a0439ca
+     - VX follows VCTRL through the rhigh within 0.001 mV, and through a
+       pseudo-resistor it settles 123 to 190 mV below VCTRL and follows 18
+       to 33% of a step in 10 ms (design note of wien_gain, section 5.2).
+   * - ``signoff run`` of drc, lvs and pex on wien_net and wien_gain at
+       commit 8b4a4aa, and lvs of wien_net with the patch
+       wien_unit_missing applied (a scratch copy at commit fc355db)
+     - Both cells pass. With one unit of the fixed part of Cs left out, lvs
+       fails with XCS1 at an area of 680.54 in the layout against 704.84 in
+       the schematic.
+

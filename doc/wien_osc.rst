@@ -174,6 +174,16 @@ only at VCTRL 0 V there and run below the range at Wien code 0, at 23.54 and
 24.15 kHz, so the row freq_trimmed_mc_extremes misses on the schematic
 (case R24 of the design review).
 
+The table was made once more after Cb was split into units and Rs, Rp and
+the VX rhigh into segments (``make calibrate`` at commit 38c4a90). It holds
+53 rows ok, 7 late, one open (sample 5 of ss_cold at 24.85 kHz) and one out
+of range (sample 2 of ss_cold at 24.36 kHz at Wien code 0), and its
+frequencies span 24.36 to 25.28 kHz. Sample 4 of ss_cold now lies inside
+the range at code 0 (24.90 kHz). Against the table of commit af1c39b the
+Wien code moved at 29 of the 62 points, by -6 to +7 units, TRIM_GAIN at 28
+points, by one code either way, and VCTRL at 17 points, by -0.18 to
++0.45 V.
+
 6 Layout
 --------
 

@@ -98,7 +98,7 @@ The netlist is identified by the SHA-256 of its text with comment and blank line
 
 The loop bench prints gain_low and gain_high as the least and greatest loop gain over VCTRL from 0 to VDD in 12 steps at the row's codes, f0_khz and gain_at_vctrl at the row's VCTRL, and phase_deg as the loop phase at 25 kHz there.
 Its probe is Tian's: a 0 V source between the amplifier's INP and the Wien network, and a current source into INP, each driven in its own .ac run, so the DC point is that of the closed loop.
-Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones (1.1059 against 1.1055).
+Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones. They agreed within 0.04% on the netlists before the layout step, and on the drawn netlists the hand-broken deck finds no operating point, so the test is a listed miss (signoff/pending).
 
 The trim bench starts from the operating point, kicks INP with a current pulse of 10 nA for 10 us, and prints freq_khz, the mean frequency of the last 100 whole periods of OUT - VCM.
 Its length is the growth from the kick's amplitude (0.16 V) to 0.65 V at a loop gain of 1.01, the floor of the VCTRL rule and so a lower bound of every row's least loop gain, then 5 ms of settling, then the 100 periods (9.59 ms in all).
