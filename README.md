@@ -166,19 +166,25 @@ The repository is laid out as below.
 
 ## 7 CI time
 
-.ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit 149fdd3, on 2 cores (`taskset -c 0,1`) with an empty HOME.
-That run took 57.6 CPU-minutes and 32.5 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores.
-Its osc bench gave no figure at ss_cold, where a later calibration (case R20 of the design review) moved VCTRL, so the osc rows ran five full transients of six there.
+.ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit fc355db, on 2 cores (`taskset -c 0,1`) with an empty HOME and no other run on the machine.
+That run took 76.0 CPU-minutes and 46.2 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores.
 
 | step | command | CPU time (min) |
 |---|---|---|
-| test | `make test`, with the sizing that it needs (about 10 of it) | 13.7 |
+| test | `make test`, with the sizing and the layouts that it needs | 7.1 |
 | build | `make gds netlist` | 0.0 |
-| characterise | `./alosize characterise` | 1.5 |
-| gain | `./alosize gain --short 1` | 1.4 |
-| signoff | `signoff run signoff/wien_osc.toml`, with the faults c2_halved and tail_mirror_doubled | 40.9 |
+| characterise | `./alosize characterise` | 2.0 |
+| ring | `./alosize ring` | 0.0 |
+| extracted | `make extract` and `./alosize extracted` | 4.1 |
+| gain | `./alosize gain --short 1` | 3.5 |
+| signoff | `signoff run signoff/wien_osc.toml`, with the faults c2_halved, tail_mirror_doubled, guard_ring_deleted and wien_unit_missing_lvs | 59.2 |
 | ramp | `make ramp` | 0.1 |
 
-The sign-off's time goes mostly to the trim bench (62 transients of 9.6 ms, about 23 s each), the drift bench (18 of them), the osc bench and its fault (12 transients of 16 ms, about 55 s each) and the loop bench (68 AC runs of a few seconds).
-The calibration runs outside CI and took 236 CPU-minutes and 35 minutes on 8 cores (`make calibrate` at commit 2135d4d).
-The full loop study of the gain network, `make gain`, takes about 6 CPU-minutes and runs outside CI, and CI runs its short form, in which a bisection visits 7 of the 32 TRIM_GAIN codes at each corner.
+The plan gives at most 15 CPU-minutes to tests and build, 5 to DRC, LVS and extraction, and 60 to benches and faults.
+Tests and build take 7.1, and DRC, LVS and extraction about 2 (their wall times in the sign-off were 61, 30 and 30 s).
+The benches and faults take the rest, about 65 CPU-minutes, which is over their 60, although the whole run is within its 80.
+Most of it is the sign-off's spec check (1,543 s of wall time on 2 cores): the trim bench's 62 transients of 9.6 ms, the drift bench's 18, the osc bench's transients of 16 ms at a largest step of 0.5 us (case R25 of the design review), and the loop bench's AC runs, then the four faults (399 s of wall time).
+`./alosize extracted` runs the schematic sweeps that `./alosize characterise` has just run, about 2 CPU-minutes that are not needed.
+The sizing took 22 CPU-minutes of the test step before its scan of C2 was made a bisection (case R27).
+The calibration runs outside CI and took 671 CPU-minutes and 145 minutes on 6 cores shared with other runs (`make calibrate` at commit 38c4a90).
+The full loop study of the gain network, `make gain`, runs outside CI, and CI runs its short form, in which a bisection visits 7 of the 32 TRIM_GAIN codes at each corner.
