@@ -9,8 +9,7 @@ amp bench of wien_amp
 * divider, bias and amplifier
 vdd   vdd 0 {vdd}
 xref  vdd 0 tap1 vcm tap3 wien_ref
-xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias
-vpi   pr_inn 0 {vdd/4}
+xbias vdd 0 tap1 vbp pr_fb pr_inp wien_bias
 vpf   pr_fb 0 {vdd/4}
 xamp  vdd 0 inp inn out vbp wien_amp
 

@@ -10,7 +10,7 @@ if {[catch {
     set setup [loop::signoff_setup $top]
     lassign [calib::bench $setup [file join $top build calib rows]] row log counts
     puts stderr [join $log "\n"]
-    foreach name {wien_code gain_code vctrl_v freq_khz thd_pct t90_ms gain_least} {
+    foreach name {wien_code gain_code vctrl_v freq_khz thd_pct t90_ms settle_ms gain_least} {
         puts "$name = [dict get $row $name]"
     }
     dict for {kind count} $counts {

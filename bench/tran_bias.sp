@@ -8,8 +8,7 @@ bias bench of wien_bias
 vdd   vdd 0 {vdd}
 vdr   vdr 0 {vdd}
 xref  vdr 0 t1 t2 t3 wien_ref
-xb    vdd 0 t1 vbp pi pf pn wien_bias
-vpi   pi 0 {vdd/4}
+xb    vdd 0 t1 vbp pf pn wien_bias
 vpf   pf 0 {vdd/4}
 vpn   pn 0 {vdd/4}
 .nodeset v(vbp)={vdd-0.35}
@@ -24,25 +23,25 @@ vpn   pn 0 {vdd/4}
 vr1   r1 0 pwl(0 0 1u {vdd})
 vh1   h1 0 pwl(0 0 1u {vdd/2})
 xd1   r1 0 d1 dm1 dh1 wien_ref
-xr1   r1 0 d1 vbp1 h1 h1 h1 wien_bias
+xr1   r1 0 d1 vbp1 h1 h1 wien_bias
 vr2   r2 0 pwl(0 0 10u {vdd})
 vh2   h2 0 pwl(0 0 10u {vdd/2})
 xd2   r2 0 d2 dm2 dh2 wien_ref
-xr2   r2 0 d2 vbp2 h2 h2 h2 wien_bias
+xr2   r2 0 d2 vbp2 h2 h2 wien_bias
 vr3   r3 0 pwl(0 0 1m {vdd})
 vh3   h3 0 pwl(0 0 1m {vdd/2})
 xd3   r3 0 d3 dm3 dh3 wien_ref
-xr3   r3 0 d3 vbp3 h3 h3 h3 wien_bias
+xr3   r3 0 d3 vbp3 h3 h3 wien_bias
 vr4   r4 0 pwl(0 0 5m {vdd})
 vh4   h4 0 pwl(0 0 5m {vdd/2})
 xd4   r4 0 d4 dm4 dh4 wien_ref
-xr4   r4 0 d4 vbp4 h4 h4 h4 wien_bias
+xr4   r4 0 d4 vbp4 h4 h4 wien_bias
 
 * copy held in the zero-current state at the start, on a steady supply, so
 * only the start-up circuit can bring it up
 vz    z 0 {vdd}
 xdz   z 0 dz dmz dhz wien_ref
-xz    z 0 dz vbpz hz hz hz wien_bias
+xz    z 0 dz vbpz hz hz wien_bias
 vhz   hz 0 {vdd/2}
 .ic v(vbpz)={vdd} v(xz.vbn)=0
 
@@ -50,12 +49,10 @@ vhz   hz 0 {vdd/2}
 op
 let i_core_na = @n.xb.xmn1.nsg13_lv_nmos[ids] * 1e9
 let i_bias_na = -i(vdd) * 1e9
-let i_pr_inn_pa = -i(vpi) * 1e12
 let i_pr_fb_pa = -i(vpf) * 1e12
 let vbp_v = v(vbp)
 echo "i_core_na = $&i_core_na"
 echo "i_bias_na = $&i_bias_na"
-echo "i_pr_inn_pa = $&i_pr_inn_pa"
 echo "i_pr_fb_pa = $&i_pr_fb_pa"
 echo "vbp_v = $&vbp_v"
 tran 2u 8m

@@ -10,10 +10,8 @@ VX bias bench of wien_gain
 vdd   vdd 0 {vdd}
 vcma  vcma 0 {vdd/2}
 vcmb  vcmb 0 {vdd/2}
-ipia  pia 0 300p
 ipfa  pfa 0 300p
 ippa  ppa 0 300p
-ipib  pib 0 300p
 ipfb  pfb 0 300p
 ippb  ppb 0 300p
 
@@ -27,7 +25,7 @@ vinnb innb vcmb sin(0 {swing/3} 25k)
 vctrl vctrl 0 pwl(0 {vctrl0} 10m {vctrl0} 10.01m {vctrl0+vstep})
 
 * copy a as drawn, VX from VCTRL through the rhigh chain
-xga   vdd 0 outa inna inna vcma vctrl 0 0 0 0 0 pia pfa ppa wien_gain
+xga   vdd 0 outa inna inna vcma vctrl 0 0 0 0 0 pfa ppa wien_gain
 
 * copy b fed through a pseudo-resistor in series with its VCTRL port: two
 * PMOS in series with their gates on a replica diode-connected from VCTRL,
@@ -37,7 +35,7 @@ xprb  prb prb vctrl vdd sg13_lv_pmos w=0.15u l=10u ng=1
 iprb  prb 0 300p
 xpb1  nb prb vctrl vdd sg13_lv_pmos w=0.15u l=20u ng=1
 xpb2  nb prb vb vdd sg13_lv_pmos w=0.15u l=20u ng=1
-xgb   vdd 0 outb innb innb vcmb vb 0 0 0 0 0 pib pfb ppb wien_gain
+xgb   vdd 0 outb innb innb vcmb vb 0 0 0 0 0 pfb ppb wien_gain
 
 .option gmin=1e-15
 

@@ -40,8 +40,8 @@ both    VDD       supply  1.2 V nominal, 1.08 V to 1.32 V
 both    VSS       supply  ground
 both    VBP       bias    PMOS mirror gate, from wien_bias to wien_amp
 bias    TAP1      input   lowest divider tap, gate of the start-up hold device
-bias    PR_INN    output  sink of the replica of the INN to VCM pseudo-resistor
 bias    PR_FB     output  sink of the replica of the OUT to INN pseudo-resistor
+bias    PR_INP    output  sink of the replica on INP, which stands in for INN
 amp     INP       input   non-inverting input, from the Wien bridge
 amp     INN       input   inverting input, from the gain network
 amp     OUT       output  oscillator output
@@ -152,7 +152,7 @@ the PMOS sources are stacked to its right. Each drain and source net has a
 Metal3 track that covers only its own fingers, which keeps the coupling
 from D1 to D2 at 5.6 fF.
 
-In wien_bias the three sinks lie at the bottom, with the three Rb segments,
+In wien_bias the two sinks lie at the bottom, with the three Rb segments,
 the hold device and the core row above them. The core sits at the right end,
 where VBN rises to the sinks' gates on one Metal2 spine.
 

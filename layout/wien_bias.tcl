@@ -12,7 +12,7 @@ namespace eval wien_bias {
     variable stub      0.26
 
     # output of each pseudo-resistor sink, lowest first
-    variable outputs   {PR_INN PR_FB PR_INP}
+    variable outputs   {PR_FB PR_INP}
 }
 
 # ----------------------------------------------------------------
@@ -39,7 +39,7 @@ proc wien_bias::trunk {x y0 y1} {
 # Whole cell
 # ----------------------------------------------------------------
 
-# Rows from the bottom: the three pseudo-resistor sinks, Rb, the start-up
+# Rows from the bottom: the two pseudo-resistor sinks, Rb, the start-up
 # hold device and the core. The long rows start at x = 0; the core sits at
 # their right end, where the VBN spine, NR and SU trunks run past the
 # shorter Rb and hold rows.
@@ -177,7 +177,7 @@ proc wien_bias::build {sizes} {
     draw::pin VSS  m1 [+ $ring_x0 $pad] $vss_y 2
     draw::pin TAP1 m1 $tap_x $tap_y 3
     draw::pin VBP  m2 [+ $core_x $pad] $vbp_y 4
-    foreach name $outputs y $sinks index {5 6 7} {
+    foreach name $outputs y $sinks index {5 6} {
         draw::square m2 $out_x [+ $y $out_y] $pad
         draw::pin $name m2 $out_x [+ $y $out_y] $index
     }

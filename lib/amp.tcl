@@ -193,8 +193,7 @@ proc amp::budget_run {name size corner} {
         "vbias vdd vdd_bias 0" \
         "vamp vdd vdd_amp 0" \
         "xref vdd_ref 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd_bias 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
-        "vpi pr_inn 0 {vdd/4}" \
+        "xbias vdd_bias 0 tap1 vbp pr_fb pr_inp wien_bias" \
         "vpf pr_fb 0 {vdd/4}" \
         "vpn pr_inp 0 {vdd/4}" \
         "xamp vdd_amp 0 vcm out out vbp wien_amp" \

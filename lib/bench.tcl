@@ -19,7 +19,7 @@ namespace eval bench {
         bias {
             deck    bench/tran_bias.sp
             cells   {wien_ref wien_bias}
-            figures {i_core_na i_bias_na i_pr_inn_pa i_pr_fb_pa vbp_v start_mv}
+            figures {i_core_na i_bias_na i_pr_fb_pa vbp_v start_mv}
         }
         vx {
             deck    bench/tran_vx.sp
@@ -219,7 +219,7 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
         [list "core NMOS (XMN1, XMN2)" sg13_lv_nmos [dict get $size bias.n_w] [dict get $size bias.n_l] "1, [dict get $size bias.k]"] \
         [list "PMOS mirror (XMP1, XMP2, XMSP)" sg13_lv_pmos [dict get $size bias.p_w] [dict get $size bias.p_l] "1, 1, 1"] \
         [list "Rb (XRB), segments in series" rhigh [dict get $size bias.rb_w] [lindex $rb 1] [lindex $rb 0]] \
-        [list "pseudo-resistor sinks (XMOI, XMOF, XMOP), segments in series" sg13_lv_nmos [dict get $size bias.pr_w] [lindex $pr 1] [lindex $pr 0]] \
+        [list "pseudo-resistor sinks (XMOF, XMOP), segments in series" sg13_lv_nmos [dict get $size bias.pr_w] [lindex $pr 1] [lindex $pr 0]] \
         [list "start-up hold (XMSL), segments in series" sg13_lv_nmos [dict get $size ref.unit_w] [lindex $sl 1] [lindex $sl 0]] \
         [list "start-up inverter (XMIP, XMIN)" "sg13_lv_pmos, nmos" [dict get $size bias.su_inv_w] [dict get $size bias.su_inv_l] "1, 1"] \
         [list "start-up kick (XMNK)" sg13_lv_nmos [dict get $size bias.su_w] [dict get $size bias.su_l] 1] \
@@ -258,10 +258,10 @@ proc bench::report {size amp bias budget faulted spec table command commit} {
     set rows {}
     foreach row $bias {
         lappend rows [list [dict get $row corner] [format %.2f [dict get $row i_core_na]] \
-            [format %.1f [dict get $row i_bias_na]] [format %.0f [dict get $row i_pr_inn_pa]] \
-            [format %.0f [dict get $row i_pr_fb_pa]] [format %.3f [dict get $row start_mv]]]
+            [format %.1f [dict get $row i_bias_na]] [format %.0f [dict get $row i_pr_fb_pa]] \
+            [format %.3f [dict get $row start_mv]]]
     }
-    lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_INN sink (pA)" "PR_FB sink (pA)" "start (mV)"} $rows]
+    lappend lines {*}[table {corner "core (nA)" "cell (nA)" "PR_FB sink (pA)" "start (mV)"} $rows]
     set worst [corners::extreme $bias start_mv greatest]
     lappend lines [format "Every copy reached the settled VBP within %.3f mV (greatest at %s), against the design target of %g mV." \
         [dict get $worst start_mv] [dict get $worst corner] [dict get $spec bias.start_max_mv]] ""

@@ -45,10 +45,9 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "vdd vdd 0 {vdd}" \
         "vref vref 0 {vdd}" \
         "xref vref 0 tap1 tap2 tap3 wien_ref" \
-        "vpi pr_inn 0 {vdd/4}" \
         "vpf pr_fb 0 {vdd/4}" \
         "vpn pr_inp 0 {vdd/4}" \
-        "xb vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
+        "xb vdd 0 tap1 vbp pr_fb pr_inp wien_bias" \
         {*}$extra \
         [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] \
         ".control" "op" \
@@ -61,9 +60,7 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
         "echo \"i_core = \$&i_core\"" \
         "echo \"i_wide = \$&i_wide\"" \
         "echo \"i_total = \$&i_total\"" \
-        "let i_pr_inn = i(vpi)" \
         "let i_pr_fb = i(vpf)" \
-        "echo \"i_pr_inn = \$&i_pr_inn\"" \
         "echo \"i_pr_fb = \$&i_pr_fb\"" \
         "echo \"v_rb = \$&v_rb\""]
     dict for {figure expression} $probes {
@@ -71,7 +68,7 @@ proc bias::op_run {name size corner {extra {}} {probes {}}} {
     }
     lappend lines ".endc"
     set values [ngspice::run $name [join $lines "\n"] \
-        [list i_core i_wide i_total i_pr_inn i_pr_fb v_rb i_hold {*}[dict keys $probes]] -corner $corner]
+        [list i_core i_wide i_total i_pr_fb v_rb i_hold {*}[dict keys $probes]] -corner $corner]
     check_started $values [dict get $corner name]
     return $values
 }
@@ -134,7 +131,7 @@ proc bias::size {spec table corners nmos pmos ref} {
         lappend notes [format "at %s: core %s (%.2f of %s), start-up hold %s, each pseudo-resistor output %s" $name \
             [divider::engineering [dict get $values i_core] A] [expr {[dict get $values i_core] / $current}] \
             [dict get $design name] [divider::engineering [dict get $values i_hold] A] \
-            [divider::engineering [expr {abs([dict get $values i_pr_inn])}] A]]
+            [divider::engineering [expr {abs([dict get $values i_pr_fb])}] A]]
     }
     return [dict create size $size current $current notes $notes]
 }

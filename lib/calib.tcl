@@ -10,14 +10,13 @@ package require alosize::osc
 package require alosize::freq
 
 namespace eval calib {
-    variable columns    {corner seed wien_code gain_code vctrl_v freq_khz thd_pct t90_ms gain_least status}
-    variable states     {ok late freq open}
-    variable tolerance  0.02
-    variable start_max  8e-3
-    variable vctrl_runs 3
-    variable wien_runs  6
-    variable rounds     3
-    variable table      calib/wien_osc.csv
+    variable columns   {corner seed wien_code gain_code vctrl_v freq_khz thd_pct t90_ms settle_ms gain_least status}
+    variable states    {ok late freq open}
+    variable tolerance 0.02
+    variable start_max 8e-3
+    variable wien_runs 4
+    variable rounds    3
+    variable table     calib/wien_osc.csv
 }
 
 # ============================================================================
@@ -88,10 +87,10 @@ proc calib::parse_row {fields where} {
     foreach name {wien_code gain_code} {
         dict set row $name [checked whole [dict get $row $name] "$where: $name"]
     }
-    foreach name {vctrl_v freq_khz thd_pct t90_ms gain_least} {
+    foreach name {vctrl_v freq_khz thd_pct t90_ms settle_ms gain_least} {
         checked number [dict get $row $name] "$where: $name"
     }
-    foreach name {freq_khz thd_pct t90_ms gain_least} {
+    foreach name {freq_khz thd_pct t90_ms settle_ms gain_least} {
         if {[dict get $row $name] <= 0} {
             error "calib: $where: $name [dict get $row $name] is not positive"
         }
@@ -248,81 +247,145 @@ proc calib::by_least {a b} {
     return [expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}]
 }
 
-# The VCTRL of least distortion among the measured points {vctrl thd t90
-# ...} that start within start_max; where none does, the one of shortest
-# start-up, marked late. Ties go to the point measured first.
-proc calib::choose_vctrl {measured start_max} {
-    if {[llength $measured] == 0} {
-        error "calib: no VCTRL point was measured"
-    }
-    set best ""
-    foreach point $measured {
-        foreach name {vctrl thd t90} {
-            if {![dict exists $point $name]} {
-                error "calib: measured VCTRL point '$point' has no $name"
-            }
-            checked number [dict get $point $name] "measured $name"
-        }
-        if {[dict get $point t90] <= $start_max
-                && ($best eq "" || [dict get $point thd] < [dict get $best thd])} {
-            set best $point
-        }
-    }
-    if {$best ne ""} {
-        return [dict replace $best late 0]
-    }
-    foreach point $measured {
-        if {$best eq "" || [dict get $point t90] < [dict get $best t90]} {
-            set best $point
-        }
-    }
-    return [dict replace $best late 1]
-}
+# ============================================================================
+# Wien prediction
+# ============================================================================
 
-# The Wien code of least measured frequency error, by transient, from the
-# estimate start along order, the codes in rising capacitance. It steps to
-# the neighbour on the side of the error while the best error exceeds half
-# the local step: the a-priori step from step_of at first, then the step
-# measured between the last two codes. A code is never measured twice,
-# and at most count codes are measured. measure is a command prefix that
-# takes a code and returns its frequency. Returns {code freq error runs
-# measured}, where measured holds {code freq} in the order run.
-proc calib::wien_search {order start aim count measure step_of} {
+# The Wien code of least measured frequency error by the trim bench's
+# transient. Two runs, at the start and at the a-priori estimate, place
+# 1/f on a line in the units, and at most two more confirm the code that
+# the line predicts, stepping to the neighbour on the side of the error
+# while the best error exceeds half the local step. No code is run twice,
+# and at most count codes are run. order lists the codes in rising
+# capacitance, and measure is a command prefix that takes a code and
+# returns its frequency. Returns {code freq error runs measured outside},
+# where measured holds {code freq} in the order run, and outside is 1 when
+# the prediction lies beyond the range of the bank.
+proc calib::predict {order structure start aim count measure} {
     set index [lsearch -exact $order $start]
     if {$index < 0} {
         error "calib: Wien code $start is not in the order of codes"
     }
     set count [checked whole $count "count of Wien runs"]
     if {$count < 1} {
-        error "calib: the Wien search needs a count of one run or more"
+        error "calib: the Wien prediction needs a count of one run or more"
     }
-    set freq [{*}$measure $start]
-    set measured [list [list $start $freq]]
-    set best [list $start $freq [expr {$freq / $aim - 1}] $index]
-    set step [{*}$step_of $start]
-    while {1} {
-        lassign $best code f error index
-        if {abs($error) <= $step / 2} {
+    set fixed    [dict get $structure fixed]
+    set measured {}
+
+    # first run at the start
+    set f1 [measure_at measured $measure $start]
+    set u1 [wien::units $structure $start]
+    set e1 [expr {$f1 / $aim - 1}]
+    if {abs($e1) <= [unit_step $structure $start] / 2 || $count < 2} {
+        return [outcome $measured $aim 0]
+    }
+
+    # second run at the a-priori estimate
+    set second [nearest $order $structure [expr {($fixed + $u1) * $f1 / $aim - $fixed}]]
+    if {$second == $start} {
+        set second [lindex $order [expr {$index + ($e1 > 0 ? 1 : -1)}]]
+    }
+    if {$second eq ""} {
+        return [outcome $measured $aim 1]
+    }
+    set f2 [measure_at measured $measure $second]
+    set u2 [wien::units $structure $second]
+    if {($f2 - $f1) * ($u2 - $u1) >= 0} {
+        error [format "calib: the frequency curve is not monotonic in the Wien code: code %d gives %.2f Hz and code %d gives %.2f Hz" \
+            $start $f1 $second $f2]
+    }
+
+    # prediction on the line of 1/f
+    set slope  [expr {(1.0 / $f2 - 1.0 / $f1) / ($u2 - $u1)}]
+    set target [expr {$u1 + (1.0 / $aim - 1.0 / $f1) / $slope}]
+    set low    [wien::units $structure [lindex $order 0]]
+    set high   [wien::units $structure [lindex $order end]]
+    if {$target < $low - 0.5 || $target > $high + 0.5} {
+        set end [lindex $order [expr {$target < $low ? 0 : "end"}]]
+        if {[lsearch -exact -index 0 $measured $end] < 0 && [llength $measured] < $count} {
+            measure_at measured $measure $end
+        }
+        return [outcome $measured $aim 1]
+    }
+
+    # confirming runs
+    set limit [expr {min($count, [llength $measured] + 2)}]
+    set predicted [nearest $order $structure $target]
+    if {[lsearch -exact -index 0 $measured $predicted] < 0 && [llength $measured] < $limit} {
+        measure_at measured $measure $predicted
+    }
+    while {[llength $measured] < $limit} {
+        lassign [best $measured $aim] code freq error
+        if {abs($error) <= [local_step $structure $measured $code $aim] / 2} {
             break
         }
-        set next [expr {$index + ($error > 0 ? 1 : -1)}]
-        if {$next < 0 || $next >= [llength $order]} {
+        set next [lindex $order [expr {[lsearch -exact $order $code] + ($error > 0 ? 1 : -1)}]]
+        if {$next eq "" || [lsearch -exact -index 0 $measured $next] >= 0} {
             break
         }
-        set neighbour [lindex $order $next]
-        if {[lsearch -exact -index 0 $measured $neighbour] >= 0 || [llength $measured] >= $count} {
-            break
-        }
-        set other [{*}$measure $neighbour]
-        lappend measured [list $neighbour $other]
-        set step [expr {abs($other - $f) / $aim}]
-        set other_error [expr {$other / $aim - 1}]
-        if {abs($other_error) < abs($error)} {
-            set best [list $neighbour $other $other_error $next]
+        measure_at measured $measure $next
+    }
+    return [outcome $measured $aim 0]
+}
+
+# Frequency of a Wien code by the measure, added to the caller's list of
+# measured pairs.
+proc calib::measure_at {name measure code} {
+    upvar 1 $name measured
+    set freq [expr {double([checked positive [{*}$measure $code] "frequency of Wien code $code"])}]
+    lappend measured [list $code $freq]
+    return $freq
+}
+
+# Code of the units nearest the given count, ties to the first in order.
+proc calib::nearest {order structure units} {
+    set units [expr {round($units)}]
+    set found ""
+    foreach code $order {
+        set distance [expr {abs([wien::units $structure $code] - $units)}]
+        if {$found eq "" || $distance < $least} {
+            set found $code
+            set least $distance
         }
     }
-    lassign $best code f error
-    return [dict create code $code freq $f error $error runs [llength $measured] measured $measured]
+    return $found
+}
+
+# The measured {code freq error} of least error, ties to the code run first.
+proc calib::best {measured aim} {
+    set found ""
+    foreach pair $measured {
+        lassign $pair code freq
+        set error [expr {$freq / $aim - 1}]
+        if {$found eq "" || abs($error) < abs([lindex $found 2])} {
+            set found [list $code $freq $error]
+        }
+    }
+    return $found
+}
+
+# Step of the frequency for one unit, measured between a code and the
+# measured code of nearest units, ties to the one run first.
+proc calib::local_step {structure measured code aim} {
+    set units [wien::units $structure $code]
+    set freq  [lindex [lsearch -exact -index 0 -inline $measured $code] 1]
+    set nearest ""
+    foreach pair $measured {
+        lassign $pair other f
+        set distance [expr {abs([wien::units $structure $other] - $units)}]
+        if {$other != $code && ($nearest eq "" || $distance < $nearest)} {
+            set nearest $distance
+            set step [expr {abs($f - $freq) / $aim / $distance}]
+        }
+    }
+    return $step
+}
+
+# Result of calib::predict from its measured pairs.
+proc calib::outcome {measured aim outside} {
+    lassign [best $measured $aim] code freq error
+    return [dict create code $code freq $freq error $error runs [llength $measured] measured $measured outside $outside]
 }
 
 # A-priori step of the frequency from a Wien code to its neighbour: one
@@ -338,17 +401,19 @@ proc calib::unit_step {structure code} {
 # The calibration of one corner or sample. The model is a dict of command
 # prefixes that run the simulations:
 #   wien                    -> {code freq}, the AC estimate of the Wien code
-#   gain   WIEN             -> the margin-rule best {code least greatest margin}
+#   gain   WIEN ?START?     -> the margin-rule best {code least greatest margin},
+#                              searched from the last round's code
 #   supply WIEN GAIN        -> rows {vctrl gain_here gain_at_each_end...}
-#   osc    WIEN GAIN VCTRL  -> {thd t90 freq ...} from a supply ramp
+#   osc    WIEN GAIN VCTRL  -> {thd t90 settle freq failures} from a supply ramp
 #   trim   WIEN GAIN VCTRL  -> the frequency of the trim bench's transient
 #   check  WIEN GAIN VCTRL  -> {gain_here gain_at_each_end...}
-# and order lists the Wien codes in rising capacitance. Returns the row of
-# the table, a log of the steps, and the count of each kind of run.
+# and order lists the Wien codes in rising capacitance. Each round takes
+# VCTRL by the AC rule and predicts the Wien code, and start-up runs go
+# only to a final triple. Returns the row of the table, a log of the
+# steps, and the count of each kind of run.
 proc calib::sample {model order structure aim floor} {
     variable tolerance
     variable start_max
-    variable vctrl_runs
     variable wien_runs
     variable rounds
     set log {}
@@ -359,136 +424,153 @@ proc calib::sample {model order structure aim floor} {
     dict incr counts wien
     lappend log [format "Wien code %d from the AC estimate, zero-phase frequency %.4f kHz" $wien [expr {$f_ac / 1e3}]]
 
-    set gain ""
-    set vctrl ""
-    set found ""
-    set converged 0
+    set gain     ""
+    set vctrl    ""
+    set ruled    1
+    set final    ""
     set excluded {}
+    set late     {}
     for {set round 1} {$round <= $rounds} {incr round} {
 
         # TRIM_GAIN by the margin rule at the Wien code
-        set best [{*}[dict get $model gain] $wien]
+        set best [{*}[dict get $model gain] $wien {*}$gain]
         dict incr counts gain
         set moved [expr {$gain eq "" || [dict get $best code] != $gain}]
         set gain [dict get $best code]
         lappend log [format "round %d: TRIM_GAIN %d at Wien code %d, loop gain %.4f to %.4f, margin %.4f" \
             $round $gain $wien [dict get $best least] [dict get $best greatest] [dict get $best margin]]
 
-        # the 1.01 rule on the triple, once the codes hold still
+        # rule and start-up at the final triple
         if {!$moved} {
-            set gains [{*}[dict get $model check] $wien $gain $vctrl]
+            set least [tcl::mathfunc::min {*}[{*}[dict get $model check] $wien $gain $vctrl]]
             dict incr counts check
-            set least [tcl::mathfunc::min {*}$gains]
             lappend log [format "round %d: VCTRL %.4f V keeps a loop gain of %.4f or more at every supply" $round $vctrl $least]
             if {$least < $floor} {
                 lappend log [format "round %d: %.4f is below %.2f, so VCTRL is picked again" $round $least $floor]
             } else {
-
-                # the start-up run at the final codes and VCTRL, which must
-                # settle, and whose THD and t90 go into the row
-                set final [{*}[dict get $model osc] $wien $gain $vctrl]
+                set result [{*}[dict get $model osc] $wien $gain $vctrl]
                 dict incr counts osc
-                if {[dict exists $final failures] && [llength [dict get $final failures]]} {
+                if {[dict exists $result failures] && [llength [dict get $result failures]]} {
                     lappend excluded $vctrl
-                    lappend log [format "round %d: at the final codes VCTRL %.4f V is left out, so VCTRL is picked again: %s" \
-                        $round $vctrl [join [dict get $final failures] "; "]]
+                    lappend log [format "round %d: at the final triple VCTRL %.4f V is left out, so VCTRL is picked again: %s" \
+                        $round $vctrl [join [dict get $result failures] "; "]]
                 } else {
-                    set chosen [dict merge $chosen $final [dict create late [expr {[dict get $final t90] > $start_max}]]]
-                    lappend log [format "round %d: at the final codes THD %.3f%%, t90 %.3f ms" \
-                        $round [dict get $final thd] [expr {[dict get $final t90] * 1e3}]]
-                    set converged 1
-                    break
+                    set point [dict merge [startup $result $wien $gain $vctrl] \
+                        [dict create wien $wien gain $gain vctrl $vctrl ruled $ruled found $found least $least]]
+                    lappend log [format "round %d: at the final triple THD %.3f%%, t90 %.3f ms, settled at %.3f ms" $round \
+                        [dict get $point thd] [expr {[dict get $point t90] * 1e3}] [expr {[dict get $point settle] * 1e3}]]
+                    if {[dict get $point t90] <= $start_max} {
+                        set final [dict replace $point kind ok]
+                        break
+                    }
+
+                    # the next candidate gets its own start-up run, as the
+                    # AC rule can't tell which of them starts in time
+                    lappend late $point
+                    lappend excluded $vctrl
+                    lappend log [format "round %d: t90 lies after %g ms, so VCTRL %.4f V is kept as a late fallback and VCTRL is picked again" \
+                        $round [expr {$start_max * 1e3}] $vctrl]
                 }
             }
         }
 
-        # VCTRL: the candidates of least loop gain by transient from a
-        # supply ramp, three of them, or more until one starts in time
+        # VCTRL by the AC rule
         set rows [{*}[dict get $model supply] $wien $gain]
         dict incr counts supply
         set candidates [lmap row [candidates $rows $floor] {expr {[lindex $row 0] in $excluded ? [continue] : $row}}]
-        set ruled [expr {[llength $candidates] > 0}]
-        if {!$ruled} {
-            set candidates [lrange [lsort -decreasing -command calib::by_least $rows] 0 0]
+        if {[llength $candidates]} {
+            set vctrl [lindex $candidates 0 0]
+            set ruled 1
+            lappend log [format "round %d: VCTRL %.4f V, loop gain %s, the least of %d candidates left" $round $vctrl \
+                [join [lmap g [lrange [lindex $candidates 0] 1 end] {format %.4f $g}] /] [llength $candidates]]
+        } elseif {[llength $late]} {
+            lappend log [format "round %d: at Wien code %d and TRIM_GAIN %d no VCTRL candidate is left, so the rounds end" \
+                $round $wien $gain]
+            break
+        } else {
+            set vctrl [lindex [lsort -decreasing -command calib::by_least $rows] 0 0]
+            set ruled 0
             lappend log [format "round %d: at Wien code %d and TRIM_GAIN %d no VCTRL keeps a loop gain of %.2f or more at every supply, so the one of greatest least gain, %.4f V, stands in" \
-                $round $wien $gain $floor [lindex $candidates 0 0]]
+                $round $wien $gain $floor $vctrl]
         }
-        set measured {}
-        set tried 0
-        foreach row $candidates {
-            if {$tried >= $vctrl_runs
-                    && [lsearch -exact [lmap point $measured {expr {[dict get $point t90] <= $start_max}}] 1] >= 0} {
-                break
-            }
-            incr tried
-            set result [{*}[dict get $model osc] $wien $gain [lindex $row 0]]
-            dict incr counts osc
-            set gains [join [lmap g [lrange $row 1 end] {format %.4f $g}] /]
-            if {[dict exists $result failures] && [llength [dict get $result failures]]} {
-                lappend log [format "round %d: VCTRL %.4f V, loop gain %s, left out: %s" $round [lindex $row 0] $gains \
-                    [join [dict get $result failures] "; "]]
-                continue
-            }
-            lappend measured [dict merge $result [dict create vctrl [lindex $row 0]]]
-            lappend log [format "round %d: VCTRL %.4f V, loop gain %s, THD %.3f%%, t90 %.3f ms" $round [lindex $row 0] \
-                $gains [dict get $result thd] [expr {[dict get $result t90] * 1e3}]]
-        }
-        if {[llength $measured] == 0} {
-            error "calib: at Wien code $wien and TRIM_GAIN $gain no VCTRL candidate settles"
-        }
-        set chosen [choose_vctrl $measured $start_max]
-        set vctrl [dict get $chosen vctrl]
-        lappend log [format "round %d: VCTRL %.4f V%s" $round $vctrl \
-            [expr {[dict get $chosen late] ? ", the shortest start-up, as none starts within [expr {$start_max * 1e3}] ms" : ""}]]
 
-        # Wien code by transient at the codes and VCTRL, from the code that
-        # the frequency of the chosen start-up run points to
-        set start $wien
-        if {[dict exists $chosen freq]} {
-            set shift [expr {round(([dict get $chosen freq] / $aim - 1) / [unit_step $structure $wien])}]
-            set index [expr {max(0, min([llength $order] - 1, [lsearch -exact $order $wien] + $shift))}]
-            set start [lindex $order $index]
-            lappend log [format "round %d: the start-up run gives %.4f kHz, so the search starts at Wien code %d" \
-                $round [expr {[dict get $chosen freq] / 1e3}] $start]
-        }
-        set found [wien_search $order $start $aim $wien_runs \
-            [list calib::trim_at counts [dict get $model trim] $gain $vctrl] [list calib::unit_step $structure]]
+        # Wien code by prediction
+        set found [predict $order $structure $wien $aim $wien_runs [list calib::trim_at [dict get $model trim] $gain $vctrl]]
+        dict incr counts trim [dict get $found runs]
         foreach pair [dict get $found measured] {
-            lappend log [format "round %d: Wien code %d gives %.4f kHz by transient" $round {*}[lreplace $pair 1 1 [expr {[lindex $pair 1] / 1e3}]]]
+            lappend log [format "round %d: Wien code %d gives %.4f kHz by transient" $round [lindex $pair 0] [expr {[lindex $pair 1] / 1e3}]]
+        }
+        if {[dict get $found outside]} {
+            lappend log [format "round %d: the predicted Wien code lies outside the range of the bank" $round]
         }
         set wien [dict get $found code]
     }
-    if {!$converged} {
+
+    # late fallback, or the triple as it stands
+    if {$final eq "" && [llength $late]} {
+        set final [lindex $late 0]
+        foreach point $late {
+            if {[dict get $point t90] < [dict get $final t90]} {
+                set final $point
+            }
+        }
+        set final [dict replace $final kind late]
+        lappend log [format "no VCTRL starts within %g ms, so VCTRL %.4f V of the shortest start-up is taken" \
+            [expr {$start_max * 1e3}] [dict get $final vctrl]]
+    } elseif {$final eq ""} {
+        lappend log "the codes and VCTRL did not hold still within $rounds rounds"
         set least [tcl::mathfunc::min {*}[{*}[dict get $model check] $wien $gain $vctrl]]
         dict incr counts check
-        lappend log "the codes and VCTRL did not hold still within $rounds rounds"
+        set result [{*}[dict get $model osc] $wien $gain $vctrl]
+        dict incr counts osc
+        if {[dict exists $result failures] && [llength [dict get $result failures]]} {
+            error [format "calib: the start-up run at Wien code %d, TRIM_GAIN %d and VCTRL %.4f V fails: %s" \
+                $wien $gain $vctrl [join [dict get $result failures] "; "]]
+        }
+        set final [dict merge [startup $result $wien $gain $vctrl] \
+            [dict create wien $wien gain $gain vctrl $vctrl ruled $ruled found $found least $least kind open]]
     }
 
     # the row
+    set found [dict get $final found]
     set error [dict get $found error]
-    if {abs($error) > $tolerance} {
+    if {abs($error) > $tolerance || [dict get $found outside]} {
         set status freq
-    } elseif {!$converged || !$ruled} {
+    } elseif {![dict get $final ruled]} {
         set status open
-    } elseif {[dict get $chosen late]} {
-        set status late
     } else {
-        set status ok
+        set status [dict get $final kind]
     }
-    set row [dict create wien_code $wien gain_code $gain vctrl_v [format %.4f $vctrl] \
-        freq_khz [format %.4f [expr {[dict get $found freq] / 1e3}]] \
-        thd_pct [format %.4f [dict get $chosen thd]] t90_ms [format %.4f [expr {[dict get $chosen t90] * 1e3}]] \
-        gain_least [format %.5f $least] status $status]
+    set row [dict create wien_code [dict get $final wien] gain_code [dict get $final gain] \
+        vctrl_v    [format %.4f [dict get $final vctrl]] \
+        freq_khz   [format %.4f [expr {[dict get $found freq] / 1e3}]] \
+        thd_pct    [format %.4f [dict get $final thd]] \
+        t90_ms     [format %.4f [expr {[dict get $final t90] * 1e3}]] \
+        settle_ms  [format %.4f [expr {[dict get $final settle] * 1e3}]] \
+        gain_least [format %.5f [dict get $final least]] \
+        status     $status]
     lappend log [format "row: Wien code %d, TRIM_GAIN %d, VCTRL %.4f V, %.4f kHz (%+.3f%%), status %s" \
-        $wien $gain $vctrl [expr {[dict get $found freq] / 1e3}] [expr {100 * $error}] $status]
+        [dict get $final wien] [dict get $final gain] [dict get $final vctrl] [expr {[dict get $found freq] / 1e3}] \
+        [expr {100 * $error}] $status]
     return [list $row $log $counts]
 }
 
-# The trim model at a Wien code, counted in the dict of calib::sample,
-# two levels up through calib::wien_search.
-proc calib::trim_at {name command gain vctrl wien} {
-    upvar 2 $name counts
-    dict incr counts trim
+# Figures {thd t90 settle} of a start-up run that settles. A figure that
+# is missing or not a positive number fails.
+proc calib::startup {result wien gain vctrl} {
+    set figures [dict create]
+    foreach name {thd t90 settle} {
+        if {![dict exists $result $name]} {
+            error [format "calib: the start-up run at Wien code %d, TRIM_GAIN %d and VCTRL %.4f V gives no %s" \
+                $wien $gain $vctrl $name]
+        }
+        dict set figures $name [checked positive [dict get $result $name] "start-up $name"]
+    }
+    return $figures
+}
+
+# The trim model at a Wien code, the measure of calib::predict.
+proc calib::trim_at {command gain vctrl wien} {
     return [{*}$command $wien $gain $vctrl]
 }
 
@@ -525,8 +607,8 @@ proc calib::run_wien {setup label} {
     return [list [dict get $found wien] [dict get $found f_wien]]
 }
 
-proc calib::run_gain {setup label wien} {
-    return [loop::gain_search $setup [name $label gain] $wien]
+proc calib::run_gain {setup label wien {start ""}} {
+    return [loop::gain_search $setup [name $label gain] $wien $start]
 }
 
 proc calib::run_supply {setup label wien gain} {

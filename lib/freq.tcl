@@ -13,8 +13,8 @@ namespace eval freq {
     variable kick     {10e-9 10e-6}
     variable start    0.16
     variable reach    0.65
-    variable settle   5e-3
-    variable periods  100
+    variable settle   1e-3
+    variable periods  50
     variable least    1.005
 }
 

@@ -244,35 +244,47 @@ proc gain::pr_pick {entries leg_c ratio margin} {
         $length [expr {$ratio * $margin}] $least $binding]
 }
 
-# Small-signal resistance of one device of each candidate length at one
-# corner, biased as in the cell: a PMOS on VCM with its replica on a bias
-# sink. A pseudo-resistor is two such devices in series.
+# Small-signal resistance at zero DC error of the DC element of INN at each
+# candidate length at one corner, biased as in the cell: the two
+# anti-parallel PMOS from OUTF to INN with INN and INP at VCM and the gate
+# of each on the replica of its far node on a sink of the bias cell. Each
+# length has two copies, OUTF at 1 mV above and below VCM, with the gate
+# that follows OUTF moved by the same step, and the resistance is the 2 mV
+# over the difference of the currents into INN.
 proc gain::pr_body {spec size lengths vdd} {
     set w [dict get $spec gain.pr_w]
     set replica "w=[dict get $spec gain.pr_replica_w]u l=[dict get $spec gain.pr_replica_l]u ng=1"
     set lines [list [netlist::wien_ref $size alosize] [netlist::wien_bias $size alosize] \
         "vdd  vdd 0 {vdd}" \
         "xref vdd 0 tap1 vcm tap3 wien_ref" \
-        "xb   vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
-        "xqa  pr_inn pr_inn vcm vcm sg13_lv_pmos $replica" \
+        "xb   vdd 0 tap1 vbp pr_fb pr_inp wien_bias" \
+        "xqp  pr_inp pr_inp vcm vcm sg13_lv_pmos $replica" \
         "xqf  pr_fb pr_fb vcm vcm sg13_lv_pmos $replica"]
     set index 0
     foreach length $lengths {
-        lappend lines \
-            "vda$index da$index vcm 0" \
-            "xra$index da$index pr_inn vcm vcm sg13_lv_pmos w=${w}u l=${length}u ng=1"
+        foreach tag {p m} step {1e-3 -1e-3} {
+            set n $tag$index
+            lappend lines \
+                "vi$n  inn$n vcm 0" \
+                "vo$n  outf$n vcm $step" \
+                "vg$n  g$n pr_fb $step" \
+                "xdx$n inn$n pr_inp outf$n outf$n sg13_lv_pmos w=${w}u l=${length}u ng=1" \
+                "xdy$n outf$n g$n inn$n inn$n sg13_lv_pmos w=${w}u l=${length}u ng=1"
+        }
         incr index
     }
     lappend lines ".option gmin=1e-15" [format ".nodeset v(vbp)=%.3f" [expr {$vdd - 0.35}]] ".control" "op"
     for {set i 0} {$i < $index} {incr i} {
-        lappend lines "let r_inn_$i = 1 / @n.xra$i.nsg13_lv_pmos\[gds\]" "echo \"r_inn_$i = \$&r_inn_$i\""
+        lappend lines "let r_inn_$i = 2e-3 / (i(vip$i) - i(vim$i))" "echo \"r_inn_$i = \$&r_inn_$i\""
     }
     lappend lines ".endc"
     return [join $lines "\n"]
 }
 
-# Lengths of the two pseudo-resistors of INN, to VCM across C2 and to OUT
-# across the leg, and of the rhigh from VCTRL to VX.
+# Length of the DC element of INN, which must be at least the ratio times
+# the margin times the reactance of the leg it bridges and of C2 at every
+# corner, and the rhigh and cap_cmim of the low-pass that feeds it from OUT;
+# and the rhigh from VCTRL to VX.
 proc gain::pr_size {spec table size corners caps} {
     set lengths [dict get $spec gain.pr_lengths]
     set runs {}
@@ -280,7 +292,7 @@ proc gain::pr_size {spec table size corners caps} {
         set corner [limits::corner $table $name]
         set expect [lmap i [netlist::range [llength $lengths]] {string cat r_inn_ $i}]
         lappend runs [list gain_pr_$name [pr_body $spec $size $lengths [dict get $corner vdd]] $expect \
-            [list -corner $corner -title "pseudo-resistors"]]
+            [list -corner $corner -title "DC element of INN"]]
     }
     set results [ngspice::batch $runs [jobs]]
 
@@ -299,7 +311,11 @@ proc gain::pr_size {spec table size corners caps} {
     foreach i [netlist::range [llength $lengths]] {
         set points {}
         foreach name $corners values $results {
-            lappend points $name [expr {2 * [dict get $values r_inn_$i]}] [lindex [dict get $scales $name] 0]
+            set r [dict get $values r_inn_$i]
+            if {![string is double -strict $r] || $r <= 0} {
+                error "gain: the DC element of L = [lindex $lengths $i] um at $name has a resistance of '$r', not a positive number"
+            }
+            lappend points $name $r [lindex [dict get $scales $name] 0]
         }
         lappend inn [list [lindex $lengths $i] $points]
     }
@@ -310,6 +326,16 @@ proc gain::pr_size {spec table size corners caps} {
     set cleg   [dict get $caps cmax]
     lassign [pr_pick $inn $c2 $ratio $margin] c2_l c2_least c2_binding
     lassign [pr_pick $inn $cleg $ratio $margin] fb_l fb_least fb_binding
+    set pr_l [expr {max($c2_l, $fb_l)}]
+
+    # low-pass from OUT to OUTF: rhigh of LPF_R at the design corner and a
+    # cap_cmim of the time constant over it
+    set lpf_r   [dict get $spec gain.lpf_r]
+    set lpf_w   [dict get $spec gain.lpf_w]
+    set lpf_l   [passive::rhigh_length gain_lpf_length $lpf_r $lpf_w $design]
+    set lpf_c   [expr {[dict get $spec gain.lpf_tau] / $lpf_r}]
+    set lpf_units [cb_units [passive::cmim_side gain_lpf_cap $lpf_c $design] [dict get $spec layout.cmim_side_max]]
+    set lpf_side [passive::cmim_side gain_lpf_unit [expr {$lpf_c / $lpf_units}] $design]
 
     # VX rhigh: the least resistance against the least Cb, the greatest for
     # the time constant with the greatest Cb and varactor
@@ -322,19 +348,19 @@ proc gain::pr_size {spec table size corners caps} {
     set vx_l [passive::rhigh_length gain_vx_length $r_vx $vx_w $design]
     set tau_vx [expr {$r_vx * $r_high * ($cb * $cap_high + [dict get $caps greatest])}]
 
+    set entry [lindex $inn [lsearch -real $lengths $pr_l]]
+    set parts [lmap {name r -} [lindex $entry 1] {format "%s %.0f" $name [expr {$r / 1e6}]}]
     set notes [list \
-        [format "INN to VCM (across C2 of %.3g pF): two devices of L = %g um, at least %.1f times the reactance, at %s" \
-            [expr {$c2 * 1e12}] $c2_l $c2_least $c2_binding] \
-        [format "OUT to INN (across the leg of up to %.3g pF): two devices of L = %g um, at least %.1f times, at %s" \
-            [expr {$cleg * 1e12}] $fb_l $fb_least $fb_binding] \
+        [format "OUTF to INN: two anti-parallel devices of L = %g um; across C2 of %.3g pF L = %g um would hold at least %.1f times the reactance (at %s), across the leg of up to %.3g pF L = %g um at least %.1f times (at %s)" \
+            $pr_l [expr {$c2 * 1e12}] $c2_l $c2_least $c2_binding [expr {$cleg * 1e12}] $fb_l $fb_least $fb_binding] \
+        "  at L = $pr_l um (MOhm): [join $parts {, }]" \
+        [format "OUT to OUTF: rhigh w = %g um, l = %s um for %.3g MOhm at %s, and %d cap_cmim units %s um square for %.3g pF to VSS, a time constant of %g us" \
+            $lpf_w $lpf_l [expr {$lpf_r / 1e6}] [dict get $design name] $lpf_units $lpf_side [expr {$lpf_c * 1e12}] \
+            [expr {[dict get $spec gain.lpf_tau] * 1e6}]] \
         [format "VCTRL to VX: rhigh w = %g um, l = %s um, %.3g MOhm at %s and %.2f to %.2f of that over the corners, so at least %g times the reactance of Cb at its least, and a time constant of at most %.2f ms" \
             $vx_w $vx_l [expr {$r_vx / 1e6}] [dict get $design name] $r_low $r_high [expr {$ratio * $margin}] [expr {$tau_vx * 1e3}]]]
-    foreach length [list $c2_l $fb_l] label {"INN to VCM" "OUT to INN"} {
-        set entry [lindex $inn [lsearch -real $lengths $length]]
-        set parts [lmap {name r -} [lindex $entry 1] {format "%s %.0f" $name [expr {$r / 1e6}]}]
-        lappend notes "  $label (MOhm): [join $parts {, }]"
-    }
-    return [dict create c2_l $c2_l fb_l $fb_l vx_w $vx_w vx_l $vx_l tau_vx $tau_vx notes $notes inn $inn]
+    return [dict create pr_l $pr_l lpf_w $lpf_w lpf_l $lpf_l lpf_units $lpf_units lpf_side $lpf_side vx_w $vx_w vx_l $vx_l \
+        tau_vx $tau_vx notes $notes inn $inn]
 }
 
 # ============================================================================
@@ -361,9 +387,9 @@ proc gain::closed {size code vdd wien} {
         [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
         "xref  vdd 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
+        "xbias vdd 0 tap1 vbp pr_fb pr_inp wien_bias" \
         "xamp  vdd 0 inp inn out vbp wien_amp" \
-        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_inn pr_fb pr_inp wien_gain" \
+        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_fb pr_inp wien_gain" \
         "vctrl vctrl 0 0" \
         "xrs   out ws 0 rhigh $r" \
         "xcs   ws $wien cap_cmim $c" \
@@ -538,12 +564,12 @@ proc gain::bank_body {size codes points corner} {
         [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
         "xref  vdd 0 tap1 vcm_ref tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
+        "xbias vdd 0 tap1 vbp pr_fb pr_inp wien_bias" \
         "vcm   vcm 0 {vdd/2}" \
         "vout  out 0 {vdd/2}" \
         "vinp  inp 0 {vdd/2}" \
         "vinn  inn 0 dc {vdd/2} ac 1" \
-        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_inn pr_fb pr_inp wien_gain" \
+        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_fb pr_inp wien_gain" \
         "vctrl vctrl 0 0"]
     foreach bit $bits {
         lappend lines "v$bit $bit 0 0"
@@ -595,10 +621,8 @@ proc gain::error_body {size code points corner} {
     set k 0
     foreach v $points {
         lappend lines "alter vctrl dc = $v" "op" \
-            "let r_c2 = 1 / @n.xgain.xr2a.nsg13_lv_pmos\[gds\] + 1 / @n.xgain.xr2b.nsg13_lv_pmos\[gds\]" \
-            "let r_fb = 1 / @n.xgain.xr1a.nsg13_lv_pmos\[gds\] + 1 / @n.xgain.xr1b.nsg13_lv_pmos\[gds\]" \
-            "let g_inn = 1 / r_c2 + 1 / r_fb" \
-            "let i_inn = @n.xgain.xr2b.nsg13_lv_pmos\[ids\] + @n.xgain.xr1b.nsg13_lv_pmos\[ids\]" \
+            "let g_inn = abs(@n.xgain.xdx.nsg13_lv_pmos\[gds\]) + abs(@n.xgain.xdy.nsg13_lv_pmos\[gds\]) + abs(@n.xgain.xdy.nsg13_lv_pmos\[gm\])" \
+            "let i_inn = @n.xgain.xdy.nsg13_lv_pmos\[ids\] - @n.xgain.xdx.nsg13_lv_pmos\[ids\]" \
             "let inn_off_$k = v(inn) - v(vcm)" \
             "let out_off_$k = v(out) - v(vcm)" \
             "let vx_off_$k = v(xgain.vx) - v(vctrl)" \
@@ -686,8 +710,11 @@ proc gain::cell {spec size device caps bank pr} {
         gain.pr_w        [dict get $spec gain.pr_w] \
         gain.pr_replica_w [dict get $spec gain.pr_replica_w] \
         gain.pr_replica_l [dict get $spec gain.pr_replica_l] \
-        gain.pr_c2_l     [dict get $pr c2_l] \
-        gain.pr_fb_l     [dict get $pr fb_l] \
+        gain.pr_l        [dict get $pr pr_l] \
+        gain.lpf_w       [dict get $pr lpf_w] \
+        gain.lpf_l       [dict get $pr lpf_l] \
+        gain.lpf_units   [dict get $pr lpf_units] \
+        gain.lpf_side    [dict get $pr lpf_side] \
         gain.vx_w        [dict get $pr vx_w] \
         gain.vx_l        [dict get $pr vx_l] \
         load.cb_side     [dict get $caps cb_side] \
@@ -824,7 +851,7 @@ proc gain::size {spec table size corners} {
             [expr {[dict get $bank fixed] * 1e12}] [expr {$offset * 1e15}] [dict get $cell gain.c2_side] [dict get $bank tt_code] \
             [expr {[dict get $bank span_low] * 100}] [expr {[dict get $bank span_high] * 100}] \
             [dict get $bank first] [dict get $bank last]]
-    lappend notes "" "pseudo-resistors" {*}[lmap note [dict get $result pr notes] {string cat "  " $note}]
+    lappend notes "" "DC element of INN and VX bias" {*}[lmap note [dict get $result pr notes] {string cat "  " $note}]
     return [list $cell $study $notes]
 }
 
@@ -951,9 +978,14 @@ proc gain::verify {spec table size corners {bisect 0}} {
         set r_vx [lindex [passive::rhigh_run gain_tau_vx_$name [dict get $size gain.vx_w] [dict get $size gain.vx_l] $corner] 0]
         set c_inn [expr {[lindex $measured [dict get $picks $name]] * $scale + $leg_max}]
         set tau_inn [expr {[dict get $row r_inn_max] * $c_inn}]
+        set tau_dc [expr {[dict get $row r_inn_max] * $leg_max}]
         set tau_vx [expr {$r_vx * ($cb_tt * $scale + $leg_max)}]
-        lappend taus [list $name $tau_inn $tau_vx $r_vx]
-        foreach {node tau} [list INN $tau_inn VX $tau_vx] {
+        lappend taus [list $name $tau_inn $tau_vx $r_vx $tau_dc]
+
+        # with the amplifier holding INN at INP, the DC element charges only
+        # the leg, so OUT's DC level settles with R INN times the leg; INN's
+        # own constant with OUT held, across C2 and the leg, is printed
+        foreach {node tau} [list "DC restoring loop" $tau_dc VX $tau_vx] {
             if {$tau >= $settle} {
                 lappend failures [format "at %s the %s time constant is %.2f ms, not under %g ms" \
                     $name $node [expr {$tau * 1e3}] [expr {$settle * 1e3}]]
@@ -992,9 +1024,10 @@ proc gain::report {spec table size cv result command commit} {
             [dict get $names $device] [dict get $size gain.var_w] [dict get $size gain.var_l]] \
         [format "a cap_cmim of %s um square, from OUT to INN. C1 is not drawn, because it only narrows" [dict get $size load.cb_side]] \
         "the swing of the leg. C2 is a fixed cap_cmim plus the TRIM_GAIN bank from INN to VCM, with" \
-        "its switches at the VCM end. Two pseudo-resistors bias INN from VCM and from OUT, each a" \
-        "long device whose gate is set by a short replica on a sink of the bias cell, and an rhigh" \
-        "resistor biases VX from VCTRL." ""
+        "its switches at the VCM end. INN takes its DC level from OUT through an rhigh and cap_cmim" \
+        "low-pass to OUTF and two anti-parallel long PMOS from OUTF to INN, whose gates are set by" \
+        "short replicas on OUTF and INP on sinks of the bias cell, and an rhigh resistor biases VX" \
+        "from VCTRL." ""
 
     lappend lines "2 C-V study" "-----------" "" \
         "One unit of each thick-oxide candidate has its gate on the real VCM tap. The capacitance at" \
@@ -1069,8 +1102,8 @@ proc gain::report {spec table size cv result command commit} {
     lappend lines "5 DC error" "----------" "" \
         "The operating point of the closed amplifier with the gain and Wien networks is taken at every" \
         "VCTRL point with the picked code. The offsets are INN minus VCM, OUT minus VCM and VX minus" \
-        "VCTRL, which is the leakage into VX times its rhigh. INN IR is the current through the two" \
-        "pseudo-resistors of INN times their parallel resistance, R INN." \
+        "VCTRL, which is the leakage into VX times its rhigh. INN IR is the net current of the DC" \
+        "element into INN times its small-signal resistance there, R INN." \
         "The greatest of each over the sweep is listed below (mV, MOhm)." ""
     set rows {}
     foreach row [dict get $result errors] {
@@ -1081,13 +1114,17 @@ proc gain::report {spec table size cv result command commit} {
             [format "%.0f to %.0f" [expr {[dict get $row r_inn_min] / 1e6}] [expr {[dict get $row r_inn_max] / 1e6}]]]
     }
     lappend lines {*}[bench::table {corner "INN off" "INN IR" "OUT off" "VX off" "R INN"} $rows]
-    lappend lines "The time constants of the two nodes, with the greatest R INN and the rhigh of VX at each" \
-        "corner against the capacitance of the node there, are listed below." ""
+    lappend lines "The time constants, with the greatest R INN and the rhigh of VX at each corner, are listed" \
+        "below. With the amplifier holding INN at INP, the DC element charges only the leg, so OUT's DC" \
+        "level settles with R INN times the greatest leg (DC loop), which must be under" \
+        "[expr {[dict get $spec gain.settle_max] * 1e3}] ms like the time constant of VX. INN's own constant" \
+        "with OUT held, across C2 and the leg, is given beside it and is not bound." ""
     set rows [lmap entry [dict get $result taus] {
-        lassign $entry name tau_inn tau_vx r_vx
-        list $name [format %.2f [expr {$tau_inn * 1e3}]] [format %.1f [expr {$r_vx / 1e6}]] [format %.2f [expr {$tau_vx * 1e3}]]
+        lassign $entry name tau_inn tau_vx r_vx tau_dc
+        list $name [format %.3f [expr {$tau_dc * 1e3}]] [format %.2f [expr {$tau_inn * 1e3}]] \
+            [format %.1f [expr {$r_vx / 1e6}]] [format %.2f [expr {$tau_vx * 1e3}]]
     }]
-    lappend lines {*}[bench::table {corner "INN (ms)" "R VX (MOhm)" "VX (ms)"} $rows]
+    lappend lines {*}[bench::table {corner "DC loop (ms)" "INN, OUT held (ms)" "R VX (MOhm)" "VX (ms)"} $rows]
 
     set failures [dict get $result failures]
     set short [dict get $result short]

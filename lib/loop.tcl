@@ -420,24 +420,71 @@ proc loop::wien_search {setup label} {
 
 # The margin-rule TRIM_GAIN code at a Wien code, by bisection: the loop
 # gain rises with C2 at every VCTRL point, so the code is one of the two
-# about the change of sign of (low - least) - (greatest - high). Returns
-# the best of trim::best with the rows of every code run.
-proc loop::gain_search {setup label wien} {
+# about the change of sign of (low - least) - (greatest - high). From a
+# start code, the bracket is found by steps of 1, 2, 4 and so on away from
+# it on the side of the sign, which takes two runs where the code moves by
+# one. Returns the best of trim::best with the rows of every code run.
+proc loop::gain_search {setup label wien {start ""}} {
     set spec [dict get $setup spec]
     set size [dict get $setup size]
     set low  [dict get $setup limit_low]
     set high [dict get $setup limit_high]
     set points [gain::points [dict get $setup vdd] [dict get $spec gain.vctrl_steps]]
-    set upper [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]
-    set lower 0
+    set last [expr {(1 << [llength [dict get $size gain.bit_sides]]) - 1}]
     set table [dict create]
-    foreach code [list $lower $upper] {
+    set run {{code} {
+        upvar setup setup label label wien wien points points table table low low high high
         dict set table $code [dict get [gain_run $setup ${label}_gain_$code $wien [list $code] $points] $code]
+        return [balance [dict get $table $code] $low $high]
+    } ::loop}
+
+    # bracket from the ends, or by steps from the start
+    if {$start eq ""} {
+        set lower 0
+        set upper $last
+        apply $run $lower
+        apply $run $upper
+    } else {
+        if {![string is integer -strict $start] || $start < 0 || $start > $last} {
+            error "loop: TRIM_GAIN start code '$start' is not a code from 0 to $last"
+        }
+        set sign [apply $run $start]
+        set lower $start
+        set upper $start
+        set step 1
+        while {$sign != 0} {
+            if {$sign > 0} {
+                set code [expr {min($last, $upper + $step)}]
+                if {$code == $upper} {
+                    break
+                }
+                set lower $upper
+                set upper $code
+            } else {
+                set code [expr {max(0, $lower - $step)}]
+                if {$code == $lower} {
+                    break
+                }
+                set upper $lower
+                set lower $code
+            }
+            set next [apply $run $code]
+            if {($next > 0) != ($sign > 0) || $next == 0} {
+                break
+            }
+            if {$sign > 0} {
+                set lower $upper
+            } else {
+                set upper $lower
+            }
+            set step [expr {2 * $step}]
+        }
     }
+
+    # bisection inside the bracket
     while {$upper - $lower > 1} {
         set middle [expr {($lower + $upper) / 2}]
-        dict set table $middle [dict get [gain_run $setup ${label}_gain_$middle $wien [list $middle] $points] $middle]
-        if {[balance [dict get $table $middle] $low $high] > 0} {
+        if {[apply $run $middle] > 0} {
             set lower $middle
         } else {
             set upper $middle

@@ -66,14 +66,13 @@ proc netlist::wien_bias {size source} {
     set pr_l  [dict get $size bias.pr_l]
 
     set lines [banner wien_bias "constant-gm bias cell of wien_osc" $source]
-    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_INN PR_FB PR_INP" "" "* weak-inversion core, Rb in the source of the wide device"
+    lappend lines ".subckt wien_bias VDD VSS TAP1 VBP PR_FB PR_INP" "" "* weak-inversion core, Rb in the source of the wide device"
     lappend lines "XMN1 VBN VBN VSS VSS sg13_lv_nmos $n"
     lappend lines "XMN2 VBP VBN NR  VSS sg13_lv_nmos $n m=[dict get $size bias.k]"
     lappend lines {*}[chain XRB NR VSS "" VSS rhigh [dict get $size bias.rb_w] [dict get $size bias.rb_l] $limit]
     lappend lines "XMP1 VBN VBP VDD VDD sg13_lv_pmos $p"
     lappend lines "XMP2 VBP VBP VDD VDD sg13_lv_pmos $p"
     lappend lines "" "* pseudo-resistor bias outputs, sinks on VBN"
-    lappend lines {*}[chain XMOI PR_INN VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
     lappend lines {*}[chain XMOF PR_FB  VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
     lappend lines {*}[chain XMOP PR_INP VSS VBN VSS sg13_lv_nmos $pr_w $pr_l $limit]
     lappend lines "" "* start-up: in the zero-current state the divider-biased MSL holds SU low,"
@@ -122,7 +121,7 @@ proc netlist::wien_gain {size source} {
     set bits   [lmap i [netlist::range $width] {string cat "TRIM_GAIN\[" $i "\]"}]
 
     set lines [banner wien_gain "capacitive gain network of wien_osc" $source]
-    lappend lines ".subckt wien_gain VDD VSS OUT INN INP VCM VCTRL [join $bits] PR_INN PR_FB PR_INP" ""
+    lappend lines ".subckt wien_gain VDD VSS OUT INN INP VCM VCTRL [join $bits] PR_FB PR_INP" ""
     lappend lines "* feedback leg: Cb from OUT to VX in equal units no larger than the kit's"
     lappend lines "* largest cap_cmim, the varactor from VX to INN; the PMOS has"
     lappend lines "* its gate on VX and its n-well on INN, so that the swing of VX below VSS"
@@ -161,17 +160,23 @@ proc netlist::wien_gain {size source} {
             "XIN$i TGB$i $bit VSS VSS sg13_lv_nmos $inv"
     }
 
-    lappend lines "" "* pseudo-resistors of INN, each two PMOS in series whose gates follow the"
-    lappend lines "* replica at their own outer node; INP stands in for INN, which it follows"
-    lappend lines "* within the loop gain, so that each pair is symmetric and does not rectify"
-    lappend lines "* the swing"
-    lappend lines "XQ2  PR_INN PR_INN VCM VCM sg13_lv_pmos $replica"
-    lappend lines "XQ1  PR_FB  PR_FB  OUT OUT sg13_lv_pmos $replica"
-    lappend lines "XQ3  PR_INP PR_INP INP INP sg13_lv_pmos $replica"
-    lappend lines "XR2A NC2    PR_INN VCM VCM sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
-    lappend lines "XR2B NC2    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_c2_l]u ng=1"
-    lappend lines "XR1A NFB    PR_FB  OUT OUT sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
-    lappend lines "XR1B NFB    PR_INP INN INN sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_fb_l]u ng=1"
+    lappend lines "" "* DC path of INN: OUT through an rhigh low-pass (LPF_R, LPF_C to VSS) to"
+    lappend lines "* OUTF, and two anti-parallel PMOS from OUTF to INN whose gates follow"
+    lappend lines "* the replica of the far node's stand-in (OUTF, and INP for INN, which it"
+    lappend lines "* follows within the loop gain); the pair's current rises as a sinh of"
+    lappend lines "* the DC error, so the DC level of OUT is restored fast after a large"
+    lappend lines "* step and the element does not saturate over the period; INN carries"
+    lappend lines "* no replica, so no replica current flows into it"
+    lappend lines {*}[chain XRF OUT OUTF "" VSS rhigh [dict get $size gain.lpf_w] [dict get $size gain.lpf_l] \
+        [dict get $size layout.segment_l]]
+    set lpf_side [dict get $size gain.lpf_side]
+    for {set k 1} {$k <= [dict get $size gain.lpf_units]} {incr k} {
+        lappend lines "XCF$k OUTF VSS cap_cmim w=${lpf_side}u l=${lpf_side}u"
+    }
+    lappend lines "XQ1  PR_FB  PR_FB  OUTF OUTF sg13_lv_pmos $replica"
+    lappend lines "XQ3  PR_INP PR_INP INP  INP  sg13_lv_pmos $replica"
+    lappend lines "XDX  INN    PR_INP OUTF OUTF sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_l]u ng=1"
+    lappend lines "XDY  OUTF   PR_FB  INN  INN  sg13_lv_pmos w=${w}u l=[dict get $size gain.pr_l]u ng=1"
     lappend lines "" "* VX from VCTRL through rhigh, which stays linear under the swing of OUT,"
     lappend lines "* in segments in series"
     lappend lines {*}[chain XRV VCTRL VX "" VSS rhigh [dict get $size gain.vx_w] [dict get $size gain.vx_l] \
@@ -266,9 +271,9 @@ proc netlist::wien_osc {size source} {
     lappend lines ".subckt wien_osc VDD VSS OUT VCTRL [join $fine] [join $coarse] [join $gain] TAP1" ""
     lappend lines \
         "XREF  VDD VSS TAP1 VCM TAP3 wien_ref" \
-        "XBIAS VDD VSS TAP1 VBP PR_INN PR_FB PR_INP wien_bias" \
+        "XBIAS VDD VSS TAP1 VBP PR_FB PR_INP wien_bias" \
         "XAMP  VDD VSS INP INN OUT VBP wien_amp" \
-        "XGAIN VDD VSS OUT INN INP VCM VCTRL [join $gain] PR_INN PR_FB PR_INP wien_gain" \
+        "XGAIN VDD VSS OUT INN INP VCM VCTRL [join $gain] PR_FB PR_INP wien_gain" \
         "XNET  VDD VSS OUT INP VCM [join $fine] [join $coarse] wien_net" \
         "" ".ends wien_osc" ""
     return [join $lines "\n"]

@@ -9,10 +9,11 @@ package require alosize::wave
 
 namespace eval osc {
     variable ramp      100e-6
-    variable step_time 12e-3
-    variable after     4e-3
+    variable step_time 9e-3
+    variable after     3e-3
     variable max_step  0.5e-6
     variable settle    {25 0.05}
+    variable band      0.02
     variable current   2e-3
     variable periods   16
     variable harmonics 10
@@ -77,6 +78,7 @@ proc osc::body {setup picks step_at stop} {
 # amplitude's spread is judged only by osc::judge, after the figures.
 proc osc::measure {path step_at stop} {
     variable settle
+    variable band
     variable current
     variable periods
     variable harmonics
@@ -86,7 +88,7 @@ proc osc::measure {path step_at stop} {
     set cycles [wave::cycles $time $out 0]
     set before [lmap cycle $cycles {expr {[lindex $cycle 1] <= $step_at ? $cycle : [continue]}}]
 
-    # settled amplitude and frequency before the step
+    # amplitude, frequency, start-up and settling before the step
     lassign $settle count tolerance
     lassign [wave::spread $before $count] amplitude spread
     dict set result amplitude $amplitude
@@ -96,6 +98,11 @@ proc osc::measure {path step_at stop} {
         dict lappend result failures $t90
     } else {
         dict set result t90 $t90
+    }
+    if {[catch {wave::settle $before $amplitude $band 0} settling]} {
+        dict lappend result failures $settling
+    } else {
+        dict set result settle $settling
     }
 
     # current, distortion and DC levels over whole periods before the step
@@ -131,7 +138,7 @@ proc osc::measure {path step_at stop} {
 
 # Reasons for which the figures of a run do not stand: the amplitude before
 # the step spreads by more than the tolerance (it never settles), or a
-# figure could not be measured.
+# figure could not be measured, t90 and settle among them.
 proc osc::judge {result} {
     variable settle
     lassign $settle count tolerance
@@ -164,6 +171,7 @@ proc osc::figures {result} {
     set lines {}
     foreach {key name scale format} {
         t90        t90_ms      1e3 %.4f
+        settle     settle_ms   1e3 %.4f
         idd        idd_ua      1e6 %.5f
         amplitude  amp_v       1   %.5f
         spread     spread_pct  1e2 %.3f

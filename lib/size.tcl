@@ -15,12 +15,12 @@ namespace eval size {
         amp.cc_side amp.rz_w amp.rz_l
         gain.varactor gain.var_units gain.var_w gain.var_l gain.var_nx gain.c2_side gain.bit_sides
         gain.tt_code gain.switch_w gain.switch_l gain.pr_w gain.pr_replica_w gain.pr_replica_l
-        gain.pr_c2_l gain.pr_fb_l gain.vx_w gain.vx_l
+        gain.pr_l gain.lpf_w gain.lpf_l gain.lpf_units gain.lpf_side gain.vx_w gain.vx_l
         wien.unit_side wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits
         wien.switch_w wien.switch_l
     }
     variable words {gain.varactor}
-    variable counts {gain.tt_code load.cb_units wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits}
+    variable counts {gain.tt_code load.cb_units gain.lpf_units wien.fixed_units wien.coarse_units wien.fine_bits wien.coarse_bits}
 }
 
 # ============================================================================

@@ -69,6 +69,9 @@ namespace eval spec {
         gain.pr_replica_w       double  1
         gain.pr_replica_l       double  1
         gain.pr_lengths         double  *
+        gain.lpf_r              double  1
+        gain.lpf_tau            double  1
+        gain.lpf_w              double  1
         gain.pr_ratio           double  1
         gain.vx_w               double  1
         gain.pr_margin          double  1

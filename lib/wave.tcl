@@ -9,6 +9,7 @@ package require math::statistics
 namespace eval wave {
     variable reach 0.9
     variable grid  1024
+    variable slack 1e-9
 }
 
 # ============================================================================
@@ -280,6 +281,43 @@ proc wave::t90 {cycles settled start} {
     if {$end <= $start} {
         error "wave: the period that reaches [expr {100 * $reach}]% of the settled amplitude ends at $end s,\
             not after the start at $start s"
+    }
+    return [expr {$end - $start}]
+}
+
+# ============================================================================
+# Settling time
+# ============================================================================
+
+# Time from start to the end of the first period of the unbroken run, up
+# to the last period, whose amplitudes all lie within the relative
+# tolerance of settled, the edges of the band included. An amplitude on an
+# edge can round to either side of it in binary, so the band is widened by
+# slack, one part in 1e9.
+proc wave::settle {cycles settled tolerance start} {
+    variable slack
+    positive $settled "settled amplitude"
+    positive $tolerance tolerance
+    number $start "start time"
+    if {[llength $cycles] == 0} {
+        error "wave: no whole period to time the settling over"
+    }
+
+    # last run inside the band
+    set amplitudes [lmap cycle $cycles {amplitude $cycle}]
+    set allowed    [expr {$tolerance * $settled * (1 + $slack)}]
+    if {abs([lindex $amplitudes end] - $settled) > $allowed} {
+        error [format "wave: the amplitude %.6g of the last period lies outside %g%% of the settled %.6g" \
+            [lindex $amplitudes end] [expr {100 * $tolerance}] $settled]
+    }
+    set first [llength $amplitudes]
+    while {$first > 0 && abs([lindex $amplitudes $first-1] - $settled) <= $allowed} {
+        incr first -1
+    }
+    set end [lindex $cycles $first 1]
+    if {$end <= $start} {
+        error [format "wave: the period that settles within %g%% of the settled amplitude ends at %s s,\
+            not after the start at %s s" [expr {100 * $tolerance}] $end $start]
     }
     return [expr {$end - $start}]
 }

@@ -68,8 +68,11 @@ gain.switch_w            0.3
 gain.switch_l            0.13
 gain.pr_w                0.15
 gain.pr_replica_w        0.15
-gain.pr_replica_l        10
-gain.pr_lengths          {4 6 8 10 15 20 30 40 50 60 80 100 120 150 200 250}
+gain.pr_replica_l        2
+gain.pr_lengths          {4 6 8 10 15 20 25 30 35 40 45 50 60 80 100 120 150 200 250}
+gain.lpf_r               20e6
+gain.lpf_tau             40e-6
+gain.lpf_w               0.5
 gain.vx_w                0.5
 gain.pr_ratio            30
 gain.pr_margin           1.2

@@ -81,7 +81,7 @@ test extracted-14 {a quantity that does not add over fingers fails} -body {
 } -returnCodes error -result {probe: cgg of xm2 can't be summed over fingers}
 
 test extracted-15 {the instances of a deck are read from its lines} -body {
-    probe::instances "xref vdd 0 t1 t2 t3 wien_ref\nxb vdd 0 t1 vbp a b c wien_bias\nxrs out ws 0 rhigh w=1u\n" \
+    probe::instances "xref vdd 0 t1 t2 t3 wien_ref\nxb vdd 0 t1 vbp a b wien_bias\nxrs out ws 0 rhigh w=1u\n" \
         {wien_ref wien_bias}
 } -result {xref wien_ref xb wien_bias}
 

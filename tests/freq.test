@@ -33,16 +33,16 @@ proc freq_file {name freq} {
 # ============================================================================
 
 # sigma = 3 x 0.01 x 2 pi x 25 kHz / 2 = 2356.2 /s, so the envelope grows
-# from 0.16 to 0.65 in ln(0.65 / 0.16) / sigma = 594.9 us. Then 5 ms to
-# settle and 100 periods of 40 us: 9.5949 ms.
+# from 0.16 to 0.65 in ln(0.65 / 0.16) / sigma = 594.9 us. Then 1 ms to
+# settle and 50 periods of 40 us: 3.5949 ms.
 test freq-1 {the length at a least loop gain of 1.01 and 25 kHz agrees with the hand calculation} -body {
     format %.4f [expr {[freq::length 1.01 25e3] * 1e3}]
-} -result 9.5949
+} -result 3.5949
 
 # At 1.0051, sigma = 1201.7 /s and the growth takes 1.1666 ms.
 test freq-2 {a least loop gain just below 1.005 fails and one just above gives its length} -body {
     list [catch {freq::length 1.0049 25e3} message] $message [format %.4f [expr {[freq::length 1.0051 25e3] * 1e3}]]
-} -result {1 {freq: a least loop gain of 1.0049, below 1.005, grows too slowly to time} 10.1666}
+} -result {1 {freq: a least loop gain of 1.0049, below 1.005, grows too slowly to time} 4.1666}
 
 test freq-3 {a garbled gain fails} -body {
     freq::length 1.01x 25e3

@@ -105,9 +105,9 @@ proc gain_closed {name size} {
         [netlist::wien_amp $size alosize] [netlist::wien_gain $size alosize] \
         "vdd   vdd 0 {vdd}" \
         "xref  vdd 0 tap1 vcm tap3 wien_ref" \
-        "xbias vdd 0 tap1 vbp pr_inn pr_fb pr_inp wien_bias" \
+        "xbias vdd 0 tap1 vbp pr_fb pr_inp wien_bias" \
         "xamp  vdd 0 inp inn out vbp wien_amp" \
-        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_inn pr_fb pr_inp wien_gain" \
+        "xgain vdd 0 out inn inp vcm vctrl [join $bits] pr_fb pr_inp wien_gain" \
         "vctrl vctrl 0 [lindex [gain::points $vdd 12] 6]" \
         "einp  inp vs vcm 0 1" \
         "vs    vs 0 dc 0 ac 1"]

@@ -290,11 +290,11 @@ test loop-31 {a waveform that dies after the step gives a step ratio far below 0
 # spread of 16.69%. A period from t holds 0.5 - 0.4901 exp(-t / 1 ms),
 # which reaches 0.9 of the mean, 0.34536, from t = 1.154 ms; the first
 # period from then on runs from 1.16 to 1.2 ms.
-test loop-32 {an amplitude that never settles before the step still gives its figures, and one reason} -body {
+test loop-32 {an amplitude that never settles before the step still gives its figures, and the reasons of the settling band and the spread} -body {
     set result [osc::measure [loop_osc_file loop_32 0] 2.02e-3 16e-3]
     list [format %.4f [expr {[dict get $result t90] * 1e3}]] [format %.4f [expr {[dict get $result idd] * 1e6}]] \
         [lmap key {freq thd out_dc inn_dc step_ratio} {dict exists $result $key}] [osc::judge $result]
-} -result {1.2000 0.5000 {1 1 1 1 1} {{osc: the amplitude never settles: the last 25 periods before the step spread by 16.69% about their mean 0.38373 V, more than 5%}}}
+} -result {1.2000 0.5000 {1 1 1 1 1} {{wave: the amplitude 0.430962 of the last period lies outside 2% of the settled 0.38373} {osc: the amplitude never settles: the last 25 periods before the step spread by 16.69% about their mean 0.38373 V, more than 5%}}}
 
 test loop-33 {a missing or garbled waveform file fails the osc bench} -body {
     set path [file join build test_runs loop loop_33.txt]
@@ -306,3 +306,56 @@ test loop-33 {a missing or garbled waveform file fails the osc bench} -body {
     list [catch {osc::measure build/test_runs/loop/no_such.txt 12e-3 16e-3} message] $message \
         [catch {osc::measure $path 12e-3 16e-3} message] $message
 } -result {1 {wave: waveform file build/test_runs/loop/no_such.txt is missing or unreadable} 1 {wave: waveform file build/test_runs/loop/loop_33.txt line 2: field '1.56O43449e-05' is not a number}}
+
+# ============================================================================
+# TRIM_GAIN search
+# ============================================================================
+
+# A stand-in for the loop runs: at code c the loop gain runs from
+# a + 0.01 c to 0.3 above that, so with limits 0.95 and 1.15 the balance
+# (0.95 - least) - (greatest - 1.15) is 1.8 - 2 a - 0.02 c. For a = 0.702 it
+# changes sign at c = 19.8, and code 20 has the larger margin (0.048
+# against 0.042 at code 19). Each code run is recorded.
+proc loop_search {base start} {
+    set ::loop_search_runs {}
+    rename ::loop::gain_run ::loop::gain_run_real
+    proc ::loop::gain_run {setup name wien codes points} [string map [list BASE $base] {
+        set code [lindex $codes 0]
+        lappend ::loop_search_runs $code
+        set least [expr {BASE + 0.01 * $code}]
+        return [dict create $code [list [list 0.0 $least] [list 1.2 [expr {$least + 0.3}]]]]
+    }]
+    set setup [dict create spec [dict create gain.vctrl_steps 2] size [dict create gain.bit_sides {1 2 3 4 5}] \
+        vdd 1.2 limit_low 0.95 limit_high 1.15]
+    set status [catch {loop::gain_search $setup loop_search 10 {*}$start} result]
+    rename ::loop::gain_run {}
+    rename ::loop::gain_run_real ::loop::gain_run
+    if {$status} {
+        error $result
+    }
+    return [list [dict get $result code] [lsort -integer $::loop_search_runs]]
+}
+
+test loop-34 {the bisection from the ends finds the code of the larger margin beside the change of sign} -body {
+    loop_search 0.702 {}
+} -result {20 {0 15 19 20 21 23 31}}
+
+# From 19 the first step up changes the sign. From 21 the step down to 20
+# keeps it, the next step of two reaches 18, and the bisection runs 19.
+test loop-35 {from a start beside the change the search runs two codes below it and four above it} -body {
+    list [loop_search 0.702 19] [loop_search 0.702 20] [loop_search 0.702 21]
+} -result {{20 {19 20}} {20 {19 20}} {20 {18 19 20 21}}}
+
+# From 3: steps to 4, 6, 10, 18 and 31, then the bisection of 18 to 31.
+# From 31: steps to 30, 28, 24 and 16, then the bisection of 16 to 24.
+test loop-36 {from a start far below or far above the change the steps double and the bisection ends at the same code} -body {
+    list [loop_search 0.702 3] [loop_search 0.702 31]
+} -result {{20 {3 4 6 10 18 19 20 21 24 31}} {20 {16 18 19 20 24 28 30 31}}}
+
+test loop-37 {where the sign never changes the search ends at the last code} -body {
+    loop_search 0.5 29
+} -result {31 {29 30 31}}
+
+test loop-38 {a start that is not a code fails} -body {
+    list [catch {loop_search 0.702 x} message] $message [catch {loop_search 0.702 32} message] $message
+} -result {1 {loop: TRIM_GAIN start code 'x' is not a code from 0 to 31} 1 {loop: TRIM_GAIN start code '32' is not a code from 0 to 31}}

@@ -16,8 +16,8 @@ set sample {
     layout.segment_l 200 layout.cmim_side_max 30
     gain.varactor hvp gain.var_units 2 gain.var_w 10 gain.var_l 10 gain.var_nx 10
     gain.c2_side 20 gain.bit_sides {3.5 4.9 6.9 9.8 13.9} gain.tt_code 12 gain.switch_w 0.3
-    gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 10 gain.pr_c2_l 15
-    gain.pr_fb_l 30 gain.vx_w 0.5 gain.vx_l 17000
+    gain.switch_l 0.13 gain.pr_w 0.15 gain.pr_replica_w 0.15 gain.pr_replica_l 2 gain.pr_l 35
+    gain.lpf_w 0.5 gain.lpf_l 7300 gain.lpf_units 2 gain.lpf_side 26 gain.vx_w 0.5 gain.vx_l 17000
     wien.unit_side 5.39 wien.fixed_units 29 wien.coarse_units 10 wien.fine_bits 4 wien.coarse_bits 3
     wien.switch_w {0.15 0.18 0.35 0.70 0.87 1.73 3.46} wien.switch_l 0.13
 }
@@ -158,8 +158,8 @@ test size-segments-4 {a zero limit fails} -body {
 } -returnCodes error -result {netlist: a segment limit must be a positive number, not '0'}
 
 test size-segments-5 {a MOS chain runs from the first node to the last through named inner nodes} -body {
-    netlist::chain XMOI PR_INN VSS VBN VSS sg13_lv_nmos 0.15 800 200
-} -result {{XMOI1 PR_INN VBN  NMOI1  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI2 NMOI1  VBN  NMOI2  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI3 NMOI2  VBN  NMOI3  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOI4 NMOI3  VBN  VSS    VSS sg13_lv_nmos w=0.15u l=200.000u ng=1}}
+    netlist::chain XMOF PR_FB VSS VBN VSS sg13_lv_nmos 0.15 800 200
+} -result {{XMOF1 PR_FB  VBN  NMOF1  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOF2 NMOF1  VBN  NMOF2  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOF3 NMOF2  VBN  NMOF3  VSS sg13_lv_nmos w=0.15u l=200.000u ng=1} {XMOF4 NMOF3  VBN  VSS    VSS sg13_lv_nmos w=0.15u l=200.000u ng=1}}
 
 test size-segments-6 {a resistor chain of one segment keeps its two nodes} -body {
     netlist::chain XRZ NZ OUT "" VSS rhigh 0.5 114.28 200
@@ -167,10 +167,16 @@ test size-segments-6 {a resistor chain of one segment keeps its two nodes} -body
 
 test size-segments-7 {the bias netlist holds the sinks and Rb in segments that add up to the sized lengths} -body {
     set text [netlist::wien_bias [dict create {*}$sample] spec]
-    list [llength [regexp -all -inline -line {^XMOI\d .* l=200.000u} $text]] \
+    list [llength [regexp -all -inline -line {^XMO[FP]\d .* l=200.000u} $text]] \
          [llength [regexp -all -inline -line {^XRB\d .* l=183.335u$} $text]] \
          [llength [regexp -all -inline -line {^XMSL1 SU .* l=180.000u ng=1$} $text]]
-} -result {4 3 1}
+} -result {8 3 1}
+
+test size-bias-1 {the bias cell has the two pseudo-resistor outputs PR_FB and PR_INP} -body {
+    set text [netlist::wien_bias [dict create {*}$sample] spec]
+    list [regexp -line {^\.subckt wien_bias VDD VSS TAP1 VBP PR_FB PR_INP$} $text] \
+         [regexp -all -line {^XMO[FP]1 PR_(FB|INP) } $text]
+} -result {1 2}
 
 test size-switch-1 {the trim switch leaf has its gate and inverter at the least Wien bit's width} -body {
     set text [netlist::wien_switch [dict create {*}$sample] spec]

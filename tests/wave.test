@@ -243,6 +243,136 @@ test wave-27 {t90 of the envelope A (1 - exp(-t/tau)) is within one period after
 } -result {600.000 1}
 
 # ============================================================================
+# Settling time
+# ============================================================================
+
+# Periods end every 40 us and the ramp starts at 10 us, so the third
+# period ends 110 us after it.
+test wave-49 {settle runs to the end of the first period at 2% of settled, above or below, when all later ones stay inside} -body {
+    list [wave_us [wave::settle [wave_cycles {0.5 0.9 1.02 0.99 1.0 1.0}] 1.0 0.02 10e-6]] \
+        [wave_us [wave::settle [wave_cycles {0.5 0.9 0.98 1.01 1.0 1.0}] 1.0 0.02 10e-6]]
+} -result {110.000 110.000}
+
+test wave-50 {a period at 2.0001% of settled, above or below, moves settle to the end of the next one} -body {
+    list [wave_us [wave::settle [wave_cycles {0.5 0.9 1.020001 0.99 1.0 1.0}] 1.0 0.02 10e-6]] \
+        [wave_us [wave::settle [wave_cycles {0.5 0.9 0.979999 1.01 1.0 1.0}] 1.0 0.02 10e-6]]
+} -result {150.000 150.000}
+
+test wave-51 {an envelope whose last period lies outside the band, above or below, fails with its figures} -body {
+    list [catch {wave::settle [wave_cycles {0.5 0.9 1.0 1.0 1.03}] 1.0 0.02 0} message] $message \
+        [catch {wave::settle [wave_cycles {0.5 0.9 1.0 1.0 0.97}] 1.0 0.02 0} message] $message
+} -result {1 {wave: the amplitude 1.03 of the last period lies outside 2% of the settled 1} 1 {wave: the amplitude 0.97 of the last period lies outside 2% of the settled 1}}
+
+# Each envelope enters the band at the second period, leaves it at the
+# third and fifth, and comes back for good at the sixth, which ends 230 us
+# after the start.
+test wave-52 {an envelope that overshoots or rings is settled only at its last re-entry, in either order} -body {
+    list [wave_us [wave::settle [wave_cycles {0.5 1.0 1.05 0.99 0.96 1.01 1.0 1.0}] 1.0 0.02 10e-6]] \
+        [wave_us [wave::settle [wave_cycles {0.5 1.0 0.95 0.99 1.04 1.01 1.0 1.0}] 1.0 0.02 10e-6]]
+} -result {230.000 230.000}
+
+test wave-53 {no period, a settled amplitude of 0, a garbled tolerance or start, or a start after the settling each fail} -body {
+    lmap {amplitudes settled tolerance start} {
+        {}        1.0 0.02 0
+        {1.0 1.0} 0   0.02 0
+        {1.0 1.0} 1.0 0.O2 0
+        {1.0 1.0} 1.0 0.02 {}
+        {1.0 1.0} 1.0 0.02 40e-6
+    } {
+        catch {wave::settle [wave_cycles $amplitudes] $settled $tolerance $start} message
+        set message
+    }
+} -result {{wave: no whole period to time the settling over} {wave: settled amplitude '0' is not a positive number} {wave: tolerance '0.O2' is not a positive number} {wave: start time '' is not a number} {wave: the period that settles within 2% of the settled amplitude ends at 4e-5 s, not after the start at 40e-6 s}}
+
+# A wrdata file of the osc bench, of time, OUT - VCM, INN - VCM, the supply
+# current and VCM, and the time of its last line, where the step is put.
+# OUT - VCM is a sine of 40 us period that rises through 0 at 3 us and
+# every 40 us after, with the given amplitude in each period from there.
+# The first amplitude also holds before 3 us, the last for 5 us after the
+# last period.
+proc wave_osc_file {name amplitudes} {
+    set stop [expr {8e-6 + [llength $amplitudes] * $::wave_period}]
+    set rows {}
+    set pi   [expr {acos(-1)}]
+    for {set index 0} {$index * $::wave_period / 100.3 <= $stop} {incr index} {
+        set t      [expr {$index * $::wave_period / 100.3}]
+        set period [expr {max(0, min([llength $amplitudes] - 1, int(floor(($t - 3e-6) / $::wave_period))))}]
+        set out    [expr {[lindex $amplitudes $period] * sin(2 * $pi * ($t - 3e-6) / $::wave_period)}]
+        lappend rows [list $t $out [expr {$out / 3}] [expr {0.5e-6 + 0.1e-6 * sin(4 * $pi * $t / $::wave_period)}] 0.6]
+    }
+    return [list [wave_file $name [wave_text $rows]] [lindex $rows end 0]]
+}
+
+# Sixty periods, the first nine rising, the other 51 of 0.3. Of the rising
+# ones, 0.28 is the first at 90% or more and ends at 243 us. Then 0.32 and
+# 0.31 lie outside 2% of 0.3 and 0.295 inside it, and the first period of
+# 0.3, after 0.31, ends at 403 us. The last one of 0.31 in the second file
+# lies 3.2% above the mean of the last 25, 0.3004, which the spread of 5%
+# allows and the band of 2% does not.
+set wave_rise {0.02 0.05 0.1 0.16 0.22 0.28 0.32 0.295 0.31}
+
+test wave-54 {osc::measure gives settle from the end of the period that enters 2% for good} -body {
+    lassign [wave_osc_file osc_settle.txt [list {*}$wave_rise {*}[lrepeat 51 0.3]]] path stop
+    set result [osc::measure $path $stop $stop]
+    list [format %.4f [expr {1e3 * [dict get $result t90]}]] [format %.4f [expr {1e3 * [dict get $result settle]}]] \
+        [lsearch -inline [osc::figures $result] settle_ms*] [osc::judge $result]
+} -result {0.2430 0.4030 {settle_ms = 0.4030} {}}
+
+test wave-55 {a last period outside 2% leaves settle out, keeps the other figures and fails the run} -body {
+    lassign [wave_osc_file osc_unsettled.txt [list {*}$wave_rise {*}[lrepeat 50 0.3] 0.31]] path stop
+    set result [osc::measure $path $stop $stop]
+    list [dict exists $result settle] [lmap key {t90 freq idd thd out_dc inn_dc} {dict exists $result $key}] \
+        [lsearch -all -inline [osc::figures $result] settle_ms*] [osc::judge $result]
+} -match glob -result {0 {1 1 1 1 1 1} {} {{wave: the amplitude 0.309* of the last period lies outside 2% of the settled 0.300*}}}
+
+test wave-56 {a missing or a truncated waveform file fails osc::measure} -body {
+    list [catch {osc::measure tests/cases/osc_missing.txt 2.4e-3 2.4e-3} message] $message \
+        [catch {osc::measure tests/cases/osc_truncated.txt 2.4e-3 2.4e-3} message] $message
+} -result {1 {wave: waveform file tests/cases/osc_missing.txt is missing or unreadable} 1 {wave: waveform file tests/cases/osc_truncated.txt line 4 has 5 fields, not 8}}
+
+# By a hand calculation of the envelope 0.3 (1 + 0.08 exp(-t / 1 ms)
+# cos(2 pi 400 t)) at the peak of each period, the periods lie outside 2%
+# of 0.3 up to 0.48 ms, inside it up to 0.88 ms, outside again up to 1.36
+# ms and inside from then on, so the first period of the last run inside
+# ends at 1.4 ms. One settle comes from ngspice's own peak of each
+# period, the other from the waveform it writes. Peak k is taken from 40 k
+# to 40 (k + 1) us, so the period after it ends at 40 (k + 2) us.
+test wave-57 {settle of an ngspice run agrees within a period with the one from ngspice's own peaks} -body {
+    set lines {
+        "b1 out 0 v = 0.3 * (1 + 0.08 * exp(-time / 1e-3) * cos(2 * pi * 400 * time)) * sin(2 * pi * 25e3 * time)"
+        "r1 out 0 1k"
+        ".control"
+        "tran 0.5u 10m 0 0.5u"
+        "wrdata wave.txt v(out)"
+    }
+    set names {}
+    for {set k 0} {$k < 250} {incr k} {
+        lappend lines [format "meas tran pk%d max v(out) from=%gu to=%gu" $k [expr {40 * $k}] [expr {40 * ($k + 1)}]]
+        lappend lines "echo \"peak_$k = \$&pk$k\""
+        lappend names peak_$k
+    }
+    lappend lines ".endc"
+    set values [ngspice::run wave_settle [join $lines "\n"] $names -title "settle check"]
+
+    # from ngspice's peaks
+    set peaks   [lmap name $names {dict get $values $name}]
+    set settled [math::statistics::mean [lrange $peaks end-24 end]]
+    set spice   $wave_period
+    for {set k 0} {$k < [llength $peaks]} {incr k} {
+        if {abs([lindex $peaks $k] - $settled) > 0.02 * $settled} {
+            set spice [expr {($k + 2) * $wave_period}]
+        }
+    }
+
+    # from the waveform
+    lassign [wave::read [file join $ngspice::root wave_settle wave.txt] 1] time values
+    set cycles [wave::cycles $time $values 0]
+    set ours   [wave::settle $cycles [lindex [wave::spread $cycles 25] 0] 0.02 0]
+    list [format %.0f [expr {$ours * 1e6}]] [format %.0f [expr {$spice * 1e6}]] \
+        [expr {abs($ours - $spice) <= $wave_period}]
+} -result {1400 1400 1}
+
+# ============================================================================
 # Supply current
 # ============================================================================
 

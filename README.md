@@ -82,7 +82,7 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 | ref | ref.sp | .op of the divider | tap_v, tap2_v, tap3_v, i_ref_na |
 | ramp | tran_ref_ramp.sp | transient of a 10 us supply ramp beside a settled copy | tap2_ramp_v, tap2_settled_v, tap2_start_mv |
 | amp | ac_amp.sp | .op and open-loop .ac of the amplifier with the sized Wien network and the gain network's Cb and greatest varactor capacitance as loads | gain_db, gbw_khz, ugf_khz, pm_deg, i_total_ua, gm1_us, tail_mv, out_v |
-| bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_inn_pa, i_pr_fb_pa, vbp_v, start_mv |
+| bias | tran_bias.sp | .op of a settled bias cell, then supply ramps of 1 us, 10 us, 1 ms and 5 ms | i_core_na, i_bias_na, i_pr_fb_pa, vbp_v, start_mv |
 | vx | tran_vx.sp | transient of the gain network with OUT swinging 0.4 V at 25 kHz and a VCTRL step at 10 ms, as drawn and with a pseudo-resistor in series with VCTRL | rhigh_shift_mv, pseudo_shift_mv, rhigh_step, pseudo_step |
 | loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the table row | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl |
 | trim | trim.tcl | transient from the operating point, kicked, at the table row | freq_khz, amp_v, spread_pct, table_khz |
@@ -108,6 +108,7 @@ The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the
 
 The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms, with a time step of at most 0.5 us (case R25 of the design review).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
+settle_ms is the end of the first period of the last unbroken run of periods before the step whose amplitudes all lie within 2% of the settled amplitude, and the design target is a settle_ms at most 2 ms after t90_ms at every corner and sample.
 step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
 The bench prints every figure it measured and then fails when the amplitude of the last 25 periods before the step spreads by more than 5% about their mean (it never settles).
 
@@ -127,9 +128,12 @@ The calibrator takes the following steps for each corner and sample, each search
 
 1. The Wien code whose zero-phase frequency lies nearest 25 kHz, at the tt TRIM_GAIN code and mid VCTRL, by the loop probe in AC runs (every eighth count of units, then between the two that hold 25 kHz).
 2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection.
-3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V. The three of least loop gain at the corner's supply, where the distortion is least, are run from a supply ramp to 12 ms. Of those whose amplitude settles, the one of least THD that reaches t90 within 8 ms is kept, or else the one of shortest start-up, and the row is marked late.
-4. The Wien code by transient. The frequency of the kept start-up run moves the estimate by as many units as its error calls for, then the trim bench's transient is run at the estimate and at its neighbours in order of capacitance (wien::ordered). The code of least measured error is kept, and the search steps further only while that error exceeds half the local step (one unit over all the units of Cs at first, then the step measured between the last two codes), with at most 6 transients.
-5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the transients are run again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is repeated there. A VCTRL that misses the rule is picked again, and one whose amplitude does not settle there is left out and the next candidate is taken. At most 3 rounds are run.
+3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V, and the one of least loop gain at the corner's supply is taken, because the distortion is least there. No start-up run is made at this step. Where no point keeps the rule, the point of greatest least gain stands in and the row is marked open.
+4. The Wien code by prediction from the trim bench's transients. The first transient is run at the current code and ends the step when its error is within half the a-priori step (one unit over all the units of Cs). The second is run at the code that the error points to when f is taken in proportion to 1/(fixed + switched units). Because 1/f is close to linear in the units, the line through the two runs predicts the code, which is then run, followed by the neighbour on the side of the error while the best error exceeds half the local step (measured between the best code and the run code of nearest units). The code of least measured error is kept, no code is run twice, and at most 4 transients are run. Two runs whose frequency does not fall as the units rise stop the calibration with an error, and a prediction more than half a unit beyond either end of the bank marks the row freq.
+5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the Wien code is predicted again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is made there from a supply ramp to 12 ms. A VCTRL that misses the rule is picked again. A VCTRL whose amplitude does not settle is left out, and one that reaches t90 after 8 ms is kept as a late fallback and left out too, so that the next candidate gets its own start-up run. At most 3 rounds are run.
+
+When the rounds run out, the late fallback of shortest t90 is written with status late. Without a fallback, the final codes and VCTRL are checked and run from a supply ramp once more, and the row is written with status open.
+A corner or sample whose codes hold still in the second round takes one start-up run and at most 4 transients of the trim bench.
 
 The columns of the table are listed below.
 
@@ -138,10 +142,10 @@ The columns of the table are listed below.
 | corner, seed | the corner of the specification, and the seed of a mismatch sample (empty for the corner itself) |
 | wien_code, gain_code | the 7-bit Wien code (TRIM_FINE in the low bits) and the 5-bit TRIM_GAIN code |
 | vctrl_v | VCTRL |
-| freq_khz | the frequency of the last transient at the final codes and VCTRL, which the trim bench repeats |
-| thd_pct, t90_ms | the distortion and start-up time of the start-up run at the final codes and VCTRL |
+| freq_khz | the frequency of the trim bench's transient at the final codes and VCTRL, which the trim bench repeats |
+| thd_pct, t90_ms, settle_ms | the distortion, start-up time and settling time of the start-up run at the final codes and VCTRL |
 | gain_least | the least loop gain at the final codes and VCTRL over the corner's supply, 1.08 V and 1.32 V |
-| status | ok; late (the final start-up run reaches t90 after 8 ms); freq (the best code lies outside +/-2%); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
+| status | ok; late (every start-up run at the final codes reaches t90 after 8 ms, and the row holds the one of shortest t90); freq (the best code lies outside +/-2%, or the prediction lies beyond the bank); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
 
 A row of status freq or open is written with its best entry, and `make calibrate` fails after the table is written.
 The header names the command, the commit and the SHA-256 of the netlist.
