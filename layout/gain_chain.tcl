@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# gain_chain.tcl   rhigh chain from VCTRL to VX of wien_gain
+# gain_chain.tcl   rhigh chains of wien_gain
 # ----------------------------------------------------------------------------
 
 namespace eval gain_chain {
@@ -14,27 +14,29 @@ namespace eval gain_chain {
 # Chain cell
 # ----------------------------------------------------------------
 
-# Draws wien_gain_chain, the segments of the VX resistor as rows from y = 0
-# upwards, centred on x = 0 and joined at alternate ends on Metal1. VCTRL is
-# the left head of the lowest row and VX the free head of the highest.
-proc gain_chain::draw {sizes} {
+# Draws a chain cell, the segments of one rhigh resistor as rows from y = 0
+# upwards, centred on x = 0 and joined at alternate ends on Metal1. The
+# segment cell's name must hold "rhigh" for gds_fixup. The first head is the
+# left head of the lowest row and the last the free head of the highest.
+proc gain_chain::draw {sizes name segment w_key l_key} {
     variable pitch
     variable stub
-    lassign [netlist::segments [dict get $sizes gain.vx_l] [dict get $sizes layout.segment_l]] count length
+    lassign [netlist::segments [dict get $sizes $l_key] [dict get $sizes layout.segment_l]] count length
 
     # segment cell, drawn vertical and placed on its side
-    set bbox [draw::device wien_gain_rhigh rhigh \
-        [dict create w [dict get $sizes gain.vx_w] l $length m 1 nx 1 guard 0 bar 0 vias 0]]
+    set bbox [draw::device $segment rhigh \
+        [dict create w [dict get $sizes $w_key] l $length m 1 nx 1 guard 0 bar 0 vias 0]]
     set half [lindex $bbox 3]
-    lassign [bias_core::extent wien_gain_rhigh polycont] - - - contact_y1
+    set half_width [lindex $bbox 2]
+    lassign [bias_core::extent $segment polycont] - - - contact_y1
     set head [- $contact_y1 [/ [dict get $sg13g2::ruleset contact_size] 2.0]]
 
-    load wien_gain_chain -silent
+    load $name -silent
     box values 0 0 0 0
 
     # rows
     for {set k 0} {$k < $count} {incr k} {
-        draw::place wien_gain_rhigh 0 [* $k $pitch] 90
+        draw::place $segment 0 [* $k $pitch] 90
     }
 
     # joints, the first on the right
@@ -45,7 +47,7 @@ proc gain_chain::draw {sizes} {
     }
 
     set top [* [- $count 1] $pitch]
-    set vx_x [expr {$count % 2 ? $head : -$head}]
-    return [dict create count $count half $half height $top \
-        vctrl [list [- $head] 0] vx [list $vx_x $top]]
+    set last_x [expr {$count % 2 ? $head : -$head}]
+    return [dict create count $count half $half half_width $half_width height $top \
+        first [list [- $head] 0] last [list $last_x $top]]
 }

@@ -11,14 +11,14 @@ namespace eval gain_pseudo {
     variable pitch_step 0.02
 
     # gate spines, in um from the left edge of the rows
-    variable spines {PR_FB 3.0 PR_INN 5.0 PR_INP 7.0}
+    variable spines {PR_FB 2.00 PR_INP 2.80}
 
-    # wells from the bottom: body net and rows of {device drain gate}
+    # wells from the bottom: body net, side of its tie column and rows of
+    # {device drain gate}
     variable wells {
-        OUT {{replica PR_FB PR_FB} {feedback NFB PR_FB}}
-        INN {{feedback NFB PR_INP} {c2 NC2 PR_INP}}
-        VCM {{c2 NC2 PR_INN} {replica PR_INN PR_INN}}
-        INP {{replica PR_INP PR_INP}}
+        INP  left  {{replica PR_INP PR_INP}}
+        OUTF left  {{replica PR_FB PR_FB} {pair INN PR_INP}}
+        INN  right {{pair OUTF PR_FB}}
     }
 }
 
@@ -27,11 +27,12 @@ namespace eval gain_pseudo {
 # ----------------------------------------------------------------
 
 # Draws wien_gain_pseudo: one n-well for each body net, each holding its
-# PMOS rows with the sources on the left, where a tie column takes the body
-# and the sources, over a tie strip. A drain shared by two rows is joined by
-# a Metal1 strap across the gap between their wells, and each gate net has a
-# Metal2 spine. Returns the bounding box, the tie of each well at its lowest
-# source and the lowest point of each spine.
+# PMOS rows with the sources on the side of a tie column that takes the body
+# and the sources, over a tie strip. A drain on the body net of another well
+# is joined to the source of that well's row by a Metal1 strap across the
+# gap between the wells, and each gate net has a Metal2 spine. Returns the
+# bounding box, the tie of each well at its lowest source and the lowest
+# point of each spine.
 proc gain_pseudo::draw {sizes} {
     variable gap
     variable stub
@@ -47,8 +48,7 @@ proc gain_pseudo::draw {sizes} {
     set devices [dict create]
     foreach {kind w_key l_key} {
         replica  gain.pr_replica_w gain.pr_replica_l
-        c2       gain.pr_w         gain.pr_c2_l
-        feedback gain.pr_w         gain.pr_fb_l
+        pair     gain.pr_w         gain.pr_l
     } {
         lassign [netlist::segments [dict get $sizes $l_key] $limit] count length
         if {$count != 1} {
@@ -78,11 +78,15 @@ proc gain_pseudo::draw {sizes} {
     set taps     [dict create]
     set strips   [dict create]
     set landings [dict create]
+    set sources  [dict create]
     set drains   [dict create]
-    foreach {body rows} $wells {
+    foreach {body side rows} $wells {
+        set sign     [expr {$side eq "left" ? 1 : -1}]
         set low      $y
         set strip_y0 [+ $low $well_e]
         set strip_y1 [+ $strip_y0 $tap_w]
+        set edge     0
+        set stubs    {}
         set y        ""
         foreach row $rows {
             lassign $row kind drain gate
@@ -95,18 +99,21 @@ proc gain_pseudo::draw {sizes} {
             }
             set x [- $rows_x $bx0]
             draw::place wien_gain_pseudo_$kind $x $y
-            set right [max $right [+ $x $bx1]]
+            set edge [max $edge [+ $x $bx1]]
             set high [+ $y $by1]
 
-            # source to the tie
-            set sd_mid [+ $y [/ [+ $sd_y0 $sd_y1] 2.0]]
-            draw::rect m1 [- $tap_w $inset] [- $sd_mid $h] [+ [- $x $sd] $h] [+ $sd_mid $h]
+            # source on the side of the tie, drain on the other
+            set source_x [- $x [* $sign $sd]]
+            set drain_x  [+ $x [* $sign $sd]]
+            lappend stubs [list $source_x [+ $y [/ [+ $sd_y0 $sd_y1] 2.0]]]
+            dict lappend sources $body [list $source_x [+ $y $sd_y0] [+ $y $sd_y1]]
 
             # diode link from the gate to the drain
             if {$drain eq $gate} {
-                draw::rect m1 [+ $x [- $gate_x $via]] [+ $y $gate_y0] [+ $x $sd $h] [+ $y $sd_y0 $h]
+                draw::rect m1 [+ $x [* $sign [- $gate_x $via]]] [+ $y $gate_y0] \
+                              [+ $drain_x [* $sign $h]] [+ $y $sd_y0 $h]
             } else {
-                dict lappend drains $drain [list [+ $x $sd] [+ $y $sd_y0] [+ $y $sd_y1]]
+                dict lappend drains $drain [list $drain_x [+ $y $sd_y0] [+ $y $sd_y1]]
             }
 
             # gate landing under the spine
@@ -120,40 +127,68 @@ proc gain_pseudo::draw {sizes} {
             set y [+ $y $pitch]
         }
 
-        # tie column on the left and well
-        draw::tap nsd nsc 0 $strip_y0 $tap_w [- $high $well_e]
+        # tie column on its side, sources to the tie, and well
+        if {$side eq "left"} {
+            set tie_x0 0
+            set right  [max $right $edge]
+        } else {
+            set tie_x0 [+ $edge $gap]
+            set right  [max $right [+ $tie_x0 $tap_w $well_e]]
+        }
+        set tie_x1   [+ $tie_x0 $tap_w]
+        set tie_edge [expr {$side eq "left" ? $tie_x1 - $inset : $tie_x0 + $inset}]
+        draw::tap nsd nsc $tie_x0 $strip_y0 $tie_x1 [- $high $well_e]
+        foreach point $stubs {
+            lassign $point source_x sd_mid
+            draw::rect m1 $tie_edge [- $sd_mid $h] [+ $source_x [* $sign $h]] [+ $sd_mid $h]
+        }
         draw::rect nwell [- $well_e] $low $right $high
-        dict set taps $body [list [/ $tap_w 2.0] $tie_y]
-        dict set strips $body [list $strip_y0 $strip_y1 [- $right $well_e]]
+        dict set taps $body [list [/ [+ $tie_x0 $tie_x1] 2.0] $tie_y]
+        dict set strips $body [list $side $strip_y0 $strip_y1 0 [- $right $well_e]]
         set y [+ $high [draw::rule NW.b1]]
     }
 
-    # drain straps across the well gaps
+    # drain straps across the well gaps, each to the nearest source of its
+    # net over or under it
     set straps {}
     dict for {net ends} $drains {
-        if {[llength $ends] != 2} {
-            error "gain_pseudo: drain net $net has [llength $ends] rows, and a strap joins two"
+        foreach end $ends {
+            lassign $end x y0 y1
+            set found {}
+            set best  Inf
+            foreach source [expr {[dict exists $sources $net] ? [dict get $sources $net] : {}}] {
+                lassign $source source_x source_y0 source_y1
+                if {abs($source_x - $x) < 1e-6 && abs($source_y0 - $y0) < $best} {
+                    set found [list $source_y0 $source_y1]
+                    set best  [abs [- $source_y0 $y0]]
+                }
+            }
+            if {$found eq ""} {
+                error "gain_pseudo: no source of $net lies over or under its drain at $x um"
+            }
+            set y0 [min $y0 [lindex $found 0]]
+            set y1 [max $y1 [lindex $found 1]]
+            draw::rect m1 [- $x $h] $y0 [+ $x $h] $y1
+            lappend straps [list $net $x $y0 $y1]
         }
-        lassign $ends first second
-        if {abs([lindex $first 0] - [lindex $second 0]) > 1e-6} {
-            error "gain_pseudo: the rows of drain net $net end at different places"
-        }
-        set x [lindex $first 0]
-        draw::rect m1 [- $x $h] [lindex $first 1] [+ $x $h] [lindex $second 2]
-        lappend straps [list $x [lindex $first 1] [lindex $second 2]]
     }
 
-    # Run a tie strip under every well, short of the straps that cross it:
-    # the longest rows reach farther than LU.a from the tie column.
+    # Run a tie strip under every well, short of the straps of other nets
+    # that cross it: the longest rows reach farther than LU.a from the tie
+    # column.
     dict for {body strip} $strips {
-        lassign $strip y0 y1 x1
+        lassign $strip side y0 y1 x0 x1
         foreach strap $straps {
-            lassign $strap x strap_y0 strap_y1
-            if {$strap_y0 < $y1 && $strap_y1 > $y0} {
-                set x1 [min $x1 [- $x $h [draw::rule M1.b]]]
+            lassign $strap net x strap_y0 strap_y1
+            if {$net ne $body && $strap_y0 < $y1 && $strap_y1 > $y0} {
+                if {$side eq "left"} {
+                    set x1 [min $x1 [- $x $h [draw::rule M1.b]]]
+                } else {
+                    set x0 [max $x0 [+ $x $h [draw::rule M1.b]]]
+                }
             }
         }
-        draw::tap nsd nsc 0 $y0 $x1 $y1
+        draw::tap nsd nsc $x0 $y0 $x1 $y1
     }
 
     # gate spines

@@ -13,9 +13,10 @@ namespace eval wien_gain {
     variable vcm_inset   0.90
     variable floor       2.00
     variable strip       1.00
-    variable cap_gap     0.60
+    variable cap_gap     0.40
     variable row_gap     1.00
     variable switch_gap  0.50
+    variable chain_gap   1.60
     variable lane_width  1.30
     variable reach_a     0.35
     variable reach_en    0.95
@@ -54,10 +55,11 @@ proc wien_gain::island {x y} {
 # Whole cell
 # ----------------------------------------------------------------
 
-# Cb fills the left of the cell with the VX chain under it. To its right the
-# pseudo-resistors sit at the bottom and the varactor units at the top, by
-# the end of the VX sheet; C2 closes the right side, with the switch row
-# under it and the bank capacitors under the switches.
+# Cb fills the left of the cell with the LPF and VX chains under it, the
+# LPF chain lowest. To its right the LPF capacitors sit at the bottom, over
+# the pseudo-resistors, and the varactor units at the top, by the end of the
+# VX sheet; C2 closes the right side, with the switch row under it and the
+# bank capacitors under the switches.
 proc wien_gain::build {sizes} {
     variable lane
     variable island
@@ -69,6 +71,7 @@ proc wien_gain::build {sizes} {
     variable cap_gap
     variable row_gap
     variable switch_gap
+    variable chain_gap
     variable lane_width
     variable reach_a
     variable reach_en
@@ -87,6 +90,7 @@ proc wien_gain::build {sizes} {
         error "wien_gain: Cb is drawn in two rows, but it has $cb_units units"
     }
     set cb [gain_cap::unit wien_gain_cb [dict get $sizes load.cb_unit_side] $limit]
+    set cf [gain_cap::unit wien_gain_cf [dict get $sizes gain.lpf_side] $limit]
     set c2 [gain_cap::unit wien_gain_c2 [dict get $sizes gain.c2_side] $limit]
     set bits {}
     set bit 0
@@ -99,12 +103,13 @@ proc wien_gain::build {sizes} {
     }
 
     # other leaf cells
-    set chain    [gain_chain::draw $sizes]
-    set varactor [gain_varactor::draw $sizes]
-    set pseudo   [gain_pseudo::draw $sizes]
-    set l        [dict get $sizes gain.switch_l]
-    set leaf     [switch::build wien_gain_switch [dict get $sizes gain.switch_w] $l \
-                      [dict get $sizes bias.su_inv_w] $l]
+    set vx_chain  [gain_chain::draw $sizes wien_gain_chain wien_gain_rhigh gain.vx_w gain.vx_l]
+    set lpf_chain [gain_chain::draw $sizes wien_gain_lpf wien_gain_lpf_rhigh gain.lpf_w gain.lpf_l]
+    set varactor  [gain_varactor::draw $sizes]
+    set pseudo    [gain_pseudo::draw $sizes]
+    set l         [dict get $sizes gain.switch_l]
+    set leaf      [switch::build wien_gain_switch [dict get $sizes gain.switch_w] $l \
+                       [dict get $sizes bias.su_inv_w] $l]
     lassign [extent wien_gain_switch] - - leaf_w leaf_h
 
     load wien_gain -silent
@@ -125,35 +130,33 @@ proc wien_gain::build {sizes} {
     draw::rect m5 0 0 $width $height
     draw::rect m6 $edge $edge [- $width $edge] [- $height $edge]
 
-    # VX chain under the array
-    set chain_x [/ $width 2.0]
-    set chain_y [/ [- $height [dict get $chain height]] 2.0]
-    if {[dict get $chain half] > $chain_x - [draw::rule MIM.c]} {
-        error "wien_gain: the VX segments are longer than the Cb array is wide"
+    # LPF and VX chains under the array, the lowest row level with the OUT
+    # island at the bottom edge of the top plate
+    set chain_x  [/ $width 2.0]
+    set lpf_base [+ $edge [/ $wide 2.0]]
+    set vx_base  [+ $lpf_base [dict get $lpf_chain height] $chain_gap]
+    foreach {name chain} [list LPF $lpf_chain VX $vx_chain] {
+        if {[dict get $chain half] > $chain_x} {
+            error "wien_gain: the $name segments are longer than the Cb array is wide"
+        }
     }
-    draw::place wien_gain_chain $chain_x $chain_y
-    lassign [dict get $chain vx] x y
+    if {$vx_base + [dict get $vx_chain height] + [dict get $vx_chain half_width] > $height} {
+        error "wien_gain: the LPF and VX chains are taller than the Cb array"
+    }
+    draw::place wien_gain_lpf $chain_x $lpf_base
+    draw::place wien_gain_chain $chain_x $vx_base
+    lassign [dict get $vx_chain last] x y
     set vx_x   [+ $chain_x $x]
-    set vx_y   [+ $chain_y $y]
+    set vx_y   [+ $vx_base $y]
     set vx_end [expr {$x > 0 ? $width - $margin : $margin}]
     draw::wire m1 $vx_x $vx_y $vx_end $vx_y
     draw::stack $vx_end $vx_y 1 5
-    lassign [dict get $chain vctrl] x y
-    set vctrl_y [+ $chain_y $y]
+    lassign [dict get $vx_chain first] x y
+    set vctrl_y [+ $vx_base $y]
     draw::wire m1 $margin $vctrl_y [+ $chain_x $x] $vctrl_y
 
-    # pseudo-resistors at the bottom of the middle column
-    set column_x [+ $width $lane]
-    lassign [dict get $pseudo bbox] px0 py0 px1 py1
-    set pseudo_x [- $column_x $px0]
-    set pseudo_y [- $floor $py0]
-    draw::place wien_gain_pseudo $pseudo_x $pseudo_y
-    foreach net {OUT INN VCM INP} {
-        lassign [dict get $pseudo taps $net] x y
-        set tap($net) [list [+ $pseudo_x $x] [+ $pseudo_y $y]]
-    }
-
     # varactor units at the top of the middle column
+    set column_x [+ $width $lane]
     lassign [dict get $varactor bbox] ux0 uy0 ux1 uy1
     set var_y  [- $height $uy1]
     set var_xs {}
@@ -165,7 +168,37 @@ proc wien_gain::build {sizes} {
     set gate_y [+ $var_y [lindex [dict get $varactor vx] 1]]
     draw::rect m5 [- $width $line] [- $gate_y [/ $strip 2.0]] \
                   [+ [lindex $var_xs end] $pad] [+ $gate_y [/ $strip 2.0]]
-    set column_w [max [- $px1 $px0] [- [+ [lindex $var_xs end] $ux1] $column_x]]
+
+    # LPF capacitors in a row at the bottom of the middle column, on one
+    # Metal5 sheet (VSS) under one top plate (OUTF)
+    set cf_units  [dict get $sizes gain.lpf_units]
+    set cf_plate  [dict get $cf plate]
+    set cf_pitch  [+ [* 2 [dict get $cf mim]] [draw::rule MIM.b]]
+    set cf_width  [+ [* 2 $cf_plate] [* [- $cf_units 1] $cf_pitch]]
+    set cf_height [* 2 $cf_plate]
+    if {$cf_height + [draw::rule Mn.b] > $gate_y - $strip / 2.0} {
+        error "wien_gain: the LPF capacitors reach the VX strip of the varactor units"
+    }
+    for {set i 0} {$i < $cf_units} {incr i} {
+        draw::place wien_gain_cf [+ $column_x $cf_plate [* $i $cf_pitch]] $cf_plate
+    }
+    set cf_edge [- $cf_plate [dict get $cf top]]
+    draw::rect m5 $column_x 0 [+ $column_x $cf_width] $cf_height
+    draw::rect m6 [+ $column_x $cf_edge] $cf_edge [- [+ $column_x $cf_width] $cf_edge] [- $cf_height $cf_edge]
+
+    # pseudo-resistors under the capacitors, at the right of the column
+    lassign [dict get $pseudo bbox] px0 py0 px1 py1
+    set column_w [max [- $px1 $px0] [- [+ [lindex $var_xs end] $ux1] $column_x] $cf_width]
+    set pseudo_x [- [+ $column_x $column_w] $px1]
+    set pseudo_y [- $floor $py0]
+    if {$pseudo_y + $py1 + [draw::rule NW.b1] > $var_y + $uy0} {
+        error "wien_gain: the pseudo-resistors reach the varactor units"
+    }
+    draw::place wien_gain_pseudo $pseudo_x $pseudo_y
+    foreach net {OUTF INN INP} {
+        lassign [dict get $pseudo taps $net] x y
+        set tap($net) [list [+ $pseudo_x $x] [+ $pseudo_y $y]]
+    }
 
     # C2 in the top right corner
     set bank_x   [+ $column_x $column_w $channel]
@@ -290,6 +323,14 @@ proc wien_gain::build {sizes} {
     }
     set rail_x [+ [lindex $leaves 0] $leaf_w [/ $lane_width 2.0]]
 
+    # VSS rail out to the corner of the LPF sheet, then down to Metal5
+    set vss_x [- [+ $column_x $cf_width] $margin]
+    set vss_y [- $cf_height $margin]
+    draw::wire m1 $vss_x $rail(VSS) $first $rail(VSS) $rail_w
+    draw::stack $vss_x $rail(VSS) 1 2
+    draw::wire m2 $vss_x $rail(VSS) $vss_x $vss_y
+    draw::stack $vss_x $vss_y 2 5
+
     # INN: C2 top plate to an island left of C2, then Metal4 to the
     # pseudo-resistor tie and the varactor stacks
     set inn_x [- $bank_x $inn_inset]
@@ -302,29 +343,43 @@ proc wien_gain::build {sizes} {
     draw::stack $tap_x $tap_y 1 4
     draw::wire m4 [lindex $var_xs 0] $var_line $inn_x $var_line
 
-    # VCM: C2 bottom plate down to the pseudo-resistor tie on Metal3
+    # VCM: C2 bottom plate down to Metal3
     set vcm_x [- $bank_x $vcm_inset]
     set vcm_y [- $c2_y [/ $c2_plate 2.0]]
-    lassign $tap(VCM) tap_x tap_y
-    draw::wire m3 $vcm_x $tap_y $vcm_x $vcm_y
     draw::wire m3 $vcm_x $vcm_y [+ $bank_x $margin] $vcm_y
     draw::stack [+ $bank_x $margin] $vcm_y 3 5
-    draw::wire m3 $tap_x $tap_y $vcm_x $tap_y
-    draw::stack $tap_x $tap_y 1 3
 
-    # OUT: Cb top plate to an island right of the array, then Metal4 to the
-    # pseudo-resistor tie
-    lassign $tap(OUT) tap_x tap_y
-    set out_x [+ $width $island]
-    island $out_x $tap_y
-    draw::rect m6 [- $width $edge $line] [- $tap_y [/ $wide 2.0]] $out_x [+ $tap_y [/ $wide 2.0]]
-    draw::wire m4 $out_x $tap_y $tap_x $tap_y
+    # OUT: Cb top plate to an island left of the array, then Metal1 to the
+    # head of the LPF chain
+    lassign [dict get $lpf_chain first] x y
+    set out_x [- $island]
+    set out_y [+ $lpf_base $y]
+    island $out_x $out_y
+    draw::rect m6 [- $out_x [/ $wide 2.0]] [- $out_y [/ $wide 2.0]] [+ $edge $line] [+ $out_y [/ $wide 2.0]]
+    draw::stack $out_x $out_y 1 4
+    draw::wire m1 $out_x $out_y [+ $chain_x $x] $out_y
+
+    # OUTF: the far head of the LPF chain out to the lane, down the lane on
+    # Metal4 to an island under the LPF top plate, then Metal4 to the
+    # pseudo-resistor tie. The island keeps TM1.b from the Cb top plate.
+    lassign [dict get $lpf_chain last] x y
+    set head_x [+ $chain_x $x]
+    set head_y [+ $lpf_base $y]
+    set outf_x [+ [- $width $edge] [draw::rule TM1.b] [/ $wide 2.0]]
+    lassign $tap(OUTF) tap_x tap_y
+    draw::wire m1 $head_x $head_y $outf_x $head_y
+    draw::stack $outf_x $head_y 1 4
+    draw::wire m4 $outf_x $head_y $outf_x $tap_y
+    island $outf_x $tap_y
+    draw::rect m6 [- $outf_x [/ $wide 2.0]] [- $tap_y [/ $wide 2.0]] \
+                  [+ $column_x $cf_edge $line] [+ $tap_y [/ $wide 2.0]]
+    draw::wire m4 $outf_x $tap_y $tap_x $tap_y
     draw::stack $tap_x $tap_y 1 4
 
     # INP tie up to Metal2, gate spines
     lassign $tap(INP) tap_x tap_y
     draw::stack $tap_x $tap_y 1 2
-    foreach net {PR_INN PR_FB PR_INP} {
+    foreach net {PR_FB PR_INP} {
         lassign [dict get $pseudo spines $net] x y
         set spine($net) [list [+ $pseudo_x $x] [+ $pseudo_y $y]]
         draw::square m2 {*}$spine($net) $pad
@@ -333,16 +388,16 @@ proc wien_gain::build {sizes} {
     # ports in the order of the schematic
     draw::pin VDD   m1 $rail_x $rail(VDD) 1
     draw::pin VSS   m1 $rail_x $rail(VSS) 2
-    draw::pin OUT   m6 $width [lindex $tap(OUT) 1] 3
+    draw::pin OUT   m6 0 $out_y 3
     draw::pin INN   m6 [/ [+ $inn_x $bank_x] 2.0] $c2_y 4
     draw::pin INP   m2 [lindex $tap(INP) 0] [+ [lindex $tap(INP) 1] [* 0.75 $via]] 5
-    draw::pin VCM   m3 $vcm_x [/ [+ [lindex $tap(VCM) 1] $vcm_y] 2.0] 6
+    draw::pin VCM   m3 $vcm_x $vcm_y 6
     draw::pin VCTRL m1 $margin $vctrl_y 7
     set index 7
     for {set bit 0} {$bit < [llength $bits]} {incr bit} {
         draw::pin TRIM_GAIN\[$bit\] m2 [dict get $lanes $bit] $end_y [incr index]
     }
-    foreach net {PR_INN PR_FB PR_INP} {
+    foreach net {PR_FB PR_INP} {
         draw::pin $net m2 {*}$spine($net) [incr index]
     }
 
