@@ -740,3 +740,85 @@ The runs of this step are listed below.
        fails with XCS1 at an area of 680.54 in the layout against 704.84 in
        the schematic.
 
+
+
+10 Fourth reading: the Wien network after extraction
+----------------------------------------------------
+
+A fourth reading of the plan followed the extraction of the drawn cells,
+whose trim bench at the tt row gave 20.15 kHz against 24.84 kHz on the
+schematic. Its five cases below are hand calculations, and no simulator was
+run in that reading. Each is listed with the step of the build order that
+covers it, and R33 is the only one whose step is this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix and step
+     - cover in the project
+   * - R30
+     - An LSB of at most 2% of the least total needs 50 LSB at the low
+       end, so a fine bank of 15 and three coarse bits of at most 14 LSB
+       span at most 3.26 to 1 against the need's 3.79 to 1, and sample 6
+       of ff_hot would sit at the top code near 30 kHz.
+     - high
+     - The count of coarse bits follows from the need and the LSB, with a
+       fourth bit TRIM_COARSE[3] where three can't span it. Step 5d, where
+       the bank is sized on the extraction. Not built: the bank of this
+       step keeps three coarse bits at an LSB of 3.45%.
+     - Bank sizing report of the span against the need at both ends, no
+       calibrated code at either end, and the trim bench at the top code at
+       ff_hot and at code 0 at ss_cold (step 5d).
+   * - R31
+     - Magic puts each rhigh body's capacitance on a floating node, about
+       11 fF on each 154.4 um segment of Rs and Rp by hand, which spread
+       along the arms would lower the zero-phase frequency by about 2.4% at
+       ss_cold, 1.3% at tt and 0.8% at ff_hot.
+     - high
+     - Sign-off on the project's own extraction, with each body's
+       capacitance returned to the segment's terminals. Step 5d. Not built.
+     - Test of the extraction post-step on a small netlist, a comparison
+       with finely split segments at one corner, and lvs of the own
+       extraction in ``signoff run`` (step 5d).
+   * - R32
+     - The floor rule at code 0 cannot see the coupling between switched
+       plates, which adds only when one is on and the other off, so coarse
+       2 with fine 0 lands at 57.9 unit equivalents against 56 for coarse 1
+       with fine 15.
+     - medium
+     - The added capacitance of Cs and Cp is worked out for every code
+       from the extracted coupling matrix, and codes are ordered and
+       predicted by it. Step 5d. Not built: the calibrator of this step
+       orders codes by units.
+     - Parasitic report of wien_net with its tests, compared at one code
+       with an AC run of the extracted cell, and calibrator tests across a
+       coarse boundary (step 5d).
+   * - R33
+     - On extracted netlists the CI of commit d0086d8 would take 105 to
+       116 CPU-minutes. A DC path that restores faster than the envelope
+       conflicts with the bias elements' 30 times the leg's reactance, a
+       time constant of at least 191 us against the envelope's 112 us at a
+       loop gain of 1.038.
+     - medium
+     - The DC restoring loop is well damped, between that floor and a
+       small part of the 2 ms settling target, and each bench has a CPU
+       budget on the extracted cells. Step 5c, this step. Built (section
+       11).
+     - settle_ms at the six corners and the extreme samples, the README
+       table of each bench's CPU time on the schematic and on the
+       extracted cells, and .ci/run on 2 cores.
+   * - R34
+     - wien_net's array with its ring of dummies alone fills 13,271 um2
+       against a budget of 13,000, and the switch columns add about 5,260
+       um2.
+     - low
+     - wien_net's budget comes from a floorplan that obeys the array's
+       rules, Rs and Rp stay out from under the plates, and the area row is
+       printed as a stretch miss with its best figure. Step 5d for the
+       floorplan and step 7 for the VCM bypass. Not built.
+     - Area table in the design note of the Wien network and top level,
+       and the area row of ``signoff run``.

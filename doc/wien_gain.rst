@@ -28,19 +28,33 @@ because the series resistor in the kit's cap_cmim model gives every unit a
 node on INN, and with 31 of them the operating point of the closed amplifier
 is not found.
 
-INN is biased by two pseudo-resistors, one from INN to VCM and a longer one
-from INN to OUT, so the two form a divider whose DC gain is close to the
-capacitive one. Each is two sg13_lv_pmos in series. The device at the outer
-node has its gate on a short replica of the same width, diode-connected from
-VCM or from OUT, and the device at INN has its gate on a replica
-diode-connected from INP, which follows INN within the loop gain. Each
-replica is sunk by an NMOS output of the bias cell, so the resistance near
-zero voltage is about 2 Ut over a fixed fraction of the bias current, and
-the current saturates at the same value in both directions, so the swing is
-not rectified. The sinks are 0.15 x 800 um, a length
-chosen by trial sizings (section 4), drawn as four segments of 200 um in
-series. The resistance of the INN to VCM device then ranges from 315 to
-432 MOhm over the six corners (run: ``make size`` at commit a36af91).
+INN has no DC path to VCM. It takes its DC level from OUT through a
+low-pass and a DC element in series, so the DC gain of the stage is one and
+the amplifier holds OUT's mean at INP's. The low-pass is an rhigh resistor of
+20 MOhm at tt (31 segments) from OUT to OUTF and two cap_cmim units of 1 pF
+each from OUTF to VSS, a time constant of 40 us, so OUTF carries about a
+sixth of the swing of OUT at 25 kHz. The DC element is two sg13_lv_pmos of
+0.15 x 40 um in anti-parallel between OUTF and INN. XDX has its source and
+n-well on OUTF and its gate on a replica diode-connected from INP, which
+follows INN within the loop gain. XDY has its source and n-well on INN and its
+gate on a replica diode-connected from OUTF. Each replica is 0.15 x 2 um and
+is sunk by an NMOS output of the bias cell (PR_INP and PR_FB), so each device
+conducts with a gate drive of Vsg of its replica plus the DC error across
+the element. The current of the pair rises as a sinh of that error, with a
+small-signal resistance near zero error of 580 to 868 MOhm over the six
+corners (run: ``make size`` at commit 48b52a8), at least 38.5 times the
+reactance of the leg, at ss_cold_fast_rc. No replica sits on INN, so no
+replica current flows into it.
+
+The element replaced two symmetric pairs of series PMOS, one from OUT to INN
+and one from INN to VCM, each saturating at a current set by its replica.
+With OUT swinging rail to rail, the replica on OUT could not follow it below
+about 0.28 V, the OUT pair saturated over part of every period, and its DC
+restoring current was limited, so OUT's DC level and the amplitude relaxed
+together over a lightly damped mode of several milliseconds (the design note
+of the Wien network and top level, section 4). The low-pass keeps the swing
+at the element small, and its expansive current restores a large DC error
+fast, so the DC loop settles with the element's resistance times the leg.
 
 VX takes its DC level from VCTRL through an rhigh resistor of 24.8 MOhm at
 tt, drawn as 37 segments of 197.5 um in series. A complementary pseudo-resistor was tried there first. Its resistance
@@ -55,17 +69,16 @@ The ports of the cell are listed below.
 port          kind      function
 ============  ========  ====================================================
 VDD, VSS      supply    supply and ground
-OUT           input     amplifier output, far side of Cb and of the OUT
-                        pseudo-resistor
+OUT           input     amplifier output, far side of Cb and of the
+                        low-pass to the DC element
 INN           output    amplifier inverting input
 INP           input     amplifier non-inverting input, reference of the
                         INN-side replica
 VCM           input     0.6 V divider tap, return of C2 and the bank
 VCTRL         input     varactor control, 0 V to VDD
 TRIM_GAIN[k]  input     bit k of the C2 bank, 1 switches the bit in
-PR_INN        bias      sink of the replica of the INN to VCM pseudo-resistor
-PR_FB         bias      sink of the replica of the OUT to INN pseudo-resistor
-PR_INP        bias      sink of the replica at INP
+PR_FB         bias      sink of the replica at OUTF, gate of XDY
+PR_INP        bias      sink of the replica at INP, gate of XDX
 ============  ========  ====================================================
 
 2 Sizing
@@ -79,10 +92,13 @@ PR_INP        bias      sink of the replica at INP
 2. Cb is 20 times the largest varactor capacitance of the study, at cap bcs.
    C2 starts at the value that puts the geometric mean of the ideal loop
    gain (1 + C2/Cl)/3 on that of 0.93 and 1.17 at tt.
-3. The pseudo-resistor lengths are the shortest of a list whose resistance
-   is at least 36 times the reactance of its leg at every corner, and the
-   rhigh of VX follows from the same rule at its least resistance and the
-   least Cb.
+3. The length of the DC element is the shortest of a list whose
+   resistance near zero error, from two operating points 1 mV either side,
+   is at least 36 times the reactance of the leg and of C2 at every corner.
+   The low-pass rhigh is 20 MOhm at tt, and its cap_cmim the time constant
+   over it, in the least even count of units no larger than 30 um. The
+   rhigh of VX follows from the reactance rule at its least resistance and
+   the least Cb.
 4. A scan of C2 with a 6-bit bank of 1.8% steps from 0.6 times the start
    value runs the loop study at every code and corner. At each corner the
    margin rule picks the code, and the bank is sized to hold the picks of all
@@ -166,23 +182,26 @@ operating point of the closed amplifier with it failed in the loop study,
 and the sizing that included it took about 50 minutes of processor time
 against about 9 without it. It is therefore not in gain.candidates.
 
-At tt, mid VCTRL and the tt code, OUT/INP is 3.306, against 3.327 from
-1 + C2/(C1 + Cvar) with Cvar from the C-V sweep and 3.309 with the leg
-measured in the cell. The OUT to INN pseudo-resistor adds about 3 fF to the
-leg, which the C-V sweep leaves out (the bodies of tests gain-16 and gain-16a,
-run once with their values printed). A trial sizing with 500 um sinks needed a
-pseudo-resistor of 150 um there, and the formula with Cvar then missed by
-2.1%.
+At tt, mid VCTRL and the tt code, OUT/INP is 3.362, against 3.319 from
+1 + C2/(C1 + Cvar) with Cvar from the C-V sweep, 1.3% apart, so test gain-16
+is a listed miss. With XDX and XDY replaced by an ideal 800 MOhm from OUTF to
+INN in a study deck, OUT/INP is 3.326, so the pair's gate capacitance adds
+about 1.1%: XDY has its gate on the replica of OUTF, which does not follow
+INN, so its channel loads INN beside C2 (study/gain16_element.tcl at commit
+48b52a8). The sizing measures C2 and the leg in the cell, and test gain-16a,
+with the leg measured there, agrees within 1%.
 
 The loop study runs on the Wien network at its sized values without trim,
 so its zero-phase frequency lies between 13.6 and 37 kHz, and the
 amplifier's lag at the trimmed 25 kHz differs from the one seen here.
 
-The pseudo-resistors are linear only for a few Ut. INN swings by about a
-third of OUT, and the OUT to INN element sees about two thirds of it. The
-single-device elements of the first sizing rectified that swing, and the
+The DC element is linear only for a few Ut. The low-pass brings the swing
+across it down to about a sixth of OUT's less a third at INN, where the
+series pairs it replaced saw about two thirds of OUT's and saturated. The
+single-device elements of the first sizing rectified that swing, the
 symmetric pairs replaced them (the design note of the Wien network and top
-level, section 3).
+level, section 3), and the anti-parallel pair with its low-pass replaced the
+pairs (section 4 there).
 
 5 Layout
 --------
@@ -203,26 +222,34 @@ below.
    * - wien_gain_cb, wien_gain_c2, wien_gain_bit0 to bit4
      - gain_cap.tcl
      - the Cb unit (27.91 um square), C2 and the five bank capacitors, each a cap_cmim with its top-plate contact
-   * - wien_gain_rhigh, wien_gain_chain
+   * - wien_gain_rhigh, wien_gain_chain, wien_gain_lpf_rhigh, wien_gain_lpf
      - gain_chain.tcl
-     - one rhigh segment of 0.5/197.485 um and the chain of 37 segments, in rows 0.8 um apart joined at alternate ends on Metal1
+     - one rhigh segment of 0.5/197.485 um and the VX chain of 37 segments, and one of 0.5/199.24 um and the low-pass chain of 31, each in rows 0.8 um apart joined at alternate ends on Metal1
+   * - wien_gain_cf
+     - gain_cap.tcl
+     - the low-pass cap_cmim unit (25.77 um square), two of them from OUTF to VSS
    * - wien_gain_varactor
      - gain_varactor.tcl
      - one sg13_hv_pmos of 10/10 um in its own n-well, gate on VX, source, drain and well on INN, with its n-tap
    * - wien_gain_pseudo
      - gain_pseudo.tcl
-     - the three replicas and the two pairs of the INN pseudo-resistors, one n-well for each body net (OUT, INN, VCM and INP)
+     - the two replicas (0.15/2 um) and the anti-parallel DC element (two of 0.15/40 um), one n-well for each body net (INP, OUTF and INN from the bottom), each drain strapped on Metal1 to the other well's source
    * - wien_gain_switch
      - switch.tcl
      - the trim switch leaf at the bank's width of 0.3 um, one for each TRIM_GAIN bit
 
 Cb fills the left of the cell in two rows of seven units, on one Metal5
-sheet (VX) under one TopMetal1 plate (OUT). The VX chain runs under it. The
+sheet (VX) under one TopMetal1 plate (OUT). The VX chain and, below it, the
+low-pass chain run under it. The
 MIM sits between Metal5 and TopMetal1, far above the poly, and the kit's
 rules have no spacing between the two. The chain starts at VCTRL at the left
 end of its lowest row and ends at VX in the array's right margin, where it
-is tied to the Metal5 sheet. The pseudo-resistors and the two varactor
-units sit in a middle column, and C2 with its bank and switches in the
+is tied to the Metal5 sheet. The low-pass chain starts at OUT on an island
+left of the array, and OUTF runs on Metal4 down the gap between Cb and the
+middle column to the two low-pass units, which sit side by side at the
+bottom of that column over the DC element. The DC element and the two varactor
+units sit in the middle column, the INN tie of the DC element beside the INN
+wire, and C2 with its bank and switches in the
 right column, the switches at the VCM end under C2's bottom plate. The
 ThickGateOx marker covers only the two varactor units, about 30 um from the
 nearest thin-oxide device. Every port is labelled on metal in the top cell.
@@ -268,8 +295,14 @@ area is set by Cb alone.
 5.3 Area and extraction
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell is 270.37 x 57.62 um, 15,579 um2 against the budget of 16,000 um2,
-with the Cb array at 200.2 x 57.6 um (run: ``signoff run`` of drc, lvs and pex on wien_net and wien_gain alone, at commit 8b4a4aa).
+The cell is 282.80 x 57.62 um, 16,295 um2 against the budget of 16,000 um2,
+295 um2 over, with the Cb array at 200.2 x 57.6 um. The middle column is
+53.3 um wide for the two low-pass units, against 42.7 um before, which takes
+the cell from 15,579 um2 at commit 8b4a4aa (runs: ``signoff run`` of drc and
+lvs on wien_gain alone at commit 8d3e3df, clean). Against the
+drawing of commit 8b4a4aa, the extracted coupling of INN falls to VCM from
+2.91 to 2.03 fF and to OUT from 0.26 to 0.02 fF, and INN couples 6.0 fF to
+PR_FB and 0.8 fF to PR_INP, where it coupled 9.5 fF to PR_INP.
 Magic extracts each segment body of the VX chain as a floating node with
 about 0.85 fF to VX and 14 fF to VSS. The body nodes do not connect to the
 resistor's terminals, so a simulation of the extracted netlist sees only the

@@ -346,7 +346,47 @@ proc loop::text {path} {
 }
 
 proc loop::run {setup name body expect} {
+    set body [seeded $setup $name $body]
     return [ngspice::run $name $body $expect -header [dict get $setup header] -title "loop bench"]
+}
+
+# The deck with a .nodeset of every node at the operating point of its first
+# analysis, found by a run of its own with the same header, so the same
+# mismatch. Without it each operating point of the oscillator takes some 500
+# iterations of dynamic gmin stepping; from it, about ten. A deck of one
+# analysis is returned as it is.
+proc loop::seeded {setup name body} {
+    set lines [split $body "\n"]
+    set control [lsearch -exact $lines ".control"]
+    set analyses [lsearch -all -regexp $lines {^(ac|op|dc|tran|noise)(\s|$)}]
+    if {$control < 0 || [llength $analyses] < 2} {
+        return $body
+    }
+    set circuit [lsearch -all -inline -not -regexp [lrange $lines 0 [expr {$control - 1}]] {^\.nodeset\s}]
+    set first [lindex $analyses 0]
+    set deck [concat [lrange $lines 0 $first-1] [list "op" "print all" ".endc"]]
+    ngspice::run ${name}_op [join $deck "\n"] {} -header [dict get $setup header] -title "loop bench operating point"
+    set channel [open [file join $ngspice::root ${name}_op run.log] r]
+    set text [read $channel]
+    close $channel
+    set nodesets [nodesets $text]
+    if {[llength $nodesets] == 0} {
+        error "loop: run ${name}_op printed no node voltages"
+    }
+    return [join [concat $circuit $nodesets [lrange $lines $control end]] "\n"]
+}
+
+# .nodeset lines of the node voltages that `print all` wrote after an
+# operating point, branch currents left out.
+proc loop::nodesets {text} {
+    set found {}
+    foreach {- node value} [regexp -all -inline -line {^\s*([\w.:\[\]]+)\s*=\s*(\S+)\s*$} $text] {
+        if {[string match *#* $node] || ![string is double -strict $value]} {
+            continue
+        }
+        lappend found ".nodeset v($node)=$value"
+    }
+    return $found
 }
 
 # Rows {code f0} of Wien codes; the taps of the first run go to taps.

@@ -10,7 +10,7 @@ package require alosize::wave
 namespace eval osc {
     variable ramp      100e-6
     variable step_time 9e-3
-    variable after     3e-3
+    variable after     2e-3
     variable max_step  0.5e-6
     variable settle    {25 0.05}
     variable band      0.02

@@ -359,3 +359,36 @@ test loop-37 {where the sign never changes the search ends at the last code} -bo
 test loop-38 {a start that is not a code fails} -body {
     list [catch {loop_search 0.702 x} message] $message [catch {loop_search 0.702 32} message] $message
 } -result {1 {loop: TRIM_GAIN start code 'x' is not a code from 0 to 31} 1 {loop: TRIM_GAIN start code '32' is not a code from 0 to 31}}
+
+# ============================================================================
+# Operating point seed
+# ============================================================================
+
+test loop-39 {the node voltages of print all become .nodeset lines, branch currents and other lines left out} -body {
+    loop::nodesets "Circuit: loop bench\nout = 6.012345e-01\nxdut.xgain.outf = 5.98e-01\nvdd#branch = -5.1e-07\nstop_s = 1.2e-02 ms\nNote: done"
+} -result {{.nodeset v(out)=6.012345e-01} {.nodeset v(xdut.xgain.outf)=5.98e-01}}
+
+test loop-40 {a deck of one analysis is run as it is} -body {
+    loop::seeded {} loop_40 "* deck\nr1 a 0 1k\n.nodeset v(a)=0.5\n.control\nop\n.endc"
+} -result "* deck\nr1 a 0 1k\n.nodeset v(a)=0.5\n.control\nop\n.endc"
+
+# Two .op runs of a divider: the seed's run gives v(a) = 0.5, which replaces
+# the deck's own .nodeset of 0.1 V.
+test loop-41 {a deck of two analyses gets the nodes of its first operating point, and its own .nodeset goes} -body {
+    set body [loop::seeded [dict create header "* loop-41"] loop_41 \
+        "vs s 0 1\nr1 s a 1k\nr2 a 0 1k\n.nodeset v(a)=0.1\n.control\nop\nalter vs dc = 2\nop\n.endc"]
+    list [regexp -line {^\.nodeset v\(a\)=5\.0+e-01$} $body] [regexp -line {^\.nodeset v\(s\)=1\.0+e\+00$} $body] \
+        [regexp {v\(a\)=0\.1} $body] [string match "*\n.control\nop\nalter vs dc = 2\nop\n.endc" $body]
+} -result {1 1 0 1}
+
+test loop-42 {a garbled voltage gives no .nodeset, and a seed run that prints none fails} -body {
+    set deck "vs s 0 1\nr1 s a 1k\nr2 a 0 1k\n.control\nop\nop\n.endc"
+    rename ::loop::nodesets ::loop::nodesets_real
+    proc ::loop::nodesets {text} {
+        return [::loop::nodesets_real [string map {e-01 O-01 e+00 O+00} $text]]
+    }
+    set status [catch {loop::seeded [dict create header "* loop-42"] loop_42 $deck} message]
+    rename ::loop::nodesets {}
+    rename ::loop::nodesets_real ::loop::nodesets
+    list [loop::nodesets "a = 5.0O0e-01"] $status $message
+} -result {{} 1 {loop: run loop_42_op printed no node voltages}}

@@ -86,9 +86,9 @@ The amp and bias benches run on the schematic netlists by `./alosize characteris
 | vx | tran_vx.sp | transient of the gain network with OUT swinging 0.4 V at 25 kHz and a VCTRL step at 10 ms, as drawn and with a pseudo-resistor in series with VCTRL | rhigh_shift_mv, pseudo_shift_mv, rhigh_step, pseudo_step |
 | loop | loop.tcl | .ac with a Tian probe at INP, VCTRL swept, at the table row | gain_low, gain_high, f0_khz, phase_deg, wien_code, gain_code, vctrl_v, gain_at_vctrl |
 | trim | trim.tcl | transient from the operating point, kicked, at the table row | freq_khz, amp_v, spread_pct, table_khz |
-| osc | osc.tcl | transient from a supply ramp at the table row, with a supply step | t90_ms, idd_ua, amp_v, spread_pct, freq_khz, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v, step_ratio |
+| osc | osc.tcl | transient from a supply ramp at the table row, with a supply step | t90_ms, settle_ms, idd_ua, amp_v, spread_pct, freq_khz, thd_pct, out_dc_mv, inn_dc_mv, amp_step_v, step_ratio |
 | drift | drift.tcl | the trim bench's transient at 1.08, 1.2 and 1.32 V at the table row | freq_low_khz, freq_nom_khz, freq_high_khz, drift_pct |
-| calibrate | calibrate.tcl | the searches of the calibrator (section 5), under `signoff sim` only | wien_code, gain_code, vctrl_v, freq_khz, thd_pct, t90_ms, gain_least, runs_KIND |
+| calibrate | calibrate.tcl | the searches of the calibrator (section 5), under `signoff sim` only | wien_code, gain_code, vctrl_v, freq_khz, thd_pct, t90_ms, settle_ms, gain_least, runs_KIND |
 
 The loop, trim, osc, drift and calibrate benches are Tcl scripts that signoff runs as command benches at each corner and mismatch sample.
 They write their own decks from SIGNOFF_HEADER and SIGNOFF_NETLIST, and every deck of one sample has the same netlist text, so that each draws the same mismatch (test loop-26).
@@ -100,13 +100,13 @@ The loop bench prints gain_low and gain_high as the least and greatest loop gain
 Its probe is Tian's: a 0 V source between the amplifier's INP and the Wien network, and a current source into INP, each driven in its own .ac run, so the DC point is that of the closed loop.
 Test loop-25 compares it at tt with the loop broken by hand, the amplifier driven at its DC level and the Wien network loaded by a copy of the amplifier whose INN, OUT and VBP follow the real ones. They agreed within 0.04% on the netlists before the layout step, and on the drawn netlists the hand-broken deck finds no operating point, so the test is a listed miss (signoff/pending).
 
-The trim bench starts from the operating point, kicks INP with a current pulse of 10 nA for 10 us, and prints freq_khz, the mean frequency of the last 100 whole periods of OUT - VCM.
-Its length is the growth from the kick's amplitude (0.16 V) to 0.65 V at a loop gain of 1.01, the floor of the VCTRL rule and so a lower bound of every row's least loop gain, then 5 ms of settling, then the 100 periods (9.59 ms in all).
+The trim bench starts from the operating point, kicks INP with a current pulse of 10 nA for 10 us, and prints freq_khz, the mean frequency of the last 50 whole periods of OUT - VCM.
+Its length is the growth from the kick's amplitude (0.16 V) to 0.65 V at a loop gain of 1.01, the floor of the VCTRL rule and so a lower bound of every row's least loop gain, then 1 ms of settling, then the 50 periods (3.59 ms in all).
 The calibrator uses the same length, so the bench repeats its transient exactly, and a table whose least calibrated loop gain lies under 1.01 is refused.
 The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
 The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
 
-The osc bench ramps the supply from 0 in 100 us, steps it at 12 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 16 ms, with a time step of at most 0.5 us (case R25 of the design review).
+The osc bench ramps the supply from 0 in 100 us, steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 settle_ms is the end of the first period of the last unbroken run of periods before the step whose amplitudes all lie within 2% of the settled amplitude, and the design target is a settle_ms at most 2 ms after t90_ms at every corner and sample.
 step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
@@ -127,10 +127,10 @@ Each run writes its row to build/calib/rows/, and `./alosize calibrate` then wri
 The calibrator takes the following steps for each corner and sample, each search bounded by a count of runs.
 
 1. The Wien code whose zero-phase frequency lies nearest 25 kHz, at the tt TRIM_GAIN code and mid VCTRL, by the loop probe in AC runs (every eighth count of units, then between the two that hold 25 kHz).
-2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection.
+2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection from the two end codes.
 3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V, and the one of least loop gain at the corner's supply is taken, because the distortion is least there. No start-up run is made at this step. Where no point keeps the rule, the point of greatest least gain stands in and the row is marked open.
 4. The Wien code by prediction from the trim bench's transients. The first transient is run at the current code and ends the step when its error is within half the a-priori step (one unit over all the units of Cs). The second is run at the code that the error points to when f is taken in proportion to 1/(fixed + switched units). Because 1/f is close to linear in the units, the line through the two runs predicts the code, which is then run, followed by the neighbour on the side of the error while the best error exceeds half the local step (measured between the best code and the run code of nearest units). The code of least measured error is kept, no code is run twice, and at most 4 transients are run. Two runs whose frequency does not fall as the units rise stop the calibration with an error, and a prediction more than half a unit beyond either end of the bank marks the row freq.
-5. The TRIM_GAIN code again at the final Wien code. If it moves, VCTRL is picked again and the Wien code is predicted again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is made there from a supply ramp to 12 ms. A VCTRL that misses the rule is picked again. A VCTRL whose amplitude does not settle is left out, and one that reaches t90 after 8 ms is kept as a late fallback and left out too, so that the next candidate gets its own start-up run. At most 3 rounds are run.
+5. The TRIM_GAIN code again at the final Wien code, searched from the last code by steps of 1, 2, 4 and so on on the side of the balance, then by bisection of the bracket, which takes two loop runs where the code moves by one. If it moves, VCTRL is picked again and the Wien code is predicted again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is made there from a supply ramp to 9 ms, the osc bench's transient up to its step. A VCTRL that misses the rule is picked again. A VCTRL whose amplitude does not settle is left out, and one that reaches t90 after 8 ms is kept as a late fallback and left out too, so that the next candidate gets its own start-up run. At most 3 rounds are run.
 
 When the rounds run out, the late fallback of shortest t90 is written with status late. Without a fallback, the final codes and VCTRL are checked and run from a supply ramp once more, and the row is written with status open.
 A corner or sample whose codes hold still in the second round takes one start-up run and at most 4 transients of the trim bench.
