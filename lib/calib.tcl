@@ -621,10 +621,14 @@ proc calib::run_check {setup label wien gain vctrl} {
 
 # The osc bench's transient up to the supply step, with no step. A run
 # that gives no amplitude to measure, one that never starts, is a failure
-# of its candidate.
+# of its candidate; a run that ngspice did not finish is an error, so no
+# candidate is left out for the simulator's sake.
 proc calib::run_osc {setup label wien gain vctrl} {
     set stop $osc::step_time
     if {[catch {osc::run $setup [dict create wien $wien gain $gain vctrl $vctrl] [name $label osc] $stop $stop} result]} {
+        if {[string match "ngspice:*" $result]} {
+            error $result
+        }
         return [dict create failures [list $result]]
     }
     return [dict replace $result failures [osc::judge $result]]

@@ -8,7 +8,8 @@ package require alosize::loop
 package require alosize::wave
 
 namespace eval osc {
-    variable ramp      100e-6
+    variable ramp      200e-6
+    variable edge      100e-6
     variable step_time 9e-3
     variable after     2e-3
     variable max_step  0.5e-6
@@ -36,13 +37,15 @@ proc osc::other {vdd supplies} {
 }
 
 # PWL of the supply: a ramp from 0, the corner's supply until the step,
-# then the other end. The ramp takes 100 us, because at the end of a 10 us
-# ramp the time step falls too small at the divider taps at some corners,
-# with the trapezoidal rule and with Gear's.
+# then the other end over the step's edge. The ramp takes 200 us, because
+# at the end of a 10 us ramp the time step falls too small at the divider
+# taps at some corners, with the trapezoidal rule and with Gear's, and at
+# the end of a 100 us ramp at sample 17 of tt.
 proc osc::supply {vdd other step_at} {
     variable ramp
+    variable edge
     return [format "dc %g pwl(0 0 %g %g %g %g %g %g)" $vdd $ramp $vdd $step_at $vdd \
-        [expr {$step_at + $ramp}] $other]
+        [expr {$step_at + $edge}] $other]
 }
 
 # ============================================================================

@@ -625,3 +625,25 @@ test calib-59 {a row file cut short fails} -body {
     netlist::write [file join $folder ss_cold.csv] "$calib_hash,ss_cold,,23,5,0.3000,25.2\n"
     calib::collect $folder $calib_points
 } -returnCodes error -result {calib: build/test_runs/calib/collect_59/ss_cold.csv has 6 fields, not 11}
+
+# ============================================================================
+# Start-up run
+# ============================================================================
+
+# osc::run stands in for the transient: it fails with the given message.
+proc calib_osc_failing {message} {
+    rename ::osc::run ::osc::run_real
+    proc ::osc::run {args} [list error $message]
+    set status [catch {calib::run_osc [dict create] calib_osc 23 5 0.3} result]
+    rename ::osc::run {}
+    rename ::osc::run_real ::osc::run
+    return [list $status $result]
+}
+
+test calib-60 {a start-up run that never oscillates is a failure of its candidate} -body {
+    calib_osc_failing "wave: the waveform rises through 0 once, at 9.7e-05 s, and holds no whole period"
+} -result {0 {failures {{wave: the waveform rises through 0 once, at 9.7e-05 s, and holds no whole period}}}}
+
+test calib-61 {a start-up run that ngspice did not finish fails the calibration} -body {
+    calib_osc_failing "ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05"
+} -result {1 {ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05}}

@@ -9,7 +9,7 @@ The first block is wien_osc, a 1.2 V, 25 kHz Wien-bridge oscillator for sub-micr
 The divider cell wien_ref is sized, netlisted, laid out and characterised over the kit's sections.
 The bias cell wien_bias and the amplifier wien_amp are sized from gm/ID tables, netlisted, laid out from leaf cells in their guard rings, clean in DRC and LVS, and characterised at the six corners on the schematic and on the extracted netlists.
 The trim switch of the Wien and C2 banks is drawn as a leaf cell and checked on its own.
-The gain network wien_gain (thick-oxide varactor, Cb, C2 with its TRIM_GAIN bank, pseudo-resistors, the VX rhigh) is sized from a C-V study and a loop study at the six corners, netlisted, studied on the schematic, and laid out with the VX rhigh under Cb.
+The gain network wien_gain (thick-oxide varactor, Cb, C2 with its TRIM_GAIN bank, the DC element of INN with its low-pass, the VX rhigh) is sized from a C-V study and a loop study at the six corners, netlisted, studied on the schematic, and laid out with the VX rhigh under Cb.
 The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bit fine and a 3-bit coarse bank) is sized from the simulated need at the six corners and the mismatch samples of ss_cold and ff_hot, netlisted, and laid out as one common-centroid array with a ring of dummy units, with a placement report of the array.
 Both are clean in DRC and LVS in `signoff run`.
 The top level wien_osc is netlisted with its cells.
@@ -106,7 +106,7 @@ The calibrator uses the same length, so the bench repeats its transient exactly,
 The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
 The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
 
-The osc bench ramps the supply from 0 in 100 us, steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review).
+The osc bench ramps the supply from 0 in 200 us (with a ramp of 100 us the time step fell too small at the end of the ramp at sample 17 of tt), steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) over 100 us and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 settle_ms is the end of the first period of the last unbroken run of periods before the step whose amplitudes all lie within 2% of the settled amplitude, and the design target is a settle_ms at most 2 ms after t90_ms at every corner and sample.
 step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
@@ -191,4 +191,16 @@ Most of it is the sign-off's spec check (1,543 s of wall time on 2 cores): the t
 `./alosize extracted` runs the schematic sweeps that `./alosize characterise` has just run, about 2 CPU-minutes that are not needed.
 The sizing took 22 CPU-minutes of the test step before its scan of C2 was made a bisection (case R27).
 The calibration runs outside CI and took 671 CPU-minutes and 145 minutes on 6 cores shared with other runs (`make calibrate` at commit 38c4a90).
+Each bench's CPU time at the tt row, on the schematic and on the drawn cells extracted by `signoff extract` and joined by the schematic's top level, is listed below against the budgets of the plan on the extracted cells (`tclsh study/bench_time.tcl 50 10 0.81` at commit 5fff276, each bench in a process of its own, on a machine shared with a calibration run).
+The point is that of the tt row, given by its codes, because the table is made on the schematic.
+
+| bench | schematic (CPU-s) | extracted (CPU-s) | budget on the extracted cells (CPU-s) |
+|---|---|---|---|
+| trim | 10.6 | 18.1 | 20 |
+| loop | 4.4 | 6.0 | 10 |
+| osc | 54.9 | 75.0 | 80 |
+| drift | 32.1 | 46.2 | 60 |
+
+The loop bench took 12.7 CPU-seconds on the schematic before its decks were seeded, because each of its 28 operating points took about 500 iterations of dynamic gmin stepping; each deck now starts every operating point from a .nodeset of every node at the first one, found by a run of its own, and gives the same loop gains to four places (0.9095 and 1.1823).
+The extracted trim and osc benches run at 20.22 and 20.24 kHz, because the Wien network's parasitics are not yet sized into the bank (step 5d of the plan).
 The full loop study of the gain network, `make gain`, runs outside CI, and CI runs its short form, in which a bisection visits 7 of the 32 TRIM_GAIN codes at each corner.
