@@ -120,13 +120,82 @@ listed miss gain-17 of the previous step passes. The TRIM_GAIN step is now
 -------------
 
 The output swing is limited by the rails, as in the reference paper on the
-sub-uW 22 kHz oscillator (section IV). The distortion is therefore 10 to 20%
-at a loop gain of 1.05, against the stretch row's 2%. The pseudo-resistors
-are saturated over most of each period at this swing, so the DC level of OUT
-follows the waveform's clipping slowly, and the amplitude wanders by a few
-percent over several milliseconds after the start before it settles. The osc
-bench judges the settled amplitude over the last 25 periods before the supply
-step and fails when they spread by more than 5%.
+sub-uW 22 kHz oscillator (section IV). The distortion is therefore 5 to 13%
+at the calibrated loop gains, against the stretch row's 2%.
+
+4.1 The slow envelope mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to commit d0086d8, INN took its DC level from two symmetric pairs of
+saturating PMOS pseudo-resistors, one from OUT to INN and one from INN to
+VCM (section 3). After the start the amplitude and the DC level of OUT
+relaxed together over a lightly damped mode of several milliseconds. The
+study below ran the osc bench's circuit for 40 ms from a supply ramp, with
+no step, at the codes of the table of commit 38c4a90 and the VCTRL of
+least loop gain that keeps the 1.01 rule there (0.81 V at tt and 0.72 V at
+the three points of ss_cold, from ``tclsh study/vctrl_rule.tcl`` on the old
+checkout), and measured every node's mean over each period (runs:
+``tclsh study/envelope.tcl all``, report doc/reports/envelope_study.rst, old
+circuit at commit d0086d8).
+The figures are listed below, with the mode read from the extremes of OUT's
+DC level after t90.
+
+=================  =======  ==========  ============  ===========  ========  =======
+point              t90 (ms) settle (ms)  settle - t90  OUT - VCM    mode      damping
+                                         (ms)          (mV)         (ms)      ratio
+=================  =======  ==========  ============  ===========  ========  =======
+tt                 5.99     12.13       6.14          -132.5       6.54      0.33
+ss_cold            13.79    20.40       6.61          -164.7       6.59      0.28
+ss_cold sample 2   14.61    19.93       5.33          -192.1       5.66      0.35
+ss_cold sample 5   7.90     16.67       8.77          -80.1        9.63      0.34
+=================  =======  ==========  ============  ===========  ========  =======
+
+OUT is the node whose DC level moves with the envelope. At tt its mean
+over a period swings by 545 mV over the run and by 129 mV after t90, and
+PR_FB (113 mV) and VX (90 mV, through Cb) follow it, while INN, INP, VCM,
+TAP1 and VBP move by 3 mV or less after t90. The mechanism is the OUT to
+INN pair. OUT clips from rail to rail, the replica on OUT cannot pull PR_FB
+below about 0.28 V, so the pair saturates over part of every period. It then
+rectifies the swing, and its restoring current is bounded by the replica's,
+so a DC error of OUT is restored at a rate that depends on the amplitude,
+and the DC loop and the amplitude loop ring together.
+
+The second run replaced the OUT to INN pair by a linear resistor of its
+small-signal value (796 MOhm at tt, 849 MOhm at ss_cold) in a study deck
+only, with everything else as before. The mode is gone: t90 is 1.72 ms and
+the 2% settling 1.72 ms at tt (2.40 and 2.44 ms at ss_cold), and OUT settles
+11 mV below VCM at tt. The linear element has the same small-signal
+resistance as the pair, so the pair's saturation, not its size, sets the
+mode.
+
+4.2 The DC element
+~~~~~~~~~~~~~~~~~~
+
+The element is now an rhigh low-pass from OUT to OUTF and two anti-parallel
+PMOS from OUTF to INN whose gates follow replicas at OUTF and INP (design note
+of wien_gain, section 1). Its current rises as a sinh of the DC error, so it
+restores a large error fast and does not saturate, and the low-pass keeps
+its swing small. The pair from INN to VCM is gone, so the DC gain of the
+stage is one. The same study on the new circuit (runs new_tt, new_ss_cold
+and new_ff_hot of the report, at commit 5fff276) finds no mode, with the
+figures below.
+
+=================  =======  ==========  ============  ===========
+point              t90 (ms) settle (ms)  settle - t90  OUT - VCM
+                                         (ms)          (mV)
+=================  =======  ==========  ============  ===========
+tt                 2.10     2.14        0.04          +0.2
+ss_cold            3.22     3.26        0.04          +17.7
+ff_hot             0.74     0.74        0.00          -7.7
+=================  =======  ==========  ============  ===========
+
+The DC restoring loop settles with the element's resistance times the leg,
+0.27 to 0.40 ms over the six corners (``./alosize gain --short 1``, report
+section 5), between the floor of 30/w0 = 191 us that the reactance rule sets
+and a fifth of the 2 ms settling target. The element is at least 38.5 times
+the leg's reactance at every corner (``make size``), and INN's own time
+constant with OUT held, 0.70 to 1.26 ms, no longer binds, because the
+amplifier holds INN at INP.
 
 5 Calibration
 -------------
