@@ -430,15 +430,28 @@ proc calib::sample {model order structure aim floor} {
     set final    ""
     set excluded {}
     set late     {}
+    set left     {}
     for {set round 1} {$round <= $rounds} {incr round} {
 
         # TRIM_GAIN by the margin rule at the Wien code
         set best [{*}[dict get $model gain] $wien {*}$gain]
         dict incr counts gain
         set moved [expr {$gain eq "" || [dict get $best code] != $gain}]
-        set gain [dict get $best code]
         lappend log [format "round %d: TRIM_GAIN %d at Wien code %d, loop gain %.4f to %.4f, margin %.4f" \
-            $round $gain $wien [dict get $best least] [dict get $best greatest] [dict get $best margin]]
+            $round [dict get $best code] $wien [dict get $best least] [dict get $best greatest] [dict get $best margin]]
+
+        # a TRIM_GAIN code that an earlier round left is not taken again,
+        # because the two codes then move VCTRL and the Wien code in turn
+        if {$moved && [dict get $best code] in $left} {
+            set moved 0
+            lappend log [format "round %d: TRIM_GAIN %d was left in an earlier round, so code %d is held" \
+                $round [dict get $best code] $gain]
+        } elseif {$moved} {
+            if {$gain ne ""} {
+                lappend left $gain
+            }
+            set gain [dict get $best code]
+        }
 
         # rule and start-up at the final triple
         if {!$moved} {

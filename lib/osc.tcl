@@ -52,6 +52,9 @@ proc osc::supply {vdd other step_at} {
 # Deck
 # ============================================================================
 
+# The truncation tolerance is the accurate one, 1 in place of ngspice's 7,
+# because with 7 the time step collapsed at TAP1 during the supply ramp at
+# sample 17 of tt and sample 5 of ss_cold.
 proc osc::body {setup picks step_at stop} {
     variable max_step
     set size [dict get $setup size]
@@ -60,7 +63,7 @@ proc osc::body {setup picks step_at stop} {
     set levels [loop::levels $size [dict get $picks wien] [dict get $picks gain]]
     set circuit [loop::circuit $size [dict get $setup netlist] $vdd $levels \
         [supply $vdd $other $step_at] [dict get $picks vctrl]]
-    return [join [list $circuit ".control" \
+    return [join [list $circuit ".option trtol=1" ".control" \
         "tran $max_step $stop 0 $max_step" \
         "let osc = v(out) - v(xdut.vcm)" \
         "let inn = v(xdut.inn) - v(xdut.vcm)" \

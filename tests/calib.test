@@ -540,8 +540,17 @@ test calib-50 {where no VCTRL keeps the floor, the one of greatest least gain st
 } -result {{wien_code 23 gain_code 5 vctrl_v 1.2000 freq_khz 25.2000 thd_pct 0.4400 t90_ms 5.8333 settle_ms 9.3333 gain_least 1.00800 status open} {wien 1 gain 3 supply 3 osc 1 trim 4 check 3} {round 1: at Wien code 21 and TRIM_GAIN 5 no VCTRL keeps a loop gain of 1.01 or more at every supply, so the one of greatest least gain, 1.2000 V, stands in}}
 
 test calib-51 {a TRIM_GAIN code that changes every round writes status open after three rounds} -body {
-    calib_sample sequence {5 4 5}
-} -result {{wien_code 23 gain_code 5 vctrl_v 0.3000 freq_khz 25.2000 thd_pct 0.4800 t90_ms 5.0000 settle_ms 8.0000 gain_least 1.01000 status open} {wien 1 gain 3 supply 3 osc 1 trim 4 check 1}}
+    calib_sample sequence {5 4 3}
+} -result {{wien_code 23 gain_code 3 vctrl_v 0.6000 freq_khz 25.2000 thd_pct 0.5200 t90_ms 4.3750 settle_ms 7.0000 gain_least 1.01200 status open} {wien 1 gain 3 supply 3 osc 1 trim 4 check 1}}
+
+# Round 3 would take code 5 again, which round 2 left for 4, so 4 is held
+# and its triple is run: the row of code 4 at VCTRL 0.5 V, where the loop
+# gain is 0.914 + 0.056 + 0.05 = 1.020 (1.016 at the low end), THD 0.6%
+# and t90 70 us / 0.02.
+test calib-65 {a TRIM_GAIN code that would return to one left in an earlier round is held} -body {
+    lassign [calib_sample sequence {5 4 5}] row counts
+    list $row $counts [lsearch -inline -glob $::calib_log "*was left*"]
+} -result {{wien_code 23 gain_code 4 vctrl_v 0.5000 freq_khz 25.2000 thd_pct 0.6000 t90_ms 3.5000 settle_ms 5.6000 gain_least 1.01600 status ok} {wien 1 gain 3 supply 2 osc 1 trim 3 check 1} {round 3: TRIM_GAIN 5 was left in an earlier round, so code 4 is held}}
 
 test calib-52 {a start-up run without its settling time or with a garbled t90 fails} -body {
     list [catch {calib_sample omit settle} message] $message \
@@ -549,8 +558,8 @@ test calib-52 {a start-up run without its settling time or with a garbled t90 fa
 } -result {1 {calib: the start-up run at Wien code 23, TRIM_GAIN 5 and VCTRL 0.3000 V gives no settle} 1 {calib: start-up t90 '5ms' is not a positive number}}
 
 test calib-60 {a row left open whose start-up run does not settle fails} -body {
-    calib_sample sequence {5 4 5} failures {0.3 {{the amplitude does not settle}}}
-} -returnCodes error -result {calib: the start-up run at Wien code 23, TRIM_GAIN 5 and VCTRL 0.3000 V fails: the amplitude does not settle}
+    calib_sample sequence {5 4 3} failures {0.6 {{the amplitude does not settle}}}
+} -returnCodes error -result {calib: the start-up run at Wien code 23, TRIM_GAIN 3 and VCTRL 0.6000 V fails: the amplitude does not settle}
 
 # ============================================================================
 # Points of the table
@@ -640,10 +649,10 @@ proc calib_osc_failing {message} {
     return [list $status $result]
 }
 
-test calib-60 {a start-up run that never oscillates is a failure of its candidate} -body {
+test calib-63 {a start-up run that never oscillates is a failure of its candidate} -body {
     calib_osc_failing "wave: the waveform rises through 0 once, at 9.7e-05 s, and holds no whole period"
 } -result {0 {failures {{wave: the waveform rises through 0 once, at 9.7e-05 s, and holds no whole period}}}}
 
-test calib-61 {a start-up run that ngspice did not finish fails the calibration} -body {
+test calib-64 {a start-up run that ngspice did not finish fails the calibration} -body {
     calib_osc_failing "ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05"
 } -result {1 {ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05}}

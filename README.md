@@ -130,7 +130,7 @@ The calibrator takes the following steps for each corner and sample, each search
 2. The TRIM_GAIN code of the margin rule (the largest smaller margin to 0.95 and 1.15 over VCTRL from 0 to VDD), by bisection from the two end codes.
 3. VCTRL from a grid of 12 steps from 0 to 1.08 V. The candidates are the points whose loop gain is 1.01 or more at the corner's supply, at 1.08 V and at 1.32 V, and the one of least loop gain at the corner's supply is taken, because the distortion is least there. No start-up run is made at this step. Where no point keeps the rule, the point of greatest least gain stands in and the row is marked open.
 4. The Wien code by prediction from the trim bench's transients. The first transient is run at the current code and ends the step when its error is within half the a-priori step (one unit over all the units of Cs). The second is run at the code that the error points to when f is taken in proportion to 1/(fixed + switched units). Because 1/f is close to linear in the units, the line through the two runs predicts the code, which is then run, followed by the neighbour on the side of the error while the best error exceeds half the local step (measured between the best code and the run code of nearest units). The code of least measured error is kept, no code is run twice, and at most 4 transients are run. Two runs whose frequency does not fall as the units rise stop the calibration with an error, and a prediction more than half a unit beyond either end of the bank marks the row freq.
-5. The TRIM_GAIN code again at the final Wien code, searched from the last code by steps of 1, 2, 4 and so on on the side of the balance, then by bisection of the bracket, which takes two loop runs where the code moves by one. If it moves, VCTRL is picked again and the Wien code is predicted again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is made there from a supply ramp to 9 ms, the osc bench's transient up to its step. A VCTRL that misses the rule is picked again. A VCTRL whose amplitude does not settle is left out, and one that reaches t90 after 8 ms is kept as a late fallback and left out too, so that the next candidate gets its own start-up run. At most 3 rounds are run.
+5. The TRIM_GAIN code again at the final Wien code, searched from the last code by steps of 1, 2, 4 and so on on the side of the balance, then by bisection of the bracket, which takes two loop runs where the code moves by one. A code that an earlier round left is not taken again, and the current code is held, because at some samples of ss_cold two neighbouring codes move VCTRL and the Wien code in turn and no triple holds still. If it moves, VCTRL is picked again and the Wien code is predicted again. Once it holds, the 1.01 rule is checked on the final Wien code, TRIM_GAIN code and VCTRL together, and the start-up run is made there from a supply ramp to 9 ms, the osc bench's transient up to its step. A VCTRL that misses the rule is picked again. A VCTRL whose amplitude does not settle is left out, and one that reaches t90 after 8 ms is kept as a late fallback and left out too, so that the next candidate gets its own start-up run. At most 3 rounds are run.
 
 When the rounds run out, the late fallback of shortest t90 is written with status late. Without a fallback, the final codes and VCTRL are checked and run from a supply ramp once more, and the row is written with status open.
 A corner or sample whose codes hold still in the second round takes one start-up run and at most 4 transients of the trim bench.
