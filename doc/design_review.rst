@@ -822,3 +822,113 @@ covers it, and R33 is the only one whose step is this one.
        floorplan and step 7 for the VCM bypass. Not built.
      - Area table in the design note of the Wien network and top level,
        and the area row of ``signoff run``.
+
+
+11 Slow envelope mode and calibration cost
+------------------------------------------
+
+Removing the slow envelope mode and bringing the calibration into its CPU
+budget turned up the cases below. Each was found in a run of this step, and
+the fix of each is built, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - cover in the project
+   * - R35
+     - The OUT to INN pseudo-resistor pair saturated over part of every
+       period, because its replica could not pull PR_FB below about
+       0.28 V while OUT clipped to ground. Its restoring current was bounded
+       and it rectified the swing, so OUT's DC level and the amplitude rang
+       together over a mode of 5.7 to 9.6 ms at a damping ratio of 0.28 to
+       0.35, and the 2% settling came 5.3 to 8.8 ms after t90 at tt and
+       three points of ss_cold. A linear stand-in of the pair's
+       small-signal value removed the mode.
+     - high
+     - The two pairs are replaced by an rhigh low-pass from OUT to OUTF and
+       two anti-parallel PMOS from OUTF to INN, whose current rises as a
+       sinh of the DC error (design note of wien_gain, section 1). The PR_INN
+       sink of wien_bias goes.
+     - The envelope study (doc/reports/envelope_study.rst), settle_ms of
+       the osc bench at every corner in ``signoff run``, and the settle_ms
+       column of calib/wien_osc.csv at all 62 points.
+   * - R36
+     - The supply step at the review corner fs_hot_split gave a step ratio
+       of 0.025. VCM falls by 123 mV, and OUT's DC level on the old element
+       overshot to 260 mV below VCM and rang with a period of about 3.7 ms,
+       first clipping the swing on ground and then, through Cb, lifting VX
+       106 mV above VCTRL, where the loop gain is about 0.97.
+     - high
+     - The DC element of R35. OUT's DC level then settles 0.6 ms after the
+       step without overshoot (design note of the Wien network and top
+       level, section 4.3).
+     - ``make review``, section 6, at fs_hot_split and two other review
+       corners at 1.32 V, each calibrated there.
+   * - R37
+     - Each operating point of the loop decks took about 500 iterations of
+       dynamic gmin stepping on the whole oscillator, so the loop bench
+       took 12.7 CPU-seconds at tt on the schematic against its budget of
+       10 on the extracted cells, and the calibrator's TRIM_GAIN searches
+       took most of its time.
+     - medium
+     - Each loop deck with more than one analysis starts every operating
+       point from a .nodeset of every node at its first one, found by a
+       run of its own with the same header and so the same mismatch. The
+       loop bench then took 4.4 CPU-seconds and gave the same loop gains to
+       four places.
+     - Tests loop-39 to loop-42, and the README table of each bench's CPU
+       time.
+   * - R38
+     - The start-up run of sample 17 of tt stopped with too small a time
+       step at TAP1 at the end of the supply ramp, and the calibrator
+       counted the run as a candidate that never starts, so it left out the
+       VCTRL of least loop gain and wrote an open row. Sample 5 of ss_cold
+       then stopped the same way during a ramp of 200 us.
+     - medium
+     - The osc bench ramps the supply in 200 us and runs at a truncation
+       tolerance of 1 in place of ngspice's 7, which ran both decks through,
+       and a run that ngspice did not finish now fails the calibration of
+       its point instead of leaving its candidate out.
+     - Tests calib-63 and calib-64, and the calibration table.
+   * - R39
+     - At samples 3 and 8 of ss_cold the margin rule took TRIM_GAIN 5 at one
+       Wien code and 6 at the next, VCTRL moved between 0.72 and 0.81 V with
+       it, and the frequency moved by about 2.7%, so the Wien code moved
+       back and no triple held still within three rounds.
+     - medium
+     - A TRIM_GAIN code that an earlier round left is not taken again, and
+       the current code is held.
+     - Tests calib-51 and calib-65, and the calibration table.
+   * - R40
+     - Test gain-16 compares OUT/INP at tt with 1 + C2/(Cb in series with
+       Cvar). With the new element it gives 3.362 against 3.319, 1.3%
+       apart, over its 1%. With XDX and XDY replaced by an ideal 800 MOhm in
+       a study deck the loop gives 3.326, so the pair's gate capacitance
+       adds about 1.1%: XDY's gate follows OUTF, not INN, so its channel
+       loads INN beside C2.
+     - low
+     - Not mended: the sizing measures C2 and the leg in the cell, and
+       gain-16a, with the leg measured there, agrees within 1%. gain-16 is
+       a listed miss.
+     - ``tclsh study/gain16_element.tcl``, and the row
+       alosize:misses:gain-16 in signoff/pending.
+   * - R41
+     - With the pair from INN to VCM gone, INN's own time constant with OUT
+       held, its element's resistance across C2 and the leg, is 0.70 to
+       1.26 ms over the six corners, over the 1 ms of the settling rule at
+       tt and ff_hot_slow_rc.
+     - medium
+     - The rule is applied to the DC restoring loop, which is what a
+       start-up error has to clear: with the amplifier holding INN at INP,
+       the element charges only the leg, so OUT's DC level settles with the
+       element's resistance times the leg, 0.27 to 0.40 ms. INN's own
+       constant is printed beside it and does not bind. This reading of the
+       rule is a judgement of this step, and the settling of every point
+       in the table (settle_ms) is the figure that shows it.
+     - ``./alosize gain --short 1``, report section 5, and the settle_ms
+       column of calib/wien_osc.csv.

@@ -13,8 +13,8 @@ and K = 4 units share their gate VBN, an rhigh resistor Rb sits in the
 source of the wide device, and both bodies are at VSS. A 1:1 sg13_lv_pmos
 mirror closes the loop and gives the gate voltage VBP, from which the
 amplifier's tail and second-stage source are mirrored. Two long NMOS on VBN
-sink the small currents of the replicas that set the pseudo-resistors of
-INN in wien_gain.
+sink the small currents of the replicas that set the gates of the DC
+element of INN in wien_gain.
 
 The start-up circuit works from the zero-current state on a steady supply
 as well as from a ramp. The NMOS MSL, with its gate on TAP1 of the divider,
@@ -40,8 +40,8 @@ both    VDD       supply  1.2 V nominal, 1.08 V to 1.32 V
 both    VSS       supply  ground
 both    VBP       bias    PMOS mirror gate, from wien_bias to wien_amp
 bias    TAP1      input   lowest divider tap, gate of the start-up hold device
-bias    PR_FB     output  sink of the replica of the OUT to INN pseudo-resistor
-bias    PR_INP    output  sink of the replica on INP, which stands in for INN
+bias    PR_FB     output  sink of the replica on OUTF, the gate of XDY in wien_gain
+bias    PR_INP    output  sink of the replica on INP, which stands in for INN, the gate of XDX
 amp     INP       input   non-inverting input, from the Wien bridge
 amp     INN       input   inverting input, from the gain network
 amp     OUT       output  oscillator output

@@ -263,7 +263,7 @@ pseudo-resistor would fit, but VX follows the full swing of OUT through Cb.
 The vx bench (bench/tran_vx.sp) drives OUT with 0.4 V at 25 kHz about VCM,
 and INN and INP with a third of it, on two copies of the cell. One is fed
 from VCTRL as drawn. The other is fed through a pseudo-resistor in series
-with its VCTRL port, built as the INN pseudo-resistors are: two
+with its VCTRL port, built as the INN pseudo-resistors of commit a0439ca were: two
 sg13_lv_pmos of 0.15/20 um in series with their gates on a replica of
 0.15/10 um diode-connected from VCTRL and sunk by 300 pA. VCTRL steps from
 0.6 V to 0.7 V at 10 ms. The table below lists the shift of the mean of VX

@@ -197,6 +197,30 @@ the leg's reactance at every corner (``make size``), and INN's own time
 constant with OUT held, 0.70 to 1.26 ms, no longer binds, because the
 amplifier holds INN at INP.
 
+4.3 The supply step
+~~~~~~~~~~~~~~~~~~~
+
+At a review corner outside the six of the specification (process fs, 85 C,
+1.32 V, res bcs, cap wcs), calibrated there, the old circuit fell to 2.5%
+of its settled amplitude after the step to 1.08 V and regrew about 3 ms
+later. The run of the osc bench's circuit with every node's mean over each
+period (``tclsh study/supply_step.tcl`` on the old checkout of commit
+d0086d8 and on commit 7df35d4, run output in build/study/) shows why. VCM
+falls by 123 mV within 0.13 ms of the step, and INN follows it within 8 mV.
+On the old circuit OUT's DC level, still drifting 127 mV below VCM before
+the step, overshoots to 260 mV below VCM 0.7 ms after it and then rings with
+a period of about 3.7 ms. While it is low, the bottom of the swing sits on
+ground for 18 to 25% of each period and the amplitude falls to 0.49 of its
+value. As it swings back up, Cb pushes VX 106 mV above VCTRL, and the loop
+gain falls to about 0.97 (from the loop-gain rows at that VX, and from the
+growth per period), so the amplitude collapses to 0.025 with no clipping,
+then regrows, and the cycle repeats more weakly. On the new circuit OUT's
+DC level moves by 33 mV, settles within 5 mV of its final value 0.6 ms after
+the step without overshoot, and the least amplitude after the step is 0.751
+of the settled one (0.754 in the osc bench). The runs of ``make review``
+at this corner and at two others at 1.32 V are listed in the design
+review, section 11.
+
 5 Calibration
 -------------
 

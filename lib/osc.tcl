@@ -8,8 +8,8 @@ package require alosize::loop
 package require alosize::wave
 
 namespace eval osc {
-    variable ramp      200e-6
-    variable edge      100e-6
+    variable ramp      100e-6
+    variable cshunt    1e-18
     variable step_time 9e-3
     variable after     2e-3
     variable max_step  0.5e-6
@@ -37,33 +37,35 @@ proc osc::other {vdd supplies} {
 }
 
 # PWL of the supply: a ramp from 0, the corner's supply until the step,
-# then the other end over the step's edge. The ramp takes 200 us, because
-# at the end of a 10 us ramp the time step falls too small at the divider
-# taps at some corners, with the trapezoidal rule and with Gear's, and at
-# the end of a 100 us ramp at sample 17 of tt.
+# then the other end. The ramp takes 100 us, because at the end of a 10 us
+# ramp the time step falls too small at the divider taps at some corners,
+# with the trapezoidal rule and with Gear's.
 proc osc::supply {vdd other step_at} {
     variable ramp
-    variable edge
     return [format "dc %g pwl(0 0 %g %g %g %g %g %g)" $vdd $ramp $vdd $step_at $vdd \
-        [expr {$step_at + $edge}] $other]
+        [expr {$step_at + $ramp}] $other]
 }
 
 # ============================================================================
 # Deck
 # ============================================================================
 
-# The truncation tolerance is the accurate one, 1 in place of ngspice's 7,
-# because with 7 the time step collapsed at TAP1 during the supply ramp at
-# sample 17 of tt and sample 5 of ss_cold.
+# Every node gets 1 aF to ground (cshunt), because without it the time
+# step collapsed at TAP1 when the bias core started during the supply ramp
+# at sample 17 of tt and samples 4 and 5 of ss_cold, whatever the ramp and
+# the truncation tolerance. 1 fF moved the frequency by 3.6% over the
+# hundreds of internal nodes of the cap_cmim models; 1 aF is a thousand
+# times less.
 proc osc::body {setup picks step_at stop} {
     variable max_step
+    variable cshunt
     set size [dict get $setup size]
     set vdd  [dict get $setup vdd]
     set other [other $vdd [dict get $setup supplies]]
     set levels [loop::levels $size [dict get $picks wien] [dict get $picks gain]]
     set circuit [loop::circuit $size [dict get $setup netlist] $vdd $levels \
         [supply $vdd $other $step_at] [dict get $picks vctrl]]
-    return [join [list $circuit ".option trtol=1" ".control" \
+    return [join [list $circuit ".option cshunt=$cshunt" ".control" \
         "tran $max_step $stop 0 $max_step" \
         "let osc = v(out) - v(xdut.vcm)" \
         "let inn = v(xdut.inn) - v(xdut.vcm)" \

@@ -157,11 +157,11 @@ test loop-23 {an empty supply range fails} -body {
     }
 } -result {{osc: the supply range 1.32 to 1.08 V is empty} {osc: the supply range 1.2 to 1.2 V is empty}}
 
-# 0 V at 0, 1.2 V from the end of the 200 us ramp to the step at 12 ms,
-# then 1.32 V at the end of the step's 100 us edge, at 12.1 ms.
+# 0 V at 0, 1.2 V from the end of the 100 us ramp to the step at 12 ms,
+# then 1.32 V 100 us later, at 12.1 ms.
 test loop-24 {the supply PWL agrees with the hand-written text} -body {
     osc::supply 1.2 1.32 12e-3
-} -result {dc 1.2 pwl(0 0 0.0002 1.2 0.012 1.2 0.0121 1.32)}
+} -result {dc 1.2 pwl(0 0 0.0001 1.2 0.012 1.2 0.0121 1.32)}
 
 # ============================================================================
 # Runs on the schematic
