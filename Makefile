@@ -59,7 +59,9 @@ gain: netlist
 	./alosize gain --report doc/reports/wien_gain.rst --commit $$(git rev-parse --short HEAD)
 
 calibrate: gds netlist
-	./alosize calibrate --commit $$(git rev-parse --short HEAD)
+	mkdir -p build/calib
+	/usr/bin/time -f "%U %S" -o build/calib/time.txt ./alosize calibrate --commit $$(git rev-parse --short HEAD)
+	./alosize stamp --time build/calib/time.txt
 
 review: netlist
 	./alosize review --report doc/reports/wien_review.rst --commit $$(git rev-parse --short HEAD)

@@ -885,15 +885,21 @@ the fix of each is built, except where the row says otherwise.
        time.
    * - R38
      - The start-up run of sample 17 of tt stopped with too small a time
-       step at TAP1 at the end of the supply ramp, and the calibrator
-       counted the run as a candidate that never starts, so it left out the
-       VCTRL of least loop gain and wrote an open row. Sample 5 of ss_cold
-       then stopped the same way during a ramp of 200 us.
+       step at TAP1 near the end of the supply ramp, when the bias core
+       started, and the calibrator counted the run as a candidate that
+       never starts, so it left out the VCTRL of least loop gain and wrote
+       an open row. A ramp of 200 us ran it through but stopped samples 4
+       and 5 of ss_cold the same way, and a truncation tolerance of 1, Gear
+       steps, itl4 = 100 and gmin = 1e-12 each left one of the three decks
+       stopped.
      - medium
-     - The osc bench ramps the supply in 200 us and runs at a truncation
-       tolerance of 1 in place of ngspice's 7, which ran both decks through,
-       and a run that ngspice did not finish now fails the calibration of
-       its point instead of leaving its candidate out.
+     - The osc bench puts 1 aF from every node to ground (``.option
+       cshunt``), which ran all three decks through with the ramp of
+       100 us, and moved the frequency at tt by 0.007% and the amplitude by
+       less than 0.01%. 1 fF ran them through too, but moved the frequency
+       by 3.6%, over the hundreds of internal nodes of the cap_cmim models.
+       A run that ngspice did not finish now fails the calibration of its
+       point instead of leaving its candidate out.
      - Tests calib-63 and calib-64, and the calibration table.
    * - R39
      - At samples 3 and 8 of ss_cold the margin rule took TRIM_GAIN 5 at one

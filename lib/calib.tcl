@@ -167,6 +167,29 @@ proc calib::parse_table {path} {
 }
 
 # Text of the table, rows in the order given.
+# The table's text with the CPU time of the calibration in its header,
+# from a file of /usr/bin/time -f "%U %S": user and system seconds.
+proc calib::stamp {text path} {
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "calib: CPU time file $path is missing or unreadable"
+    }
+    set fields [::read $channel]
+    close $channel
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] \
+            || ![string is double -strict [lindex $fields 1]] || [lindex $fields 0] < 0 || [lindex $fields 1] < 0} {
+        error "calib: CPU time file $path holds '[string trim $fields]', not user and system seconds"
+    }
+    lassign $fields user system
+    set line [format "# CPU time of make calibrate %.1f minutes, user %.0f s and system %.0f s" \
+        [expr {($user + $system) / 60.0}] $user $system]
+    set lines [lsearch -all -inline -not -glob [split $text "\n"] "# CPU time of make calibrate*"]
+    set at [lsearch -glob $lines "# written by *"]
+    if {$at < 0} {
+        error "calib: the table names no command and commit to stamp its CPU time after"
+    }
+    return [join [linsert $lines [expr {$at + 1}] $line] "\n"]
+}
+
 proc calib::text {rows hash command commit} {
     variable columns
     set lines [list \

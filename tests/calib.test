@@ -656,3 +656,22 @@ test calib-63 {a start-up run that never oscillates is a failure of its candidat
 test calib-64 {a start-up run that ngspice did not finish fails the calibration} -body {
     calib_osc_failing "ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05"
 } -result {1 {ngspice: run calib_osc: doAnalyses: TRAN:  Timestep too small; time = 9.864e-05}}
+
+# ============================================================================
+# CPU time in the header
+# ============================================================================
+
+# 8216.49 + 428.69 = 8645.18 s, 144.09 minutes.
+test calib-66 {the CPU time goes after the line of the command and commit, once} -body {
+    set text [calib::text [list [calib_row tt ""]] $calib_hash "make calibrate" abc1234]
+    set once [calib::stamp $text tests/cases/calib/time_ok.txt]
+    set twice [calib::stamp $once tests/cases/calib/time_ok.txt]
+    list [lindex [split $once "\n"] 4] [expr {$once eq $twice}]
+} -result {{# CPU time of make calibrate 144.1 minutes, user 8216 s and system 429 s} 1}
+
+test calib-67 {a missing or garbled time file fails, and so does a table with no line of its command} -body {
+    set text [calib::text [list [calib_row tt ""]] $calib_hash "make calibrate" abc1234]
+    list [catch {calib::stamp $text tests/cases/calib/no_such_time.txt} message] $message \
+        [catch {calib::stamp $text tests/cases/calib/time_garbled.txt} message] $message \
+        [catch {calib::stamp "corner,seed" tests/cases/calib/time_ok.txt} message] $message
+} -result {1 {calib: CPU time file tests/cases/calib/no_such_time.txt is missing or unreadable} 1 {calib: CPU time file tests/cases/calib/time_garbled.txt holds '8216.49 4x28.69', not user and system seconds} 1 {calib: the table names no command and commit to stamp its CPU time after}}

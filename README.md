@@ -148,7 +148,7 @@ The columns of the table are listed below.
 | status | ok; late (every start-up run at the final codes reaches t90 after 8 ms, and the row holds the one of shortest t90); freq (the best code lies outside +/-2%, or the prediction lies beyond the bank); open (the codes did not hold still within 3 rounds, or no VCTRL holds the 1.01 rule) |
 
 A row of status freq or open is written with its best entry, and `make calibrate` fails after the table is written.
-The header names the command, the commit and the SHA-256 of the netlist.
+The header names the command, the commit, the CPU time of `make calibrate` (user plus system, measured by `/usr/bin/time` and written by `./alosize stamp`) and the SHA-256 of the netlist.
 The hash is that of the schematic until wien_osc has a layout, and then that of the extraction, and any change to the netlist needs a fresh `make calibrate`.
 A fault that changes the netlist runs tests/faults/restamp.tcl in its build, which writes the faulted netlist's hash into the copy's table and changes nothing else, so that the benches simulate the faulted circuit at the committed codes.
 
