@@ -898,9 +898,13 @@ the fix of each is built, except where the row says otherwise.
        100 us, and moved the frequency at tt by 0.007% and the amplitude by
        less than 0.01%. 1 fF ran them through too, but moved the frequency
        by 3.6%, over the hundreds of internal nodes of the cap_cmim models.
-       A run that ngspice did not finish now fails the calibration of its
-       point instead of leaving its candidate out.
-     - Tests calib-63 and calib-64, and the calibration table.
+       The next calibration stopped the same way at samples 3 and 8 of
+       ss_cold at 1 aF, which ran at 10 aF, so a run whose time step
+       collapses is made again at 10 aF and then at 100 aF, and fails if it
+       collapses at all three. A run that ngspice did not finish fails the
+       calibration of its point instead of leaving its candidate out.
+     - Tests calib-63, calib-64 and loop-43 to loop-45, and the calibration
+       table.
    * - R39
      - At samples 3 and 8 of ss_cold the margin rule took TRIM_GAIN 5 at one
        Wien code and 6 at the next, VCTRL moved between 0.72 and 0.81 V with

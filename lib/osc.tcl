@@ -9,7 +9,7 @@ package require alosize::wave
 
 namespace eval osc {
     variable ramp      100e-6
-    variable cshunt    1e-18
+    variable cshunts   {1e-18 1e-17 1e-16}
     variable step_time 9e-3
     variable after     2e-3
     variable max_step  0.5e-6
@@ -50,15 +50,12 @@ proc osc::supply {vdd other step_at} {
 # Deck
 # ============================================================================
 
-# Every node gets 1 aF to ground (cshunt), because without it the time
-# step collapsed at TAP1 when the bias core started during the supply ramp
-# at sample 17 of tt and samples 4 and 5 of ss_cold, whatever the ramp and
-# the truncation tolerance. 1 fF moved the frequency by 3.6% over the
-# hundreds of internal nodes of the cap_cmim models; 1 aF is a thousand
-# times less.
-proc osc::body {setup picks step_at stop} {
+# Every node gets a small capacitance to ground (cshunt), because without
+# it the time step collapsed at TAP1 when the bias core started during the
+# supply ramp at sample 17 of tt and samples 4 and 5 of ss_cold, whatever
+# the ramp and the truncation tolerance.
+proc osc::body {setup picks step_at stop {cshunt 1e-18}} {
     variable max_step
-    variable cshunt
     set size [dict get $setup size]
     set vdd  [dict get $setup vdd]
     set other [other $vdd [dict get $setup supplies]]
@@ -158,18 +155,50 @@ proc osc::judge {result} {
     return $found
 }
 
+# A run at the first capacitance of the list that ngspice finishes: where
+# the time step collapses, the run is made again at the next one. 1 aF
+# moves the frequency at tt by 0.007%, and 1 fF, over the hundreds of
+# internal nodes of the cap_cmim models, by 3.6%, so the list stays at
+# 100 aF or less. Any other failure, or a collapse at every value, fails.
+proc osc::cshunted {label cshunts run} {
+    set tried {}
+    foreach cshunt $cshunts {
+        if {![catch {apply $run $label $cshunt} values]} {
+            if {[llength $tried]} {
+                puts stderr "osc: $label ran at cshunt $cshunt after a collapsed time step at [join $tried {, }]"
+            }
+            return $values
+        }
+        set log [file join $ngspice::root $label run.log]
+        if {[catch {open $log r} channel]} {
+            error $values
+        }
+        set text [read $channel]
+        close $channel
+        if {![string match "*Timestep too small*" $text]} {
+            error $values
+        }
+        lappend tried $cshunt
+    }
+    error "osc: $label: the time step collapsed at every cshunt of [join $cshunts {, }]: $values"
+}
+
 # The bench at a point {wien gain vctrl}: the transient, then the figures.
 proc osc::run {setup picks label {step_at ""} {stop ""}} {
     variable after
     variable step_time
+    variable cshunts
     if {$step_at eq ""} {
         set step_at $step_time
     }
     if {$stop eq ""} {
         set stop [expr {$step_at + $after}]
     }
-    set values [ngspice::run $label [body $setup $picks $step_at $stop] {stop_s} \
-        -header [dict get $setup header] -title "osc bench"]
+    set values [cshunted $label $cshunts {{label cshunt} {
+        upvar 2 setup setup picks picks step_at step_at stop stop
+        ngspice::run $label [osc::body $setup $picks $step_at $stop $cshunt] {stop_s} \
+            -header [dict get $setup header] -title "osc bench"
+    }}]
     set path [file join $ngspice::root $label osc.txt]
     return [measure $path $step_at [dict get $values stop_s]]
 }

@@ -392,3 +392,42 @@ test loop-42 {a garbled voltage gives no .nodeset, and a seed run that prints no
     rename ::loop::nodesets_real ::loop::nodesets
     list [loop::nodesets "a = 5.0O0e-01"] $status $message
 } -result {{} 1 {loop: run loop_42_op printed no node voltages}}
+
+# ============================================================================
+# Collapsed time step
+# ============================================================================
+
+# A stand-in run that fails, with the given log, at each capacitance in
+# fails, and gives {stop_s 1} at any other.
+proc loop_cshunt {label fails log} {
+    set folder [file join $ngspice::root $label]
+    file mkdir $folder
+    netlist::write [file join $folder run.log] $log
+    set run [list {label cshunt} [string map [list FAILS [list $fails]] {
+        lappend ::loop_cshunt_tried $cshunt
+        if {$cshunt in FAILS} {
+            error "ngspice: run $label: exit status 1"
+        }
+        return {stop_s 1}
+    }]]
+    set ::loop_cshunt_tried {}
+    set status [catch {osc::cshunted $label {1e-18 1e-17 1e-16} $run} result]
+    return [list $status $result $::loop_cshunt_tried]
+}
+
+test loop-43 {a run that ngspice finishes is made once} -body {
+    loop_cshunt loop_43 {} "Note: done"
+} -result {0 {stop_s 1} 1e-18}
+
+test loop-44 {a collapsed time step moves the run to the next capacitance, and to the one after} -body {
+    list [loop_cshunt loop_44a {1e-18} "Timestep too small; time = 8.9e-05"] \
+        [loop_cshunt loop_44b {1e-18 1e-17} "Timestep too small; time = 8.9e-05"]
+} -result {{0 {stop_s 1} {1e-18 1e-17}} {0 {stop_s 1} {1e-18 1e-17 1e-16}}}
+
+test loop-45 {another failure, a missing log and a collapse at every capacitance fail} -body {
+    set other [loop_cshunt loop_45a {1e-18} "Error: unknown subckt"]
+    file delete -force [file join $ngspice::root loop_45b]
+    set run {{label cshunt} {error "ngspice: run $label: no log"}}
+    set missing [list [catch {osc::cshunted loop_45b {1e-18 1e-17} $run} message] $message]
+    list $other $missing [loop_cshunt loop_45c {1e-18 1e-17 1e-16} "Timestep too small"]
+} -result {{1 {ngspice: run loop_45a: exit status 1} 1e-18} {1 {ngspice: run loop_45b: no log}} {1 {osc: loop_45c: the time step collapsed at every cshunt of 1e-18, 1e-17, 1e-16: ngspice: run loop_45c: exit status 1} {1e-18 1e-17 1e-16}}}

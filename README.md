@@ -106,7 +106,7 @@ The calibrator uses the same length, so the bench repeats its transient exactly,
 The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
 The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
 
-The osc bench ramps the supply from 0 in 100 us, steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) over 100 us and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review) and 1 aF from every node to ground (`.option cshunt`, case R38), without which the time step collapsed at TAP1 when the bias core started during the ramp at three samples.
+The osc bench ramps the supply from 0 in 100 us, steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) over 100 us and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review) and 1 aF from every node to ground (`.option cshunt`, case R38), without which the time step collapsed at TAP1 when the bias core started during the ramp at three samples. Where the time step still collapses, the run is made again at 10 aF and then 100 aF, which the bench notes on its error output, and a collapse at all three fails the run (tests loop-43 to loop-45).
 t90_ms is the end of the first period from which every period holds 90% of the settled amplitude (the mean of the last 25 periods before the step), idd_ua the mean supply current over the whole periods of the last 2 ms before the step, and thd_pct the distortion of the last 16 whole periods, resampled to a power of two and transformed (lib/wave.tcl, compared with ngspice's fourier in test wave-36).
 settle_ms is the end of the first period of the last unbroken run of periods before the step whose amplitudes all lie within 2% of the settled amplitude, and the design target is a settle_ms at most 2 ms after t90_ms at every corner and sample.
 step_ratio is the least amplitude of the whole periods from 1 ms after the step, or of what is left when the crossings stop for two periods, over the settled amplitude, so that an oscillation that stops fails the row supply_step instead of voiding the run.
