@@ -16,7 +16,9 @@ vpn   pn 0 {vdd/4}
 * The default gmin of 1 pS leaks about 1 pA from every node, a fair part of
 * the pseudo-resistor currents, and stalls the 1 us ramp at the source of the
 * wide core device.
-.option gmin=1e-15
+* 10 aF from every node to ground, because without it the time step
+* collapsed on the held copy's divider at ff_hot_slow_rc on the extracted cells
+.option gmin=1e-15 cshunt=1e-17
 
 * copies on supply ramps of 1 us, 10 us, 1 ms and 5 ms; their outputs follow
 * half the ramp, so no output junction is forward biased on the way up

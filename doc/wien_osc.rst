@@ -277,6 +277,44 @@ Wien code moved at 29 of the 62 points, by -6 to +7 units, TRIM_GAIN at 28
 points, by one code either way, and VCTRL at 17 points, by -0.18 to
 +0.45 V.
 
+The table was made once more with the DC element of section 4.2, the
+calibrator's prediction of the Wien code from two trim runs, the TRIM_GAIN
+search from the last round's code and the seeded loop decks (``make
+calibrate`` at commit 1d3799b, the committed calib/wien_osc.csv). It holds
+62 rows ok, with no late, open or out-of-range row, and took 147.2
+CPU-minutes against the 671 of commit 38c4a90. The figures are listed
+below against that table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - commit 38c4a90
+     - commit 1d3799b
+   * - rows
+     - 53 ok, 7 late, 1 open, 1 out of range
+     - 62 ok
+   * - worst frequency error
+     - -2.54% (24.36 kHz, ss_cold sample 2)
+     - +1.14% (25.29 kHz, ss_cold sample 7)
+   * - least and greatest calibrated loop gain
+     - 1.022 (tt sample 27) to 1.179 (ss_cold sample 7)
+     - 1.011 (ss_cold_fast_rc) to 1.048 (ff_hot sample 2)
+   * - THD
+     - 5.74% (ff_hot_low) to 32.4% (ss_cold sample 2)
+     - 4.38% (tt sample 32) to 13.3% (ff_hot sample 1)
+   * - t90
+     - 3.67 ms (tt sample 36) to 10.29 ms (tt sample 15)
+     - 0.74 ms (ff_hot sample 1) to 5.75 ms (ss_cold sample 2)
+   * - settle_ms less t90_ms, greatest
+     - not measured
+     - 0.08 ms (ss_cold sample 4)
+
+Every point settles within 2% of its amplitude by 0.08 ms after t90, so the
+least margin to the design target of 2 ms is 1.92 ms, at sample 4 of
+ss_cold. The start-up runs of samples 3 and 8 of ss_cold ran at 10 aF of
+cshunt after their time step collapsed at 1 aF (README, section 4).
+
 6 Layout
 --------
 

@@ -14,6 +14,7 @@ The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bi
 Both are clean in DRC and LVS in `signoff run`.
 The top level wien_osc is netlisted with its cells.
 The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
+The table of commit 1d3799b holds all 62 points with status ok, and every point settles within 0.08 ms of its t90.
 The top level is not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
@@ -190,7 +191,7 @@ The benches and faults take the rest, about 65 CPU-minutes, which is over their 
 Most of it is the sign-off's spec check (1,543 s of wall time on 2 cores): the trim bench's 62 transients of 9.6 ms, the drift bench's 18, the osc bench's transients of 16 ms at a largest step of 0.5 us (case R25 of the design review), and the loop bench's AC runs, then the four faults (399 s of wall time).
 `./alosize extracted` runs the schematic sweeps that `./alosize characterise` has just run, about 2 CPU-minutes that are not needed.
 The sizing took 22 CPU-minutes of the test step before its scan of C2 was made a bisection (case R27).
-The calibration runs outside CI and took 671 CPU-minutes and 145 minutes on 6 cores shared with other runs (`make calibrate` at commit 38c4a90).
+The calibration runs outside CI. It took 147.2 CPU-minutes (user plus system of `make calibrate`, measured by `/usr/bin/time` and written in the table's header) and about 24 minutes on 8 cores shared with other runs, at commit 1d3799b, against the budget of 150 CPU-minutes and the 671 CPU-minutes of commit 38c4a90, about 140 CPU-seconds a point.
 Each bench's CPU time at the tt row, on the schematic and on the drawn cells extracted by `signoff extract` and joined by the schematic's top level, is listed below against the budgets of the plan on the extracted cells (`tclsh study/bench_time.tcl 50 10 0.81` at commit 5fff276, each bench in a process of its own, on a machine shared with a calibration run).
 The point is that of the tt row, given by its codes, because the table is made on the schematic.
 
