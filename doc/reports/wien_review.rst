@@ -1,8 +1,8 @@
 Design review runs of wien_osc
 ==============================
 
-This report was written by `make review` at commit 149fdd3, on the schematic
-netlist/wien_osc.spice, at the rows of calib/wien_osc.csv (made at commit 2135d4d).
+This report was written by `make review` at commit 64a0079, on the schematic
+netlist/wien_osc.spice, at the rows of calib/wien_osc.csv (made at commit 1d3799b).
 
 1 VCM
 -----
@@ -11,10 +11,10 @@ The loop bench on the real VCM and with VCM held by an ideal source at its opera
 
 ::
 
-    tt       real   Wien  50  TRIM_GAIN 11  least L 0.9176  greatest L 1.1860  f0 26.055 kHz
-    tt       ideal  Wien  50  TRIM_GAIN 11  least L 0.9166  greatest L 1.1935  f0 26.056 kHz
-    ff_hot   real   Wien 118  TRIM_GAIN 28  least L 0.8022  greatest L 1.2934  f0 26.401 kHz
-    ff_hot   ideal  Wien 118  TRIM_GAIN 28  least L 0.7961  greatest L 1.3101  f0 26.313 kHz
+    tt       real   Wien  50  TRIM_GAIN 10  least L 0.9095  greatest L 1.1823  f0 26.330 kHz
+    tt       ideal  Wien  50  TRIM_GAIN 10  least L 0.9083  greatest L 1.1896  f0 26.353 kHz
+    ff_hot   real   Wien 115  TRIM_GAIN 28  least L 0.7997  greatest L 1.3091  f0 27.345 kHz
+    ff_hot   ideal  Wien 115  TRIM_GAIN 28  least L 0.7938  greatest L 1.3264  f0 27.273 kHz
 
 2 Wien range
 ------------
@@ -23,8 +23,8 @@ The zero-phase frequency at the first and the last Wien code, at the tt TRIM_GAI
 
 ::
 
-    ss_cold  code   0 31.597 kHz, code 127 9.333 kHz
-    ff_hot   code   0 89.001 kHz, code 127 24.613 kHz
+    ss_cold  code   0 31.520 kHz, code 127 9.073 kHz
+    ff_hot   code   0 89.700 kHz, code 127 24.916 kHz
 
 3 Start-up at ss_cold
 ---------------------
@@ -34,18 +34,19 @@ OUT and INN are the means over the last 16 periods before the step, less VCM.
 
 ::
 
-    ss_cold  t90 11.186 ms  amplitude 0.366 V, spread 0.20%  OUT -186.0 mV  INN -0.45 mV  IDD 0.243 uA  step ratio 1.526
+    ss_cold  t90 3.284 ms  amplitude 0.507 V, spread 0.02%  OUT +17.7 mV  INN -5.54 mV  IDD 0.237 uA  step ratio 1.169
 
 4 Trim bench
 ------------
 
-The trim bench's short form (9.59 ms) and a run of 40 ms, each measured over its last 100 periods, are listed below.
-The corner of least calibrated loop gain is tt.
+The trim bench's short form (3.59 ms) and a run of 40 ms, each measured over its last 50 periods, are listed below.
+The corner of least calibrated loop gain is ss_cold_fast_rc.
 
 ::
 
-    ss_cold          short 25.0686 kHz  long 25.0686 kHz  -0.000%
-    tt               short 24.8388 kHz  long 24.8456 kHz  -0.027%
+    ss_cold          short 25.1326 kHz  long 25.1384 kHz  -0.023%
+    ss_cold_fast_rc  short 25.0170 kHz  long 25.0303 kHz  -0.053%
+    tt               short 24.8457 kHz  long 24.8463 kHz  -0.003%
 
 5 Crossings
 -----------
@@ -54,9 +55,21 @@ The calibrator and then the trim bench's short form at corners that cross the sp
 
 ::
 
-    ss_cold_high         Wien   5  TRIM_GAIN  7  VCTRL 0.81 V  least L 0.8998  greatest L 1.2080  24.932 kHz  ok  holds
-    ss_hot_low           Wien 119  TRIM_GAIN 15  VCTRL 0.81 V  least L 0.9310  greatest L 1.1589  25.015 kHz  ok  holds
-    ff_cold_high         Wien   4  TRIM_GAIN  8  VCTRL 0.72 V  least L 0.8983  greatest L 1.1978  24.981 kHz  ok  holds
-    ff_hot_low_slow_rc   Wien  35  TRIM_GAIN 12  VCTRL 0.90 V  least L 0.8688  greatest L 1.2271  24.797 kHz  ok  holds
-    sf_tt                Wien  50  TRIM_GAIN 11  VCTRL 0.81 V  least L 0.9148  greatest L 1.1813  24.995 kHz  ok  holds
-    fs_tt                Wien  49  TRIM_GAIN 11  VCTRL 0.81 V  least L 0.9203  greatest L 1.1918  24.982 kHz  ok  holds
+    ss_cold_high         Wien   6  TRIM_GAIN  6  VCTRL 0.81 V  least L 0.8893  greatest L 1.2009  24.774 kHz  ok  holds
+    ss_hot_low           Wien 118  TRIM_GAIN 15  VCTRL 0.81 V  least L 0.9354  greatest L 1.1714  25.005 kHz  ok  holds
+    ff_cold_high         Wien   6  TRIM_GAIN  8  VCTRL 0.81 V  least L 0.8990  greatest L 1.2082  24.705 kHz  ok  holds
+    ff_hot_low_slow_rc   Wien  36  TRIM_GAIN 12  VCTRL 0.99 V  least L 0.8656  greatest L 1.2353  24.989 kHz  ok  holds
+    sf_tt                Wien  49  TRIM_GAIN 11  VCTRL 0.81 V  least L 0.9165  greatest L 1.1916  24.913 kHz  ok  holds
+    fs_tt                Wien  49  TRIM_GAIN 10  VCTRL 0.81 V  least L 0.9118  greatest L 1.1874  25.089 kHz  ok  holds
+
+6 Supply step
+------------
+
+The calibrator and then the osc bench, with its step to 1.08 V, at review corners at 1.32 V are listed below.
+The step ratio must be 0.5 or more, as in the row supply_step.
+
+::
+
+    fs_hot_split   Wien  86  TRIM_GAIN 12  VCTRL 1.08 V  ok  t90 1.3 ms  settled 1.34 ms  amplitude 0.629 V  OUT 0.754 mV  step ratio -7.699
+    ss_cold_high   Wien   6  TRIM_GAIN  6  VCTRL 0.81 V  ok  t90 2.127 ms  settled 2.368 ms  amplitude 0.587 V  OUT 0.841 mV  step ratio 10.28
+    ff_cold_high   Wien   6  TRIM_GAIN  8  VCTRL 0.81 V  ok  t90 1.927 ms  settled 2.168 ms  amplitude 0.586 V  OUT 0.789 mV  step ratio 6.353
