@@ -942,3 +942,34 @@ the fix of each is built, except where the row says otherwise.
        in the table (settle_ms) is the figure that shows it.
      - ``./alosize gain --short 1``, report section 5, and the settle_ms
        column of calib/wien_osc.csv.
+
+The runs of this step are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - run
+     - what it shows
+   * - ``tclsh study/envelope.tcl all`` (doc/reports/envelope_study.rst),
+       old circuit at commit d0086d8 and new at commit 5fff276
+     - The mode of R35 on the old circuit at tt and three points of
+       ss_cold, its absence with the linear stand-in and on the new
+       circuit.
+   * - ``tclsh study/supply_step.tcl`` at fs_hot_split, old circuit at
+       commit d0086d8 and new at commit 7df35d4
+     - The mechanism of R36: step ratio 0.025 on the old circuit and 0.751
+       on the new.
+   * - ``make calibrate`` at commit 1d3799b (the committed
+       calib/wien_osc.csv)
+     - 62 rows ok in 147.2 CPU-minutes against the budget of 150, worst
+       frequency error +1.14% (sample 7 of ss_cold), and settle_ms at most
+       0.08 ms after t90 (sample 4 of ss_cold), which is the run of R33.
+   * - ``tclsh study/bench_time.tcl 50 10 0.81`` at commit 5fff276
+     - Each bench's CPU time at tt on the schematic and on the extracted
+       cells, within the budgets of R33 (README, section 7).
+   * - ``make review`` at commit 71019f8 (doc/reports/wien_review.rst)
+     - The trim bench's short form within 0.06% of a run of 40 ms at tt,
+       ss_cold and ss_cold_fast_rc, every crossing corner holding, and the
+       step ratio at fs_hot_split, ss_cold_high and ff_cold_high at 0.754,
+       0.841 and 0.789 against 0.5.

@@ -406,9 +406,8 @@ Cp.F0.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The areas below are signoff's figures of the cells drawn so far, beside the
-plan's budget. Those of wien_net and wien_gain are from ``signoff run`` of
-drc, lvs and pex on the two cells alone at commit 8b4a4aa, and the others
-from the sign-off of .ci/run on a clean clone at commit f14c639.
+plan's budget, from the sign-off of .ci/run on a clean clone at commit
+d1d4b6a.
 
 .. list-table::
    :header-rows: 1
@@ -423,28 +422,29 @@ from the sign-off of .ci/run on a clean clone at commit f14c639.
      - (design note of wien_ref)
    * - wien_gain
      - 16,000
-     - 15,579
-     - 270.4 x 57.6
+     - 16,295
+     - 282.8 x 57.6
    * - wien_net
      - 13,000
-     - 20,284
-     - 160.9 x 126.1
+     - 20,143
+     - 160.9 x 125.2
    * - wien_amp
      - 2,500
      - 2,261
      - 117.4 x 19.3
    * - wien_bias
      - 2,500
-     - 4,284
-     - 202.9 x 21.1
+     - 3,553
+     - 202.9 x 17.5
    * - total of the cells
      - 70,900
-     - 79,305
+     - 79,149
      -
 
-wien_net is 7,284 um2 over its budget. The array holds 256 units where the
-budget counted 228, the array with its ring of dummies takes 13,600 um2, and the
-154.4 um resistor segments set the cell's width at 160.9 um. Running Rs and
-Rp under the array would save about 1,600 um2. With wien_bias also over, the
-cells leave 695 um2 of the stretch row's 80,000 um2 for the top-level
-wiring, against the 9,100 um2 that the plan sets aside.
+wien_net is 7,143 um2 over its budget. The array holds 256 units where the
+budget counted 228, the array with its ring of dummies takes about 13,600 um2,
+and the 154.4 um resistor segments set the cell's width at 160.9 um. Running
+Rs and Rp under the array would save about 1,600 um2. wien_gain is 295 um2
+over, for the two low-pass units of its DC element, and wien_bias 1,053 um2
+over. The cells leave 851 um2 of the stretch row's 80,000 um2 for the
+top-level wiring, against the 9,100 um2 that the plan sets aside.

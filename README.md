@@ -104,7 +104,7 @@ Test loop-25 compares it at tt with the loop broken by hand, the amplifier drive
 The trim bench starts from the operating point, kicks INP with a current pulse of 10 nA for 10 us, and prints freq_khz, the mean frequency of the last 50 whole periods of OUT - VCM.
 Its length is the growth from the kick's amplitude (0.16 V) to 0.65 V at a loop gain of 1.01, the floor of the VCTRL rule and so a lower bound of every row's least loop gain, then 1 ms of settling, then the 50 periods (3.59 ms in all).
 The calibrator uses the same length, so the bench repeats its transient exactly, and a table whose least calibrated loop gain lies under 1.01 is refused.
-The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain.
+The short form is compared with a run of 40 ms in `make review`, at tt, ss_cold and the corner of least calibrated loop gain, and agreed within 0.06% (ss_cold_fast_rc) against 0.2% (`make review` at commit 64a0079).
 The drift bench runs the trim bench's transient at 1.08, 1.2 and 1.32 V with the row's codes and VCTRL, and drift_pct is the spread of the three frequencies over the one at 1.2 V.
 
 The osc bench ramps the supply from 0 in 100 us, steps it at 9 ms to the other end of the range (1.32 V from 1.2 V or 1.08 V, 1.08 V from 1.32 V) over 100 us and ends at 11 ms, with a time step of at most 0.5 us (case R25 of the design review) and 1 aF from every node to ground (`.option cshunt`, case R38), without which the time step collapsed at TAP1 when the bias core started during the ramp at three samples. Where the time step still collapses, the run is made again at 10 aF and then 100 aF, which the bench notes on its error output, and a collapse at all three fails the run (tests loop-43 to loop-45).
@@ -171,24 +171,23 @@ The repository is laid out as below.
 
 ## 7 CI time
 
-.ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit fc355db, on 2 cores (`taskset -c 0,1`) with an empty HOME and no other run on the machine.
-That run took 76.0 CPU-minutes and 46.2 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores.
+.ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit d1d4b6a, on 2 cores (`taskset -c 0,1`) with an empty HOME, while other runs used the other cores of the machine.
+That run took 50.6 CPU-minutes and 34.3 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores, and ended SIGNOFF OPEN with every failed item on signoff/pending.
 
 | step | command | CPU time (min) |
 |---|---|---|
-| test | `make test`, with the sizing and the layouts that it needs | 7.1 |
+| test | `make test`, with the sizing and the layouts that it needs | 7.6 |
 | build | `make gds netlist` | 0.0 |
-| characterise | `./alosize characterise` | 2.0 |
+| characterise | `./alosize characterise` | 2.5 |
 | ring | `./alosize ring` | 0.0 |
-| extracted | `make extract` and `./alosize extracted` | 4.1 |
+| extracted | `make extract` and `./alosize extracted` | 4.4 |
 | gain | `./alosize gain --short 1` | 3.5 |
-| signoff | `signoff run signoff/wien_osc.toml`, with the faults c2_halved, tail_mirror_doubled, guard_ring_deleted and wien_unit_missing_lvs | 59.2 |
+| signoff | `signoff run signoff/wien_osc.toml`, with the faults c2_halved, tail_mirror_doubled, guard_ring_deleted and wien_unit_missing_lvs | 32.3 |
 | ramp | `make ramp` | 0.1 |
 
 The plan gives at most 15 CPU-minutes to tests and build, 5 to DRC, LVS and extraction, and 60 to benches and faults.
-Tests and build take 7.1, and DRC, LVS and extraction about 2 (their wall times in the sign-off were 61, 30 and 30 s).
-The benches and faults take the rest, about 65 CPU-minutes, which is over their 60, although the whole run is within its 80.
-Most of it is the sign-off's spec check (1,543 s of wall time on 2 cores): the trim bench's 62 transients of 9.6 ms, the drift bench's 18, the osc bench's transients of 16 ms at a largest step of 0.5 us (case R25 of the design review), and the loop bench's AC runs, then the four faults (399 s of wall time).
+Tests and build take 7.6, DRC, LVS and extraction about 2 (their wall times in the sign-off were 25, 35 and 35 s), and the benches and faults the rest, about 41.
+The sign-off's spec check took 773 s of wall time on 2 cores and the four faults 367 s, against 1,543 and 399 s at commit fc355db, because the trim bench's transient is 3.59 ms in place of 9.6 ms, the osc bench's 11 ms in place of 16 ms, and the loop decks start each operating point from a seed (section 4).
 `./alosize extracted` runs the schematic sweeps that `./alosize characterise` has just run, about 2 CPU-minutes that are not needed.
 The sizing took 22 CPU-minutes of the test step before its scan of C2 was made a bisection (case R27).
 The calibration runs outside CI. It took 147.2 CPU-minutes (user plus system of `make calibrate`, measured by `/usr/bin/time` and written in the table's header) and about 24 minutes on 8 cores shared with other runs, at commit 1d3799b, against the budget of 150 CPU-minutes and the 671 CPU-minutes of commit 38c4a90, about 140 CPU-seconds a point.
