@@ -1,7 +1,7 @@
 Design review runs of wien_osc
 ==============================
 
-This report was written by `make review` at commit 64a0079, on the schematic
+This report was written by `make review` at commit 71019f8, on the schematic
 netlist/wien_osc.spice, at the rows of calib/wien_osc.csv (made at commit 1d3799b).
 
 1 VCM
@@ -70,6 +70,6 @@ The step ratio must be 0.5 or more, as in the row supply_step.
 
 ::
 
-    fs_hot_split   Wien  86  TRIM_GAIN 12  VCTRL 1.08 V  ok  t90 1.3 ms  settled 1.34 ms  amplitude 0.629 V  OUT 0.754 mV  step ratio -7.699
-    ss_cold_high   Wien   6  TRIM_GAIN  6  VCTRL 0.81 V  ok  t90 2.127 ms  settled 2.368 ms  amplitude 0.587 V  OUT 0.841 mV  step ratio 10.28
-    ff_cold_high   Wien   6  TRIM_GAIN  8  VCTRL 0.81 V  ok  t90 1.927 ms  settled 2.168 ms  amplitude 0.586 V  OUT 0.789 mV  step ratio 6.353
+    fs_hot_split   Wien  86  TRIM_GAIN 12  VCTRL 1.08 V  ok  t90 1.3 ms  settled 1.34 ms  amplitude 0.629 V  OUT -7.699 mV  step ratio 0.754
+    ss_cold_high   Wien   6  TRIM_GAIN  6  VCTRL 0.81 V  ok  t90 2.127 ms  settled 2.368 ms  amplitude 0.587 V  OUT 10.28 mV  step ratio 0.841
+    ff_cold_high   Wien   6  TRIM_GAIN  8  VCTRL 0.81 V  ok  t90 1.927 ms  settled 2.168 ms  amplitude 0.586 V  OUT 6.353 mV  step ratio 0.789
