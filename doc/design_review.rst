@@ -940,8 +940,8 @@ the fix of each is built, except where the row says otherwise.
        constant is printed beside it and does not bind. This reading of the
        rule is a judgement of this step, and the settling of every point
        in the table (settle_ms) is the figure that shows it.
-     - ``./alosize gain --short 1``, report section 5, and the settle_ms
-       column of calib/wien_osc.csv.
+     - ``make gain`` at commit 64a0079 (doc/reports/wien_gain.rst, section
+       5), and the settle_ms column of calib/wien_osc.csv.
 
 The runs of this step are listed below.
 

@@ -190,10 +190,10 @@ ff_hot             0.74     0.74        0.00          -7.7
 =================  =======  ==========  ============  ===========
 
 The DC restoring loop settles with the element's resistance times the leg,
-0.27 to 0.40 ms over the six corners (``./alosize gain --short 1``, report
-section 5), between the floor of 30/w0 = 191 us that the reactance rule sets
+0.27 to 0.40 ms over the six corners (``make gain`` at commit 64a0079,
+doc/reports/wien_gain.rst, section 5), between the floor of 30/w0 = 191 us that the reactance rule sets
 and a fifth of the 2 ms settling target. The element is at least 38.5 times
-the leg's reactance at every corner (``make size``), and INN's own time
+the leg's reactance at every corner (``make size`` at commit 48b52a8), and INN's own time
 constant with OUT held, 0.70 to 1.26 ms, no longer binds, because the
 amplifier holds INN at INP.
 
