@@ -160,10 +160,10 @@ proc osc::judge {result} {
 # moves the frequency at tt by 0.007%, and 1 fF, over the hundreds of
 # internal nodes of the cap_cmim models, by 3.6%, so the list stays at
 # 100 aF or less. Any other failure, or a collapse at every value, fails.
-proc osc::cshunted {label cshunts run} {
+proc osc::cshunted {label cshunts command} {
     set tried {}
     foreach cshunt $cshunts {
-        if {![catch {apply $run $label $cshunt} values]} {
+        if {![catch {{*}$command $cshunt} values]} {
             if {[llength $tried]} {
                 puts stderr "osc: $label ran at cshunt $cshunt after a collapsed time step at [join $tried {, }]"
             }
@@ -194,13 +194,14 @@ proc osc::run {setup picks label {step_at ""} {stop ""}} {
     if {$stop eq ""} {
         set stop [expr {$step_at + $after}]
     }
-    set values [cshunted $label $cshunts {{label cshunt} {
-        upvar 2 setup setup picks picks step_at step_at stop stop
-        ngspice::run $label [osc::body $setup $picks $step_at $stop $cshunt] {stop_s} \
-            -header [dict get $setup header] -title "osc bench"
-    }}]
+    set values [cshunted $label $cshunts [list osc::deck_run $setup $picks $label $step_at $stop]]
     set path [file join $ngspice::root $label osc.txt]
     return [measure $path $step_at [dict get $values stop_s]]
+}
+
+proc osc::deck_run {setup picks label step_at stop cshunt} {
+    return [ngspice::run $label [body $setup $picks $step_at $stop $cshunt] {stop_s} \
+        -header [dict get $setup header] -title "osc bench"]
 }
 
 # Figures as name = value lines, each that was measured.

@@ -411,7 +411,7 @@ proc loop_cshunt {label fails log} {
         return {stop_s 1}
     }]]
     set ::loop_cshunt_tried {}
-    set status [catch {osc::cshunted $label {1e-18 1e-17 1e-16} $run} result]
+    set status [catch {osc::cshunted $label {1e-18 1e-17 1e-16} [list apply $run $label]} result]
     return [list $status $result $::loop_cshunt_tried]
 }
 
@@ -428,6 +428,6 @@ test loop-45 {another failure, a missing log and a collapse at every capacitance
     set other [loop_cshunt loop_45a {1e-18} "Error: unknown subckt"]
     file delete -force [file join $ngspice::root loop_45b]
     set run {{label cshunt} {error "ngspice: run $label: no log"}}
-    set missing [list [catch {osc::cshunted loop_45b {1e-18 1e-17} $run} message] $message]
+    set missing [list [catch {osc::cshunted loop_45b {1e-18 1e-17} [list apply $run loop_45b]} message] $message]
     list $other $missing [loop_cshunt loop_45c {1e-18 1e-17 1e-16} "Timestep too small"]
 } -result {{1 {ngspice: run loop_45a: exit status 1} 1e-18} {1 {ngspice: run loop_45b: no log}} {1 {osc: loop_45c: the time step collapsed at every cshunt of 1e-18, 1e-17, 1e-16: ngspice: run loop_45c: exit status 1} {1e-18 1e-17 1e-16}}}
