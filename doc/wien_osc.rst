@@ -82,6 +82,10 @@ instantiates, so that the file stands alone as the schematic of the block.
 Its ports are those of the plan's port table, with each bus from its least
 significant bit.
 
+The calibration table and the figures of this note hold with OUT unloaded. A
+capacitive load on OUT lowers the frequency, so OUT must drive a buffer, or
+the codes must be found with the load in place.
+
 3 Changes to the gain network
 -----------------------------
 

@@ -14,7 +14,9 @@ The Wien network wien_net (Rs, Rp, and Cs and Cp each with a fixed array, a 4-bi
 Both are clean in DRC and LVS in `signoff run`.
 The top level wien_osc is netlisted with its cells.
 The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
-The table of commit 1d3799b holds all 62 points with status ok, and every point settles within 0.08 ms of its t90.
+The table of commit 1d3799b holds its 62 points with status ok on the schematic, and every point settles within 0.08 ms of its t90.
+On the drawn cells extracted and joined by the schematic's top level, its codes run below the window of the frequency rows, and at ss_cold no Wien code reaches the window, because the bank is sized on the schematic and the extraction of wien_net adds capacitance to Cs and Cp.
+The three frequency rows are therefore missed after extraction (signoff/pending) until the bank is sized on the extraction (step 5d of the plan).
 The top level is not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
 ## 2 Requirements
@@ -125,6 +127,13 @@ Its decks set `.option gmin=1e-15`, because with the default the operating point
 `make calibrate` runs the command bench calibrate under `signoff sim` three times: at the six corners, at 40 samples of tt, and at 8 samples each of ss_cold and ff_hot.
 signoff draws each sample from the same header and seed as in `signoff run`, so each row is calibrated on exactly the mismatch that sign-off simulates.
 Each run writes its row to build/calib/rows/, and `./alosize calibrate` then writes calib/wien_osc.csv with tcllib's csv.
+
+The codes of a row hold only at that row's temperature and supply.
+Rs and Rp are rhigh, whose resistance falls as the temperature rises, and nothing in the loop compensates it.
+The frequency is therefore not compensated for temperature, and a part must be trimmed at the temperature at which it runs.
+The table and its figures hold with OUT unloaded.
+A capacitive load on OUT lowers the frequency, so OUT must drive a buffer, or the codes must be found with the load in place.
+
 The calibrator takes the following steps for each corner and sample, each search bounded by a count of runs.
 
 1. The Wien code whose zero-phase frequency lies nearest 25 kHz, at the tt TRIM_GAIN code and mid VCTRL, by the loop probe in AC runs (every eighth count of units, then between the two that hold 25 kHz).
@@ -202,5 +211,5 @@ The point is that of the tt row, given by its codes, because the table is made o
 | drift | 32.1 | 46.2 | 60 |
 
 The loop bench took 12.7 CPU-seconds on the schematic before its decks were seeded, because each of its 28 operating points took about 500 iterations of dynamic gmin stepping; each deck now starts every operating point from a .nodeset of every node at the first one, found by a run of its own, and gives the same loop gains to four places (0.9095 and 1.1823).
-The extracted trim and osc benches run at 20.22 and 20.24 kHz, because the Wien network's parasitics are not yet sized into the bank (step 5d of the plan).
+The extracted trim and osc benches run at 20.22 and 20.24 kHz, below the window (section 1).
 The full loop study of the gain network, `make gain`, runs outside CI, and CI runs its short form, in which a bisection visits 7 of the 32 TRIM_GAIN codes at each corner.
