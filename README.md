@@ -15,7 +15,7 @@ Both are clean in DRC and LVS in `signoff run`.
 The top level wien_osc is netlisted with its cells.
 The calibrator picks the Wien code, the TRIM_GAIN code and VCTRL for each corner and mismatch sample and writes calib/wien_osc.csv, and the trim, loop, osc and drift benches simulate each row afresh on the schematic in every signoff run.
 The table of commit 1d3799b holds its 62 points with status ok on the schematic, and every point settles within 0.08 ms of its t90.
-On the drawn cells extracted and joined by the schematic's top level, its codes run below the window of the frequency rows, and at ss_cold no Wien code reaches the window, because the bank is sized on the schematic and the extraction of wien_net adds capacitance to Cs and Cp.
+On the drawn cells extracted and joined by the schematic's top level, its codes run below the window of the frequency rows, and at ss_cold the calibrator finds no Wien code that reaches the window, because the bank is sized on the schematic and the extraction of wien_net adds capacitance to Cs and Cp.
 The three frequency rows are therefore missed after extraction (signoff/pending) until the bank is sized on the extraction (step 5d of the plan).
 The top level is not laid out yet, and every row, cell, view and fault still open is listed in signoff/pending.
 
