@@ -182,8 +182,8 @@ The repository is laid out as below.
 
 .ci/run times each step with `/usr/bin/time`, and the user and system time of each step, its children included, are listed below for the run on a clean clone at commit d1d4b6a, on 2 cores (`taskset -c 0,1`) with an empty HOME, while other runs used the other cores of the machine.
 That run took 50.6 CPU-minutes and 34.3 minutes of wall time, against the budget of 80 CPU-minutes and the limit of 60 minutes on 2 cores, and ended SIGNOFF OPEN with every failed item on signoff/pending.
-The run on a clean clone at commit 80c010f, also on 2 cores with an empty HOME, took 92.7 CPU-minutes and 63.2 minutes of wall time, over both the budget and the limit, and ended SIGNOFF OPEN with exit 0.
-Each of its steps took 1.4 to 2.0 times the CPU time listed below, because that machine ran ngspice more slowly.
+The runs on a clean clone at commits 80c010f and 14d4a80, also on 2 cores with an empty HOME, took 92.7 and 96.5 CPU-minutes and 63.2 and 65.7 minutes of wall time, over both the budget and the limit, and each ended SIGNOFF OPEN with exit 0.
+Each of their steps took 1.4 to 2.1 times the CPU time listed below, because that machine ran ngspice more slowly.
 The same trim deck at the tt row took 29.3 CPU-seconds there (`tclsh study/bench_time.tcl run trim netlist/wien_osc.spice 50 10 0.81` at commit 80c010f) against the 10.6 of the bench table further below.
 
 | step | command | CPU time (min) |
