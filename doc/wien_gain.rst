@@ -251,6 +251,11 @@ bottom of that column over the DC element. The DC element and the two varactor
 units sit in the middle column, the INN tie of the DC element beside the INN
 wire, and C2 with its bank and switches in the
 right column, the switches at the VCM end under C2's bottom plate. The
+bank capacitors sit under the switches in two rows (bits 4 and 2, then
+bits 3, 1 and 0). The bottom plates of bits 4 and 3 are 13.98 and 10.22 um
+wide and face each other across the rows over 10.22 um, so the rows are
+placed 0.60 um apart (Mn.f). Within a row the plates are 0.40 um apart,
+because each pair there faces over less than 10 um. The
 ThickGateOx marker covers only the two varactor units, about 30 um from the
 nearest thin-oxide device. Every port is labelled on metal in the top cell.
 
@@ -311,3 +316,20 @@ capacitance of the segment heads (6.4 fF to VSS and 0.6 fF to VX over the
 23.2 fF from VX to OUT, 73.5 fF from VX to VSS and 23.4 fF from VX to INN,
 the last counted by Magic over the varactor gates on top of the model's own
 gate capacitance.
+
+5.4 Wide-line spacing check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``./alosize wide`` runs a KLayout Python check (layout/wide_space.py) on the
+GDS of each drawn cell. It passes only when no Metal2 to Metal5 shape lies
+closer than 0.60 um to a line wider than 10 um over a run of more than
+10 um (Mn.f), and it lists each such space with its run and place, the
+least first. The kit's deck checks Mn.f as a shielded separation between a
+metal and its part wider than 10 um, and gives no marker where two such
+lines face each other (run: the kit's run_drc.py with ``--table=metaln`` on
+the case bank_rows of tests/cases/wide/make_cases.py, which the check here
+fails). The check here therefore measures without shielding, and stands in
+for that part of the drc check of ``signoff run``. A missing cell, an
+unreadable GDS and a cell with no metal fail. The fault bank_rows_close
+places the bank rows 0.40 um apart, and the check must fail on the rebuilt
+GDS.

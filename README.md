@@ -57,6 +57,7 @@ The steps can also be run one at a time, as listed below.
 | layout | `./alosize layout --cell NAME` | build/mag/NAME.mag and its leaf cells, drawn by Magic from layout/NAME.tcl, for wien_ref, wien_amp, wien_bias, wien_switch, wien_net and wien_gain (`make layout` draws all six); the script of wien_net also writes build/gds/wien_net.placement and the placement report build/reports/wien_net_placement.rst, the centroid offset of every group of the Wien array |
 | gds | `./alosize gds --cell NAME` | build/gds/NAME.gds, with the kit layers that Magic leaves out (layout/gds_fixup.py) |
 | ring | `./alosize ring` | the guard-ring check of wien_amp on its GDS (layout/ring_check.py), which fails when the ring is missing, open, short of contacts, off VSS or leaves a device outside |
+| wide | `./alosize wide` | the check of Mn.f (the space beside a Metal2 to Metal5 line wider than 10 um) on the GDS of every drawn cell (layout/wide_space.py), which the kit's deck misses where two wide lines face each other |
 | extract | `./alosize extract --cell NAME` | build/extracted/NAME.spice, by `signoff extract` (`make extract` extracts every drawn cell) |
 | bench | `./alosize bench --bench NAME` | the rows of the amp, bias or vx bench at the six corners on the schematic netlists |
 | corners | `./alosize corners` | doc/reports/corners.rst, the ref bench over every kit section |
