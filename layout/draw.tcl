@@ -18,8 +18,6 @@ namespace eval draw {
         Mn.c1   0.05 \
         Mn.e    0.24 \
         Mn.f    0.60 \
-        Mn.f.w  10.00 \
-        Mn.f.cr 10.00 \
         NW.b1   1.80 \
         NW.c    0.31 \
         NW.d    0.31 \

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ring_check import Failure, read, region
+
 # ============================================================================
 # Kit layers and rules
 # ============================================================================
@@ -27,33 +29,6 @@ RULES = {
     "Mn.f.w":  10.00,
     "Mn.f.cr": 10.00,
 }
-
-
-class Failure(Exception):
-    pass
-
-
-# ============================================================================
-# Reading
-# ============================================================================
-
-def read(path, name):
-    if not path.is_file():
-        raise Failure(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Failure(f"{path} is not a readable layout: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Failure(f"{path} holds no cell {name}")
-    return layout, cell
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 # ============================================================================
@@ -92,10 +67,8 @@ def markers(layout, metal):
                                    None, round(RULES["Mn.f.cr"] / dbu) + 1, None, False)
     found = {}
     for pair in pairs.each():
-        run = run_length(pair)
-        if run * dbu <= RULES["Mn.f.cr"]:
-            continue
-        found.setdefault(key(pair), (pair.distance() * dbu, run * dbu, pair.bbox().center().to_dtype(dbu)))
+        found.setdefault(key(pair), (pair.distance() * dbu, run_length(pair) * dbu,
+                                     pair.bbox().center().to_dtype(dbu)))
     return wide.count(), list(found.values())
 
 

@@ -211,8 +211,8 @@ proc wien_gain::build {sizes} {
     gain_cap::top $c2 $c2_x $c2_y
 
     # bank rows, top-aligned, with a TopMetal1 band across each. The rows
-    # are placed Mn.f apart, because plates wider than Mn.f.w can face each
-    # other across them over more than Mn.f.cr (bits 4 and 3 do).
+    # are placed Mn.f apart, because the plates of bits 4 and 3 are wider
+    # than 10 um and face each other across them over more than 10 um.
     set leaf_y [- $c2_low $switch_gap $leaf_h]
     set row_top [- $leaf_y $row_gap]
     set caps [dict create]
@@ -220,22 +220,11 @@ proc wien_gain::build {sizes} {
         set x $bank_x
         set tallest 0
         set centres {}
-        set before 0
         foreach bit $row {
             set unit [lindex $bits $bit]
             set half [dict get $unit plate]
             if {2 * [dict get $unit top] < $wide} {
                 error "wien_gain: the top plate of bit $bit is narrower than TopMetal1"
-            }
-            # space to the plate before
-            if {[llength $centres]} {
-                set run   [min $before [* 2 $half]]
-                set wider [max $before [* 2 $half]]
-                if {$run > [draw::rule Mn.f.cr] && $wider > [draw::rule Mn.f.w]} {
-                    set x [+ $x [draw::rule Mn.f]]
-                } else {
-                    set x [+ $x $cap_gap]
-                }
             }
             set cx [+ $x $half]
             set cy [- $row_top $half]
@@ -243,11 +232,10 @@ proc wien_gain::build {sizes} {
             gain_cap::top $unit $cx $cy
             dict set caps $bit [list $cx $cy $half]
             lappend centres $cx
-            set x [+ $cx $half]
-            set before [* 2 $half]
+            set x [+ $cx $half $cap_gap]
             set tallest [max $tallest [* 2 $half]]
         }
-        if {$x > $bank_x + $c2_width} {
+        if {$x - $cap_gap > $bank_x + $c2_width} {
             error "wien_gain: bank row {$row} is wider than C2"
         }
         set band_y1 [- $row_top $edge]

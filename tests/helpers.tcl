@@ -32,3 +32,19 @@ proc spec_with {key value} {
     }
     return $edited
 }
+
+# The kit's Python with the klayout module.
+set test_python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+
+# Exit code and output of a program.
+proc program_exec {args} {
+    if {![catch {exec {*}$args 2>@1} output details]} {
+        return [list 0 $output]
+    }
+    set code [dict get $details -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        return -options $details $output
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [lindex $code 2] $output]
+}

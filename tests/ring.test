@@ -3,27 +3,13 @@
 # ----------------------------------------------------------------------------
 
 set ring_runs build/test_runs/ring
-set ring_python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-
-# Exit code and output of a program.
-proc ring_exec {args} {
-    if {![catch {exec {*}$args 2>@1} output details]} {
-        return [list 0 $output]
-    }
-    set code [dict get $details -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        return -options $details $output
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list [lindex $code 2] $output]
-}
 
 # The test layouts, written once per run.
 proc ring_cases {} {
     global ring_runs
     if {![info exists ::ring_written]} {
         file delete -force $ring_runs
-        lassign [ring_exec $::ring_python tests/cases/ring/make_cases.py $ring_runs] code output
+        lassign [program_exec $::test_python tests/cases/ring/make_cases.py $ring_runs] code output
         if {$code != 0} {
             error "make_cases.py failed: $output"
         }
@@ -34,7 +20,7 @@ proc ring_cases {} {
 
 # The ring step on one test layout, whose cell is named after it.
 proc ring_case {name args} {
-    ring_exec ./alosize ring --gds [ring_cases]/$name.gds --cell $name {*}$args
+    program_exec ./alosize ring --gds [ring_cases]/$name.gds --cell $name {*}$args
 }
 
 # ============================================================================
@@ -110,7 +96,7 @@ test ring-13 {a ring on no labelled net fails} -body {
 # ============================================================================
 
 test ring-14 {a cell that is not in the layout fails} -body {
-    ring_exec ./alosize ring --gds [ring_cases]/passing.gds --cell wien_amp
+    program_exec ./alosize ring --gds [ring_cases]/passing.gds --cell wien_amp
 } -match glob -result "1 {ring_check: $ring_runs/passing.gds holds no cell wien_amp*}"
 
 test ring-15 {a missing layout fails} -body {
@@ -126,5 +112,5 @@ test ring-16 {a garbled layout fails} -body {
 # ============================================================================
 
 test ring-17 {the drawn wien_amp lies in a closed, contacted guard ring on VSS} -body {
-    ring_exec ./alosize ring
+    program_exec ./alosize ring
 } -match glob -result {0 {ring_check: wien_amp: * with * devices inside (*), on VSS}}

@@ -3,27 +3,13 @@
 # ----------------------------------------------------------------------------
 
 set wide_runs build/test_runs/wide
-set wide_python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-
-# Exit code and output of a program.
-proc wide_exec {args} {
-    if {![catch {exec {*}$args 2>@1} output details]} {
-        return [list 0 $output]
-    }
-    set code [dict get $details -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        return -options $details $output
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list [lindex $code 2] $output]
-}
 
 # The test layouts, written once per run.
 proc wide_cases {} {
     global wide_runs
     if {![info exists ::wide_written]} {
         file delete -force $wide_runs
-        lassign [wide_exec $::wide_python tests/cases/wide/make_cases.py $wide_runs] code output
+        lassign [program_exec $::test_python tests/cases/wide/make_cases.py $wide_runs] code output
         if {$code != 0} {
             error "make_cases.py failed: $output"
         }
@@ -37,17 +23,17 @@ proc wide_case {name {cell ""}} {
     if {$cell eq ""} {
         set cell $name
     }
-    wide_exec $::wide_python layout/wide_space.py [wide_cases]/$name.gds $cell
+    program_exec $::test_python layout/wide_space.py [wide_cases]/$name.gds $cell
 }
 
 # ============================================================================
 # Space
 # ============================================================================
 
-# By hand: the plates are 10.22 and 13.98 um wide and 0.40 um apart, the
-# narrower one runs 10.22 um beside the other, and the gap's centre is at
-# (10.22 / 2, 10.22 + 0.40 / 2).
-test wide-1 {the bank plates of wien_gain 0.40 um apart fail at the space, run and place found by hand} -body {
+# The expected figures follow from the plate sides. The plates are 10.22 and
+# 13.98 um wide and 0.40 um apart, the narrower one runs 10.22 um beside the
+# other, and the gap's centre is at (10.22 / 2, 10.22 + 0.40 / 2).
+test wide-1 {the bank plates of wien_gain 0.40 um apart fail at the space, run and place computed from their sides} -body {
     wide_case bank_rows
 } -result {1 {wide_space: bank_rows breaks Mn.f on Metal5: 0.400 um over a run of 10.220 um at (5.110, 10.420) um, under 0.60 um}}
 
@@ -134,12 +120,12 @@ test wide-17 {a cell that is not in the layout fails} -body {
 # ============================================================================
 
 test wide-18 {every drawn cell holds Mn.f} -body {
-    lassign [wide_exec ./alosize wide] code output
+    lassign [program_exec ./alosize wide] code output
     list $code [regexp -all -line {^wide_space: wien_\w+: Mn.f held} $output]
 } -result {0 6}
 
 test wide-19 {a drawn cell whose GDS is missing fails the step} -body {
-    wide_exec ./alosize wide --cells {wien_gain wien_absent}
+    program_exec ./alosize wide --cells {wien_gain wien_absent}
 } -match glob -result {1 {wide_space: wien_gain: Mn.f held*
 wide_space: build/gds/wien_absent.gds does not exist
 alosize: Mn.f is broken or can't be judged in wien_absent}}
