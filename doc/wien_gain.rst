@@ -255,7 +255,8 @@ bank capacitors sit under the switches in two rows (bits 4 and 2, then
 bits 3, 1 and 0). The bottom plates of bits 4 and 3 are 13.98 and 10.22 um
 wide and face each other across the rows over 10.22 um, so the rows are
 placed 0.60 um apart (Mn.f). Within a row the plates are 0.40 um apart,
-because each pair there faces over less than 10 um. The
+because each pair there faces over less than 10 um (plates read from the
+GDS of ``make gds`` at commit b57c240). The
 ThickGateOx marker covers only the two varactor units, about 30 um from the
 nearest thin-oxide device. Every port is labelled on metal in the top cell.
 
@@ -327,9 +328,9 @@ closer than 0.60 um to a line wider than 10 um over a run of more than
 least first. The kit's deck checks Mn.f as a shielded separation between a
 metal and its part wider than 10 um, and gives no marker where two such
 lines face each other (run: the kit's run_drc.py with ``--table=metaln`` on
-the case bank_rows of tests/cases/wide/make_cases.py, which the check here
-fails). The check here therefore measures without shielding, and stands in
-for that part of the drc check of ``signoff run``. A missing cell, an
-unreadable GDS and a cell with no metal fail. The fault bank_rows_close
-places the bank rows 0.40 um apart, and the check must fail on the rebuilt
-GDS.
+the case bank_rows of tests/cases/wide/make_cases.py at commit b57c240,
+which the check here fails). The check here therefore measures without
+shielding, and stands in for that part of the drc check of ``signoff run``.
+A missing cell, an unreadable GDS and a cell with no metal fail. The fault
+bank_rows_close places the bank rows 0.40 um apart, and the check must fail
+on the rebuilt GDS.
